@@ -1,0 +1,236 @@
+=======================
+ptat_ref design review
+=======================
+
+ptat_ref is a 5 uA PTAT current reference for a charge-pump PLL on the 5 V
+devices of sky130A. Two vertical PNP devices in an 8:1 ratio set the current
+through R1, a two-stage error amplifier regulates viref, and a filtered output
+mirror sources the current. The plan of the block and its specification were
+examined for cases in which the block fails in ordinary operation, at its
+limits and at changes of mode, or overruns a budget. Findings DR-1 to DR-9 came
+from reading the plan and the specification with short ngspice runs of the
+kit devices and of a schematic sketch of the core (sizes chosen for the sketch,
+ideal R1, RF and CF). Their figures are schematic estimates and not
+measurements of the block. The two later cases in section 4 came from reading
+alone and were not simulated.
+
+
+1. Findings
+===========
+
+The findings, their fixes in the plan and the test or run that must cover each
+are listed in the table below. Sections are those of the architecture. A test
+that does not exist yet is marked as not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - A single 5 V stage that drives viref directly has a gain of only 130 to
+       350. Because viref follows VDD volt for volt, the offset moves by 3 to
+       5 mV/V. The supply sensitivity is 0.24 to 0.46 at tt, 27 C with no
+       start-up current, and 2.1 to 3.2 at 125 C and 3.6 V, where T4 leaves
+       saturation. tc_ratio reaches 2.12 to 2.30 at ff, 3.6 V, and I_out is
+       about 6.4 uA at res low and 3.6 V.
+     - high
+     - Two-stage amplifier (section 2). The first stage drives NMOS T17 into
+       the diode-connected PMOS T18 on viref, the gain against VDD is above
+       70 dB, and the PMOS sources work in strong inversion.
+     - Supply bench on the schematic with the start-up replaced by an initial
+       condition, at tt 27 C, ss -40 C and ff 125 C, printing the input
+       offset. Temp bench at ff, 3.6 V. Not built yet.
+   * - DR-2
+     - T16 at the reference note's 1 uA is 20% of the 5 uA core, and the
+       amplifier needs an offset of I16/Gm = 15 to 23 mV to supply it. I_out
+       is then 6.9 to 7.4 uA at tt 27 C, with a sensitivity of 0.76 to 0.99
+       and tc_ratio of 1.24 to 1.45. A T16 small enough for the DC rows (about
+       50 nA) discharges CF too slowly and takes 27 to 45 us at ss, -40 C,
+       3.0 V.
+     - high
+     - T18 carries the current of T16, which reduces the error to
+       I16 / (gm17 A1). The start-up study also weighs a series disable device
+       that is turned off once the core runs, and it includes the discharge of
+       CF (section 2.4).
+     - Start-up study at ss -40 C 3.0 V and ff -40 C 3.6 V, giving for each
+       size the error of dc.i_out against a run without T16, the supply
+       sensitivity and t_settle. Not built yet.
+   * - DR-3
+     - The loop has no compensation. An input pair large enough for the offset
+       budget (about 600 um2 per side) puts a pole near 10 MHz on the top of
+       R1, and a 2 fC kick on viref rings at 19.9 MHz with a Q near 22, which
+       is about 3 degrees of phase margin. A small pair settles but misses
+       mc_spread at 5.3%.
+     - high
+     - CC on the first-stage output (section 2), with a phase margin of at
+       least 60 degrees at every corner and temperature.
+     - Loop-gain run with Middlebrook or Tian injection at viref on the
+       schematic, and the step bench after extraction (section 6.2). Not
+       built yet.
+   * - DR-4
+     - The start-up budget allowed 2.3 tau at the nominal tau. From zero
+       initial conditions CF holds the gate of T0 at VDD, and I_out is within
+       10% only once the gate is within 18 to 38 mV of its final value. This
+       takes 3.9 to 4.4 tau, and tau is 1.26 times nominal at -40 C with high
+       passives. With a nominal tau of 5 us, t_settle is 23.6 us at tt and
+       33.7 us at ff_rhigh, -40 C, against a limit of 20 us.
+     - high
+     - Nominal tau of 2 us, or an RF bypass that is released once the core
+       runs (section 2.3). The noise row still holds at 2 us (1.24 pA/rtHz in
+       the sketch).
+     - Startup bench at ss, sf and ff_rhigh at -40 C, 3.0 V, compared with
+       t_core + tau ln(VSG / (0.1 / (gm/ID))). Noise bench at ff and fs,
+       125 C, 3.6 V. Not built yet.
+   * - DR-5
+     - The planted fault that deletes T16 from both views was caught only by
+       chance. Without T16 the sketch still starts by leakage at ff 125 C and
+       settles in 15.5 us, which passes. At ss -40 C 3.0 V it stays at 7 nA,
+       which can pass when the final value is taken from the same waveform.
+     - medium
+     - The startup bench prints the window length as t_settle when the final
+       current is below half of the nominal PTAT current at the bench
+       temperature (section 2.4).
+     - The planted fault itself, and unit cases of the settling measure of the
+       bench with a stuck and a late-starting waveform. Not built yet.
+   * - DR-6
+     - A single pending row ``ptat:*`` excuses every ptat item while any one
+       of them fails. A met row that regresses (iout_27c moved to 6.5 uA at
+       fs) then leaves CI green.
+     - medium
+     - One pending row for each item once the first bench runs
+       (section 6.6). The pending list names the ptat rows one by one.
+     - A signoff run on a copy with R1 halved while another row is pending
+       must end in SIGNOFF FAIL. Not built yet.
+   * - DR-7
+     - R1 drawn as eight 0.35 um strips of 1.55 kOhm is 46% head (717 Ohm
+       each), with a head mismatch of 9.1% per strip. R1 then spreads by
+       1.7%, and mc_spread reaches 2.5 to 2.7% against a limit of 2.67%. The
+       head has no temperature coefficient.
+     - medium
+     - R1 strips at least 1.41 um wide (mc_spread about 1.7 to 2.0%). The
+       hand analysis carries the head, the poly width shift at the corners,
+       the PNP slope of 0.83 mV/uA and high injection (section 2.2).
+     - Hand-analysis cases for the resistor head and the PNP slope in
+       tests/test_hand.py. The mc row with the drawn R1 against a run with an
+       ideal R1, and the dc bench at ss_rlow and ff_rhigh, are not built yet.
+   * - DR-8
+     - ``mirror(ratios=(1, 1, 1, 1))`` places its four outputs on one poly
+       gate, so it cannot hold T0, whose gate is vbias behind RF. The layout
+       joins viref and vbias, and LVS fails.
+     - medium
+     - ``mirror`` takes gate groups. The four-output mirror holds T18, T9, T10
+       and T5, and T0 has a gate group of its own (section 3).
+     - LVS on ptat_ref, and a unit test that a mirror with two gate nets keeps
+       them apart in the netlist and in the extracted layout. Not built yet.
+   * - DR-9
+     - CI holds about 350 ngspice starts at 3 to 5 s of model loading each,
+       plus 108 start-up transients on RC-extracted netlists and the fault
+       copies. The estimate is 45 to more than 60 minutes on two cores,
+       against a limit of 60 minutes.
+     - medium
+     - The time of ``.ci/run`` under ``taskset -c 0,1`` is measured whenever
+       runs are added and kept in the README, against a budget of 45 minutes
+       (section 8).
+     - CI time measured under ``taskset -c 0,1`` and written in the README
+       (see README, section on CI time).
+
+
+2. Smaller points
+=================
+
+The smaller points that were taken into the plan are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 34 26
+
+   * - Failing case
+     - Fix
+     - Test or run
+   * - The VBE of Q1 at 125 C is 0.63 V, not 0.55 V.
+     - The input range of the PMOS pair is planned for 0.63 V to 0.89 V
+       (section 2).
+     - Not built yet.
+   * - About half of the excess of delta-VBE over VT ln 8 comes from high
+       injection against IKF.
+     - The hand analysis carries IKF = 33 uA in the 1x unit (section 2.2).
+     - Not built yet.
+   * - The layout marks check could take the guard ring of the PNP array for
+       the array's own collector taps.
+     - The marks of the PNP array name the guard ring apart from the
+       collector taps (section 3).
+     - tests/test_marks.py.
+   * - Magic finds one device for each connected marked n-well region. Nine
+       emitters under one PNP marker extract as one device and fail LVS.
+     - pnp_array draws one marker region for each unit over the shared
+       n-well, which extracts as nine devices (section 3).
+     - ``signoff run signoff/prim.toml``, LVS item of the PNP array cells.
+   * - The kit gives a fully-on 5 V NMOS a negative thermal noise, so the
+       inner devices of a long T16 stack read the noise slightly low.
+     - None, because the error lies in the kit model and is slight.
+     - Not built yet.
+
+
+3. Cases found sound
+====================
+
+The following cases were found sound in the plan: the loop sign, the headroom
+of the tail and the pair at ss, -40 C, 3.0 V (0.27 V of margin), the
+temperature ratio of 1.62 without offsets at every corner, I_out from R1 alone
+at 4.28 uA and 5.71 uA, the planted faults (R1 halved, PNP ratio 1:1, T16
+removed from the schematic and viref shorted) each failing its gate, the
+output held at 1.0 V, noise near 1.2 to 3 pA/rtHz, supply current near 23 uA,
+and area near 12,000 um2 with CF.
+
+After the fixes, the schematic sketch of the two-stage core (the architecture,
+section 2.5) showed DR-1 to DR-4 as fixed at schematic level. It gave a supply
+sensitivity of 0.003 to 0.010, a t_settle of 6.7 to 14.4 us, noise of 2.0 to
+2.6 pA/rtHz and no ringing after a kick. It also showed that T16 must draw
+less than T18 at every corner, which the start-up study must hold.
+
+
+4. Cases found by reading alone
+===============================
+
+A second reading of the plan found the two cases in the table below. They were
+not simulated, and their figures are hand estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 30 24
+
+   * - Case
+     - Failing case
+     - Fix
+     - Status
+   * - 1
+     - An oscillating core can pass every row after extraction, because the
+       step bench has no pass limit. Phase margin was judged only on the
+       schematic, and the dc, temp, supply, noise and ac benches sit at a DC
+       point. The startup bench sees I_out only behind the RF and CF filter.
+       Its corner of 80 kHz divides a ring of 100 mV at 3 MHz on viref by
+       about 38, which leaves 1.3% of I_out, inside the 10% band.
+     - The step bench gets a binding row in the project's own configuration,
+       with pass limits on the overshoot and settling of viref matched to a
+       phase margin of 60 degrees. It runs on the extracted netlist at every
+       corner and at -40 C, 27 C and 125 C.
+     - Not built yet, because the step bench and the block do not exist.
+       Kept on the pending list under the loop-gain and step-bench item.
+   * - 2
+     - Start-up is signed off with vbias unloaded, although the gates of the
+       charge pump load the same filter. A pump with a 60 uA UP source and its
+       DOWN mirror is about 24 unit devices of 4/8, or about 1.5 pF. This adds
+       about 1.5 us to the filter time constant and, at 4.4 tau, about 6.6 us
+       to settling, which moves t_settle from 14.4 us to about 21 us against
+       a limit of 20 us.
+     - The port table states a maximum load capacitance on vbias. The startup
+       bench connects that capacitance from vbias to VDD, and RF and CF are
+       sized with it present.
+     - Not built yet, because neither the block nor the startup bench exists.
+       Kept on the pending list under the start-up study and the startup row.

@@ -1,0 +1,68 @@
+# ==========================================================================
+# cell.py  the Cell returned by every primitive and block
+# ==========================================================================
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    netlist: str
+    layout: db.Layout
+    top: db.Cell
+    marks: list = field(default_factory=list)
+    subcells: list = field(default_factory=list)
+
+    def bbox(self):
+        """Bounding box in micrometres as (x1, y1, x2, y2)."""
+        b = self.top.dbbox()
+        return (b.left, b.bottom, b.right, b.top)
+
+    def full_netlist(self):
+        """This cell's subcircuit after those of its own subcells."""
+        seen, parts = set(), []
+
+        def walk(cell):
+            for sub in cell.subcells:
+                walk(sub)
+            if cell.name not in seen:
+                seen.add(cell.name)
+                parts.append(cell.netlist.rstrip() + "\n")
+
+        walk(self)
+        return "\n".join(parts)
+
+    def write(self, folder):
+        """Write GDS, schematic netlist and marks under `folder`."""
+        folder = Path(folder)
+        paths = {
+            "gds":   folder / "gds" / f"{self.name}.gds",
+            "spice": folder / "spice" / f"{self.name}.spice",
+            "marks": folder / "marks" / f"{self.name}.json",
+        }
+        for path in paths.values():
+            path.parent.mkdir(parents=True, exist_ok=True)
+
+        options = db.SaveLayoutOptions()
+        options.add_cell(self.top.cell_index())
+        self.layout.write(str(paths["gds"]), options)
+
+        header = f"* {self.name}  schematic written by slicebias\n"
+        paths["spice"].write_text(header + self.full_netlist())
+
+        record = {"cell": self.name, "ports": list(self.ports),
+                  "marks": self.marks}
+        paths["marks"].write_text(json.dumps(record, indent=1) + "\n")
+        return paths
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout

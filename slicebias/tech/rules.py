@@ -1,0 +1,70 @@
+# ==========================================================================
+# rules.py  SKY130 periphery design rules in micrometres
+# ==========================================================================
+
+GRID = 0.005                     # x.1b
+
+# ---------------------------------------------------------------------------
+# Wells and diffusion
+# ---------------------------------------------------------------------------
+NWELL_WIDTH            = 0.84    # nwell.1
+NWELL_SPACE            = 1.27    # nwell.2a
+DIFF_WIDTH             = 0.15    # difftap.1
+DIFFTAP_SPACE          = 0.27    # difftap.3
+NWELL_ENCLOSE_PDIFF    = 0.18    # difftap.8
+NDIFF_NWELL_SPACE      = 0.34    # difftap.9
+NWELL_ENCLOSE_NTAP     = 0.18    # difftap.10
+PTAP_NWELL_SPACE       = 0.13    # difftap.11
+
+# ---------------------------------------------------------------------------
+# Implants
+# ---------------------------------------------------------------------------
+IMPLANT_WIDTH          = 0.38    # nsd.1, psd.1
+IMPLANT_SPACE          = 0.38    # nsd.2, psd.2
+IMPLANT_ENCLOSE_DIFF   = 0.125   # nsd.5a, psd.5a
+IMPLANT_ENCLOSE_TAP    = 0.125   # nsd.5b, psd.5b
+
+# ---------------------------------------------------------------------------
+# Local interconnect contact and li1
+# ---------------------------------------------------------------------------
+LICON_SIZE             = 0.17    # licon.1
+LICON_SPACE            = 0.17    # licon.2
+DIFF_ENCLOSE_LICON     = 0.06    # licon.5a, one pair of sides 0.06
+TAP_ENCLOSE_LICON      = 0.12    # licon.7
+LI_WIDTH               = 0.17    # li.1
+LI_SPACE               = 0.17    # li.3
+LI_ENCLOSE_LICON       = 0.08    # li.5
+LI_AREA                = 0.0561  # li.6
+
+# ---------------------------------------------------------------------------
+# mcon and met1
+# ---------------------------------------------------------------------------
+MCON_SIZE              = 0.17    # ct.1
+MCON_SPACE             = 0.19    # ct.2
+MET1_WIDTH             = 0.14    # m1.1
+MET1_SPACE             = 0.14    # m1.2
+MET1_ENCLOSE_MCON      = 0.06    # m1.5
+MET1_AREA              = 0.083   # m1.6
+
+# ---------------------------------------------------------------------------
+# via, met2, via2, met3
+# ---------------------------------------------------------------------------
+VIA1_SIZE              = 0.15    # via.1a
+VIA1_SPACE             = 0.17    # via.2
+MET1_ENCLOSE_VIA1      = 0.085   # via.5a
+MET2_WIDTH             = 0.14    # m2.1
+MET2_SPACE             = 0.14    # m2.2
+MET2_ENCLOSE_VIA1      = 0.085   # m2.5
+MET2_AREA              = 0.0676  # m2.6
+VIA2_SIZE              = 0.20    # via2.1a
+VIA2_SPACE             = 0.20    # via2.2
+MET2_ENCLOSE_VIA2      = 0.085   # via2.4a
+MET3_WIDTH             = 0.30    # m3.1
+MET3_SPACE             = 0.30    # m3.2
+MET3_ENCLOSE_VIA2      = 0.065   # m3.4
+MET3_AREA              = 0.24    # m3.6
+
+
+def snap(value):
+    """Round a coordinate to the manufacturing grid."""
+    return round(round(value / GRID) * GRID, 6)
