@@ -67,8 +67,8 @@ def _draw_ring(top, outer, implant, with_well):
         ring(top, spec, outer, RING_WIDTH)
     ring(top, implant, outer.grow(R.IMPLANT_ENCLOSE_TAP), RING_WIDTH + 2 * R.IMPLANT_ENCLOSE_TAP)
     if with_well:
-        ring(top, L.NWELL, outer.grow(R.NWELL_ENCLOSE_NTAP),
-             RING_WIDTH + 2 * R.NWELL_ENCLOSE_NTAP)
+        margin = max(R.NWELL_ENCLOSE_NTAP, R.NWELL_WIDTH / 2 - RING_WIDTH / 2 + R.GRID)
+        ring(top, L.NWELL, outer.grow(margin), RING_WIDTH + 2 * margin)
 
     inner = outer.grow(-RING_WIDTH)
     sides = [Box(outer.x1, inner.y1, inner.x1, inner.y2),

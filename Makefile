@@ -1,0 +1,69 @@
+# ==========================================================================
+# Makefile  build, sign-off and simulation targets
+# ==========================================================================
+
+CONFIG  ?= prim
+CORNERS ?=
+N       ?= 40
+PYTHON  ?= python3
+VENV    ?= .venv
+SIGNOFF ?= signoff
+
+# The package always runs from this tree, so a patched copy runs its own code.
+RUN  = PYTHONPATH=$(CURDIR) $(VENV)/bin/python
+PLAN = $(RUN) -m slicebias.cli plan
+TOML = signoff/$(CONFIG).toml
+
+.PHONY: venv gds drc lvs pex sim mc marks test clean
+
+# ---------------------------------------------------------------------------
+# Environment
+# ---------------------------------------------------------------------------
+venv: $(VENV)/.ready
+
+$(VENV)/.ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check 'klayout>=0.28' numpy pytest
+	touch $@
+
+# ---------------------------------------------------------------------------
+# Views
+# ---------------------------------------------------------------------------
+gds: venv
+	$(RUN) -m slicebias.cli build $(CONFIG)
+
+marks: gds
+	$(RUN) -m slicebias.cli check-marks \
+	  $$(for marks in build/marks/*.json; do \
+	       echo build/gds/$$(basename $$marks .json).gds $$marks; done)
+
+# ---------------------------------------------------------------------------
+# Sign-off groups
+# ---------------------------------------------------------------------------
+drc lvs pex: gds
+	$(SIGNOFF) run $(TOML) --only $@
+
+sim: gds
+	corners="$(CORNERS)"; \
+	[ -n "$$corners" ] || corners=$$($(PLAN) $(TOML) corners); \
+	for bench in $$($(PLAN) $(TOML) benches); do \
+	  for corner in $$corners; do \
+	    $(SIGNOFF) sim $(TOML) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+mc: gds
+	for bench in $$($(PLAN) $(TOML) mc); do \
+	  $(SIGNOFF) sim $(TOML) $$bench --samples $(N) || exit 1; \
+	done
+
+# ---------------------------------------------------------------------------
+# Tests
+# ---------------------------------------------------------------------------
+test: venv
+	$(RUN) -m pytest -q
+	$(MAKE) marks CONFIG=prim
+	$(SIGNOFF) run signoff/prim.toml
+
+clean:
+	rm -rf build spec

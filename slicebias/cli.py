@@ -1,0 +1,106 @@
+# ==========================================================================
+# cli.py  slicebias command line
+# ==========================================================================
+
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+
+def _build(args):
+    from slicebias.catalogue import CONFIGS, NOT_BUILT
+
+    if args.config in NOT_BUILT:
+        print(f"slicebias build {args.config}: not built yet: {NOT_BUILT[args.config]}",
+              file=sys.stderr)
+        return 1
+    if args.config not in CONFIGS:
+        print(f"slicebias build: unknown configuration {args.config!r}", file=sys.stderr)
+        return 2
+    for name, make in CONFIGS[args.config].items():
+        cell = make()
+        if cell.name != name:
+            print(f"slicebias build: catalogue entry {name} made cell {cell.name}",
+                  file=sys.stderr)
+            return 1
+        paths = cell.write(args.out)
+        print(f"{name}: {paths['gds']} {paths['spice']} {paths['marks']}")
+    return 0
+
+
+def read_config(path):
+    """The configuration merged with the files it includes."""
+    path = Path(path)
+    with path.open("rb") as handle:
+        data = tomllib.load(handle)
+    merged = {}
+    for included in _as_list(data.get("include")):
+        for key, value in read_config(included).items():
+            merged.setdefault(key, [] if isinstance(value, list) else value)
+            if isinstance(value, list):
+                merged[key] = merged[key] + value
+    for key, value in data.items():
+        if key == "include":
+            continue
+        if isinstance(value, list) and isinstance(merged.get(key), list):
+            merged[key] = merged[key] + value
+        else:
+            merged[key] = value
+    return merged
+
+
+def _as_list(value):
+    if value is None:
+        return []
+    return value if isinstance(value, list) else [value]
+
+
+def _plan(args):
+    config = read_config(args.config)
+    benches = [bench["name"] for bench in config.get("bench", [])]
+    if args.what == "corners":
+        print(" ".join(corner["name"] for corner in config.get("corner", [])))
+    elif args.what == "benches":
+        print(" ".join(benches))
+    elif args.what == "mc":
+        rows = [row for row in config.get("spec", []) if row.get("samples")]
+        if rows:
+            print(" ".join(sorted({row["figure"].split(".")[0] for row in rows})))
+        else:
+            print(f"note: {args.config} has no Monte Carlo row; every bench is sampled",
+                  file=sys.stderr)
+            print(" ".join(benches))
+    return 0
+
+
+def _marks(args):
+    from slicebias.verify import marks
+
+    return marks.main(args.files)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="slicebias")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    build = commands.add_parser("build", help="write GDS, netlists and marks of a configuration")
+    build.add_argument("config", help="prim or ptat")
+    build.add_argument("--out", default="build", help="output folder (default build)")
+    build.set_defaults(run=_build)
+
+    plan = commands.add_parser("plan", help="corners, benches or Monte Carlo benches of a configuration")
+    plan.add_argument("config", help="path of the configuration, such as signoff/prim.toml")
+    plan.add_argument("what", choices=["corners", "benches", "mc"])
+    plan.set_defaults(run=_plan)
+
+    check = commands.add_parser("check-marks", help="guard rings and dummies against the GDS")
+    check.add_argument("files", nargs="+", help="GDS and marks file pairs")
+    check.set_defaults(run=_marks)
+
+    args = parser.parse_args(argv)
+    return args.run(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
