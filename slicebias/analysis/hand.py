@@ -1,0 +1,393 @@
+# ==========================================================================
+# hand.py  hand analysis of delta-VBE and R1
+# ==========================================================================
+#
+# Temperatures are in degrees Celsius (argument temp_c) unless a name ends
+# in _kelvin. Currents are in amperes, voltages in volts, resistances in
+# ohms, strip widths and lengths in micrometres.
+
+import math
+from dataclasses import dataclass
+
+# ---------------------------------------------------------------------------
+# Physical constants (SI 2019, exact)
+# ---------------------------------------------------------------------------
+BOLTZMANN         = 1.380649e-23      # J/K
+ELEMENTARY_CHARGE = 1.602176634e-19   # C
+ZERO_CELSIUS      = 273.15            # K
+
+# ---------------------------------------------------------------------------
+# Kit PNP sky130_fd_pr__pnp_05v5_W0p68L0p68, tt
+# ---------------------------------------------------------------------------
+# $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice, model
+# sky130_fd_pr__pnp_05v5_W0p68L0p68_model; mismatch terms at zero,
+# sw_func_rdp = sw_nw_rs_mult = 1 as in parameters_res_nom.spice.
+PNP_IS     = 1.5075e-18 * 0.9284      # is * dkispp
+PNP_BF     = 19.35 * 0.95154          # bf * dkbfpp
+PNP_NF     = 1.028
+PNP_IKF    = 3.3057e-5
+PNP_ISE    = 9.4936e-17
+PNP_NE     = 1.6444
+PNP_VAR    = 4.3
+PNP_RE     = 219.0
+PNP_RB     = 316.21
+PNP_XTI    = 1.1
+PNP_XTB    = 2.2132
+PNP_EG     = 1.2
+PNP_TIKF1  = -3.7823e-3
+PNP_TNF1   = 1.972e-6
+PNP_TNF2   = -8.8e-7
+PNP_TNOM_C = 30.0                     # tref
+
+# ---------------------------------------------------------------------------
+# Kit resistor sky130_fd_pr__res_high_po
+# ---------------------------------------------------------------------------
+# $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
+HEAD_SHEET      = 345.8312            # rhead_ps, ohm um, no tc
+HEAD_WIDTH_ADD  = 0.1558              # rhead w = weff + 0.1558
+BODY_LENGTH_ADD = 0.247               # leff = l + 0.247
+BODY_WIDTH_BIAS = -0.001              # rbody_dw without sw_polycd
+NARROW_SLOPE    = 0.0672              # weff loss below w = 0.69
+NARROW_WIDTH    = 0.69
+BODY_TC1        = 0.514e-3            # tc1sky130_fd_pr__res_generic_pobody
+BODY_TC2        = 0.122e-5            # tc2sky130_fd_pr__res_generic_pobody
+BODY_TNOM_C     = 30.0                # rbody_model tnom
+
+# continuous/parameters_res_{nom,high,low}.spice:
+# sw_sky130_fd_pr__res_high_po_rs and sw_poly_head_res
+RES_CORNERS = {
+    "nom":  (325.0, 1.0),
+    "high": (370.0, 1.125),
+    "low":  (277.0, 0.875),
+}
+
+# continuous/parameters_fet_{tt,ff,ss,sf,fs}.spice: sw_polycd in metres
+POLY_CD = {
+    "tt":  0.0,
+    "ff": -5.5e-9,
+    "ss":  5.5e-9,
+    "sf":  0.0,
+    "fs":  0.0,
+}
+
+# sky130.lib.spice: which fet and res parameter files each section loads
+KIT_CORNERS = {
+    "tt": ("tt", "nom"),
+    "ff": ("ff", "nom"),
+    "ss": ("ss", "nom"),
+    "sf": ("sf", "nom"),
+    "fs": ("fs", "nom"),
+    "ll": ("tt", "low"),
+    "hh": ("tt", "high"),
+    "hl": ("tt", "high"),
+    "lh": ("tt", "low"),
+}
+
+# ---------------------------------------------------------------------------
+# Design defaults
+# ---------------------------------------------------------------------------
+DESIGN_CURRENT = 4.87e-6
+DESIGN_RATIO   = 8
+DESIGN_STRIPS  = 8
+
+
+# ===========================================================================
+# Ideal delta-VBE
+# ===========================================================================
+
+def kelvin(temp_c):
+    temp_k = temp_c + ZERO_CELSIUS
+    check_kelvin(temp_k)
+    return temp_k
+
+
+def check_kelvin(temp_k):
+    if not temp_k > 0.0:
+        raise ValueError(f"absolute temperature must be above 0 K, got {temp_k} K")
+
+
+def check_ratio(ratio):
+    if not ratio > 1.0:
+        raise ValueError(f"emitter ratio N must be greater than 1, got {ratio}")
+
+
+def check_positive(name, value):
+    if not value > 0.0:
+        raise ValueError(f"{name} must be positive, got {value}")
+
+
+def thermal_voltage_kelvin(temp_k):
+    check_kelvin(temp_k)
+    return BOLTZMANN * temp_k / ELEMENTARY_CHARGE
+
+
+def thermal_voltage_celsius(temp_c):
+    return thermal_voltage_kelvin(kelvin(temp_c))
+
+
+def delta_vbe_ideal_kelvin(temp_k, ratio=DESIGN_RATIO):
+    check_ratio(ratio)
+    return thermal_voltage_kelvin(temp_k) * math.log(ratio)
+
+
+def delta_vbe_ideal_celsius(temp_c, ratio=DESIGN_RATIO):
+    return delta_vbe_ideal_kelvin(kelvin(temp_c), ratio)
+
+
+# ===========================================================================
+# Kit PNP, diode connected
+# ===========================================================================
+
+@dataclass(frozen=True)
+class PnpAtTemperature:
+    thermal_voltage: float
+    emission:        float
+    saturation:      float
+    leakage:         float
+    beta:            float
+    knee:            float
+
+
+@dataclass(frozen=True)
+class PnpOperatingPoint:
+    emitter_voltage:   float
+    junction_voltage:  float
+    emitter_current:   float
+    collector_current: float
+    base_current:      float
+    high_injection:    float
+    early:             float
+
+
+def pnp_at_temperature(temp_c):
+    """Gummel-Poon parameters of the kit PNP scaled the way ngspice does (tlev 0)."""
+    temp_k = kelvin(temp_c)
+    tnom_k = PNP_TNOM_C + ZERO_CELSIUS
+    delta = temp_k - tnom_k
+    vt = thermal_voltage_kelvin(temp_k)
+
+    # saturation currents
+    log_ratio = math.log(temp_k / tnom_k)
+    factor_log = (temp_k / tnom_k - 1.0) * PNP_EG / vt + PNP_XTI * log_ratio
+    beta_factor = math.exp(PNP_XTB * log_ratio)
+
+    return PnpAtTemperature(
+        thermal_voltage = vt,
+        emission        = PNP_NF * (1.0 + PNP_TNF1 * delta + PNP_TNF2 * delta * delta),
+        saturation      = PNP_IS * math.exp(factor_log),
+        leakage         = PNP_ISE * math.exp(factor_log / PNP_NE) / beta_factor,
+        beta            = PNP_BF * beta_factor,
+        knee            = PNP_IKF * (1.0 + PNP_TIKF1 * delta),
+    )
+
+
+def pnp_operating_point(current, temp_c):
+    """Emitter node of one kit PNP fed `current` (A), base and collector grounded.
+
+    The collector drop (Ic RC, about 2.5 mV) forward biases the internal
+    base-collector junction so little that its currents and the forward Early
+    term are left out; they move delta-VBE by well under 0.1 mV.
+    """
+    check_positive("emitter current", current)
+    pnp = pnp_at_temperature(temp_c)
+    vtn = pnp.emission * pnp.thermal_voltage
+
+    def branches(exponent):
+        vbe = exponent * vtn
+        forward = pnp.saturation * math.expm1(exponent)
+        recombination = pnp.leakage * math.expm1(vbe / (PNP_NE * pnp.thermal_voltage))
+        early = 1.0 / (1.0 - vbe / PNP_VAR)
+        high_injection = 0.5 * (1.0 + math.sqrt(1.0 + 4.0 * forward / pnp.knee))
+        collector = forward / (early * high_injection)
+        base = forward / pnp.beta + recombination
+        return vbe, collector, base, early, high_injection
+
+    # bisect on vbe / (nf VT)
+    low, high = 0.0, 600.0
+    vbe, collector, base, _, _ = branches(high)
+    if collector + base < current:
+        raise ValueError(f"no PNP operating point for {current} A at {temp_c} C")
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        _, collector, base, _, _ = branches(middle)
+        if collector + base > current:
+            high = middle
+        else:
+            low = middle
+    vbe, collector, base, early, high_injection = branches(0.5 * (low + high))
+
+    return PnpOperatingPoint(
+        emitter_voltage   = vbe + current * PNP_RE + base * PNP_RB,
+        junction_voltage  = vbe,
+        emitter_current   = current,
+        collector_current = collector,
+        base_current      = base,
+        high_injection    = high_injection,
+        early             = early,
+    )
+
+
+# ===========================================================================
+# Corrected delta-VBE
+# ===========================================================================
+
+@dataclass(frozen=True)
+class DeltaVbeTerms:
+    ideal:          float
+    emission:       float
+    collector:      float
+    high_injection: float
+    early:          float
+    series:         float
+
+    @property
+    def total(self):
+        return (self.ideal + self.emission + self.collector
+                + self.high_injection + self.early + self.series)
+
+
+def delta_vbe_terms(temp_c, current=5e-6, ratio=DESIGN_RATIO):
+    """Split of VE(1 unit at I) - VE(N units sharing I) into its causes.
+
+    ideal           VT ln N
+    emission        (nf - 1) VT ln N
+    collector       nf VT ln(alpha_1 / alpha_N), base current share
+    high_injection  nf VT ln(qb_1 / qb_N) from IKF, nkf = 0.5
+    early           nf VT ln(q1_1 / q1_N) from VAR
+    series          RE and RB drops
+    """
+    check_ratio(ratio)
+    single = pnp_operating_point(current, temp_c)
+    shared = pnp_operating_point(current / ratio, temp_c)
+    pnp = pnp_at_temperature(temp_c)
+    vt = pnp.thermal_voltage
+    vtn = pnp.emission * vt
+
+    alpha_single = single.collector_current / single.emitter_current
+    alpha_shared = shared.collector_current / shared.emitter_current
+    series_single = single.emitter_voltage - single.junction_voltage
+    series_shared = shared.emitter_voltage - shared.junction_voltage
+
+    return DeltaVbeTerms(
+        ideal          = vt * math.log(ratio),
+        emission       = (pnp.emission - 1.0) * vt * math.log(ratio),
+        collector      = vtn * math.log(alpha_single / alpha_shared),
+        high_injection = vtn * math.log(single.high_injection / shared.high_injection),
+        early          = vtn * math.log(single.early / shared.early),
+        series         = series_single - series_shared,
+    )
+
+
+def delta_vbe(temp_c, current=5e-6, ratio=DESIGN_RATIO):
+    """VE(1 unit at current) - VE(ratio units in parallel at current), volts."""
+    check_ratio(ratio)
+    single = pnp_operating_point(current, temp_c)
+    shared = pnp_operating_point(current / ratio, temp_c)
+    return single.emitter_voltage - shared.emitter_voltage
+
+
+def delta_vbe_slope(temp_c, current=5e-6, ratio=DESIGN_RATIO):
+    """d(delta-VBE)/dI at equal side currents, V/A."""
+    check_positive("current", current)
+    step = 1e-3 * current
+    upper = delta_vbe(temp_c, current + step, ratio)
+    lower = delta_vbe(temp_c, current - step, ratio)
+    return (upper - lower) / (2.0 * step)
+
+
+# ===========================================================================
+# R1 in res_high_po strips
+# ===========================================================================
+
+def corner_parameters(corner):
+    """(body sheet ohm/sq, head factor, width shift um) for a kit lib section."""
+    if corner not in KIT_CORNERS:
+        raise ValueError(f"unknown corner {corner!r}, expected one of {sorted(KIT_CORNERS)}")
+    fet, res = KIT_CORNERS[corner]
+    sheet, head_factor = RES_CORNERS[res]
+    return sheet, head_factor, 2e6 * POLY_CD[fet]
+
+
+def res_high_po_effective_width(width, corner="tt"):
+    # The kit also adds 2*sw_polycd in metres to this width in micrometres;
+    # that is 1e-8 of the width and is left out.
+    check_positive("strip width", width)
+    _, _, shift = corner_parameters(corner)
+    return width + BODY_WIDTH_BIAS + shift - NARROW_SLOPE * max(NARROW_WIDTH - width, 0.0)
+
+
+def res_high_po_head(width, corner="tt"):
+    _, head_factor, _ = corner_parameters(corner)
+    weff = res_high_po_effective_width(width, corner)
+    return HEAD_SHEET * head_factor / (weff + HEAD_WIDTH_ADD)
+
+
+def res_high_po_sheet(temp_c, corner="tt"):
+    sheet, _, _ = corner_parameters(corner)
+    delta = kelvin(temp_c) - (BODY_TNOM_C + ZERO_CELSIUS)
+    return sheet * (1.0 + BODY_TC1 * delta + BODY_TC2 * delta * delta)
+
+
+def res_high_po_body(width, length, temp_c, corner="tt"):
+    check_positive("strip length", length)
+    weff = res_high_po_effective_width(width, corner)
+    return res_high_po_sheet(temp_c, corner) * (length + BODY_LENGTH_ADD) / weff
+
+
+def res_high_po(width, length, temp_c=27.0, corner="tt"):
+    """One sky130_fd_pr__res_high_po strip with its head, ohms."""
+    return res_high_po_head(width, corner) + res_high_po_body(width, length, temp_c, corner)
+
+
+def r1_resistance(width, length, temp_c=27.0, strips=DESIGN_STRIPS, corner="tt"):
+    """R1 built from `strips` equal strips in series, ohms."""
+    check_positive("strip count", strips)
+    return strips * res_high_po(width, length, temp_c, corner)
+
+
+def r1_for_current(current=DESIGN_CURRENT, temp_c=27.0, ratio=DESIGN_RATIO):
+    """R1 that sets the loop current: R1 = delta-VBE(I) / I, ohms."""
+    return delta_vbe(temp_c, current, ratio) / current
+
+
+def r1_strip_length(width, current=DESIGN_CURRENT, temp_c=27.0,
+                    strips=DESIGN_STRIPS, ratio=DESIGN_RATIO, corner="tt"):
+    """Drawn length (um) of each of `strips` series strips for the target current."""
+    check_positive("strip count", strips)
+    per_strip = r1_for_current(current, temp_c, ratio) / strips
+    body = per_strip - res_high_po_head(width, corner)
+    weff = res_high_po_effective_width(width, corner)
+    length = body * weff / res_high_po_sheet(temp_c, corner) - BODY_LENGTH_ADD
+    if length <= 0.0:
+        raise ValueError(f"{per_strip:.1f} ohm per strip is below what a {width} um strip can give")
+    return length
+
+
+def output_current(width, length, temp_c=27.0, strips=DESIGN_STRIPS,
+                   ratio=DESIGN_RATIO, corner="tt"):
+    """Loop current (A) solving I R1(T) = delta-VBE(T, I)."""
+    resistance = r1_resistance(width, length, temp_c, strips, corner)
+
+    def excess(current):
+        return current * resistance - delta_vbe(temp_c, current, ratio)
+
+    # bracket then bisect
+    low = 1e-12
+    high = 2.0 * delta_vbe_ideal_celsius(temp_c, ratio) / resistance
+    while excess(high) < 0.0:
+        low, high = high, 2.0 * high
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if excess(middle) > 0.0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def output_current_ratio(width, length, cold_c=-40.0, hot_c=125.0,
+                         strips=DESIGN_STRIPS, ratio=DESIGN_RATIO, corner="tt"):
+    """I(hot) / I(cold) for a given R1 geometry."""
+    hot = output_current(width, length, hot_c, strips, ratio, corner)
+    cold = output_current(width, length, cold_c, strips, ratio, corner)
+    return hot / cold
