@@ -166,7 +166,7 @@ def pnp_at_temperature(temp_c):
     delta = temp_k - tnom_k
     vt = thermal_voltage_kelvin(temp_k)
 
-    # saturation currents
+    # temperature factors
     log_ratio = math.log(temp_k / tnom_k)
     factor_log = (temp_k / tnom_k - 1.0) * PNP_EG / vt + PNP_XTI * log_ratio
     beta_factor = math.exp(PNP_XTB * log_ratio)
@@ -365,7 +365,10 @@ def r1_strip_length(width, current=DESIGN_CURRENT, temp_c=27.0,
 
 def output_current(width, length, temp_c=27.0, strips=DESIGN_STRIPS,
                    ratio=DESIGN_RATIO, corner="tt"):
-    """Loop current (A) solving I R1(T) = delta-VBE(T, I)."""
+    """Loop current (A) solving I R1(T) = delta-VBE(T, I).
+
+    The corner moves R1 only; the PNP keeps its tt parameters.
+    """
     resistance = r1_resistance(width, length, temp_c, strips, corner)
 
     def excess(current):

@@ -158,10 +158,9 @@ def _check_guard_ring(flat, mark, result):
     inner = flat.box(boxes["inner"])
     outer = flat.box(boxes["outer"])
     slack = flat.units(TOLERANCE)
-    if not inner.enlarged(-slack, -slack).contains(target.p1) or \
-       not inner.enlarged(-slack, -slack).contains(target.p2):
+    if not target.inside(inner.enlarged(-slack, -slack)):
         return result.fail("inner box does not clear the target by the tolerance")
-    if not outer.contains(inner.p1) or not outer.contains(inner.p2) or outer == inner:
+    if not inner.inside(outer) or inner == outer:
         return result.fail("outer box does not enclose the inner box")
 
     # only shapes inside the annulus count

@@ -1,0 +1,264 @@
+# ==========================================================================
+# test_hand.py  hand analysis against the kit in ngspice
+# ==========================================================================
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from slicebias.analysis import hand
+
+TEMPERATURES = (-40.0, 27.0, 125.0)
+SIDE_CURRENT = 5e-6
+SLOPE_POINTS = (4.5e-6, 5.5e-6)
+RATIO        = 8
+STRIP_WIDTH  = 0.35
+STRIP_LENGTH = 10.0
+
+TOL_IDEAL    = 1e-9
+TOL_MODEL    = 0.02
+TOL_SLOPE    = 0.05
+SLOPE_TARGET = 0.83e-3 / 1e-6         # V/A
+
+PNP = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
+RES = "sky130_fd_pr__res_high_po"
+
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+def check_close(value, reference, tolerance, what="value"):
+    miss = abs(value - reference) / abs(reference)
+    assert miss <= tolerance, (
+        f"{what}: {value:.6g} against {reference:.6g} is {100 * miss:.3f}% off, "
+        f"limit {100 * tolerance:.3f}%")
+
+
+def parse_records(text):
+    """{(kind, key): value} from 'HAND kind key value' lines of ngspice output."""
+    records = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "HAND":
+            continue
+        if len(fields) != 4:
+            raise ValueError(f"malformed ngspice record: {line!r}")
+        try:
+            value = float(fields[3])
+        except ValueError:
+            raise ValueError(f"no number in ngspice record: {line!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"non-finite number in ngspice record: {line!r}")
+        records[(fields[1], fields[2])] = value
+    if not records:
+        raise ValueError("no HAND records in ngspice output")
+    return records
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    return Path(root) / "sky130A" / "libs.tech" / "combined"
+
+
+def spice_number(value):
+    return f"{value:.6g}"
+
+
+def kit_deck():
+    lines = [
+        "* hand analysis check",
+        f".lib {kit_root() / 'sky130.lib.spice'} tt",
+        f"I1 0 e1 {spice_number(SIDE_CURRENT)}",
+        f"IN 0 en {spice_number(SIDE_CURRENT)}",
+        f"X1 0 0 e1 {PNP}",
+    ]
+    # N separate instances as in the drawn array, never m= on the kit subcircuit
+    lines += [f"XN{index} 0 0 en {PNP}" for index in range(1, RATIO + 1)]
+    lines += [
+        "IR 0 r 1u",
+        f"XR r 0 0 {RES} w={STRIP_WIDTH} l={STRIP_LENGTH}",
+        ".control",
+        "set num_threads=1",
+        "foreach t " + " ".join(f"{t:g}" for t in TEMPERATURES),
+        "  set temp = $t",
+        "  op",
+        "  let dv = v(e1) - v(en)",
+        "  let rr = v(r) / 1u",
+        '  echo "HAND dvbe $t $&dv"',
+        '  echo "HAND res $t $&rr"',
+        "end",
+        "set temp = 27",
+        "foreach i " + " ".join(spice_number(i) for i in SLOPE_POINTS),
+        "  alter I1 dc = $i",
+        "  alter IN dc = $i",
+        "  op",
+        "  let dv = v(e1) - v(en)",
+        '  echo "HAND point $i $&dv"',
+        "end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_kit_deck(folder):
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise RuntimeError("ngspice not found on PATH")
+
+    # kit settings file, read from the working folder
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / "hand.cir").write_text(kit_deck())
+
+    result = subprocess.run([ngspice, "-b", "hand.cir"], cwd=folder, capture_output=True,
+                            text=True, timeout=180)
+    (folder / "hand.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode}:\n{result.stderr[-2000:]}")
+
+    records = parse_records(result.stdout)
+    wanted = [("dvbe", f"{t:g}") for t in TEMPERATURES]
+    wanted += [("res", f"{t:g}") for t in TEMPERATURES]
+    wanted += [("point", spice_number(i)) for i in SLOPE_POINTS]
+    missing = [key for key in wanted if key not in records]
+    if missing:
+        raise ValueError(f"ngspice output lacks {missing}")
+    return records
+
+
+@pytest.fixture(scope="module")
+def kit_run(tmp_path_factory):
+    try:
+        return run_kit_deck(tmp_path_factory.mktemp("ngspice"))
+    except (OSError, RuntimeError, ValueError, subprocess.SubprocessError) as error:
+        return error
+
+
+def records_of(kit_run):
+    # Fail inside the test body; a failure raised in a fixture reports as an error.
+    if isinstance(kit_run, Exception):
+        pytest.fail(f"ngspice run failed: {kit_run}")
+    return kit_run
+
+
+# ---------------------------------------------------------------------------
+# Ideal delta-VBE
+# ---------------------------------------------------------------------------
+def test_ideal_delta_vbe_at_300k():
+    expected = 1.380649e-23 * 300.15 / 1.602176634e-19 * math.log(8)
+    check_close(hand.delta_vbe_ideal_kelvin(300.15, 8), expected, TOL_IDEAL, "ideal, K")
+    check_close(hand.delta_vbe_ideal_celsius(27.0, 8), expected, TOL_IDEAL, "ideal, C")
+
+
+@pytest.mark.parametrize("call", [
+    lambda: hand.delta_vbe_ideal_kelvin(0.0, 8),
+    lambda: hand.delta_vbe_ideal_kelvin(-5.0, 8),
+    lambda: hand.delta_vbe_ideal_celsius(-273.15, 8),
+    lambda: hand.delta_vbe(-300.0),
+    lambda: hand.res_high_po(STRIP_WIDTH, STRIP_LENGTH, -273.15),
+])
+def test_temperature_at_or_below_zero_kelvin_rejected(call):
+    with pytest.raises(ValueError, match="above 0 K"):
+        call()
+
+
+@pytest.mark.parametrize("ratio", [1, 1.0, 0.5, 0, -8])
+def test_ratio_of_one_or_less_rejected(ratio):
+    with pytest.raises(ValueError, match="greater than 1"):
+        hand.delta_vbe_ideal_celsius(27.0, ratio)
+    with pytest.raises(ValueError, match="greater than 1"):
+        hand.delta_vbe(27.0, SIDE_CURRENT, ratio)
+
+
+# ---------------------------------------------------------------------------
+# Against the kit
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("temp_c", TEMPERATURES)
+def test_delta_vbe_against_kit(kit_run, temp_c):
+    kit = records_of(kit_run)
+    simulated = kit[("dvbe", f"{temp_c:g}")]
+    check_close(hand.delta_vbe(temp_c, SIDE_CURRENT, RATIO), simulated, TOL_MODEL,
+                f"delta-VBE at {temp_c:g} C")
+
+
+def test_delta_vbe_slope(kit_run):
+    kit = records_of(kit_run)
+    slope = hand.delta_vbe_slope(27.0, SIDE_CURRENT, RATIO)
+    low, high = SLOPE_POINTS
+    simulated = (kit[("point", spice_number(high))] - kit[("point", spice_number(low))]) / (high - low)
+    check_close(slope, SLOPE_TARGET, TOL_SLOPE, "slope against 0.83 mV/uA")
+    check_close(slope, simulated, TOL_SLOPE, "slope against ngspice")
+
+
+@pytest.mark.parametrize("temp_c", TEMPERATURES)
+def test_strip_against_kit(kit_run, temp_c):
+    kit = records_of(kit_run)
+    simulated = kit[("res", f"{temp_c:g}")]
+    check_close(hand.res_high_po(STRIP_WIDTH, STRIP_LENGTH, temp_c), simulated, TOL_MODEL,
+                f"res_high_po {STRIP_LENGTH:g} x {STRIP_WIDTH:g} at {temp_c:g} C")
+
+
+def test_constants_match_kit_files():
+    bjt = (kit_root() / "continuous" / "models_bjt.spice").read_text()
+    start = bjt.index(f".model {PNP}_model")
+    model = bjt[start:bjt.index(".ends", start)]
+    resistors = (kit_root() / "continuous" / "models_resistors.spice").read_text()
+
+    def number(text, name):
+        found = re.search(rf"[\s+]{name}\s*=\s*'?\{{?([-+0-9.eE]+)", text)
+        assert found, f"{name} not found in the kit model"
+        return float(found.group(1))
+
+    for name, value in [("nf", hand.PNP_NF), ("ikf", hand.PNP_IKF), ("re", hand.PNP_RE),
+                        ("rb", hand.PNP_RB), ("eg", hand.PNP_EG), ("xtb", hand.PNP_XTB),
+                        ("tikf1", hand.PNP_TIKF1), ("tnf1", hand.PNP_TNF1),
+                        ("tnf2", hand.PNP_TNF2), ("tref", hand.PNP_TNOM_C)]:
+        assert number(model, name) == pytest.approx(value), name
+    assert number(resistors, "rhead_ps") == pytest.approx(hand.HEAD_SHEET)
+    assert number(resistors, "tc1sky130_fd_pr__res_generic_pobody") == pytest.approx(hand.BODY_TC1)
+    assert number(resistors, "tc2sky130_fd_pr__res_generic_pobody") == pytest.approx(hand.BODY_TC2)
+
+
+# ---------------------------------------------------------------------------
+# R1 and loop current
+# ---------------------------------------------------------------------------
+def test_r1_strip_length_gives_design_current():
+    length = hand.r1_strip_length(1.0)
+    check_close(hand.output_current(1.0, length, 27.0), hand.DESIGN_CURRENT, 1e-6, "I_out at 27 C")
+    assert 1.0 < hand.output_current_ratio(1.0, length) < 3.0
+
+
+# ---------------------------------------------------------------------------
+# The checks themselves
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("tolerance", [TOL_IDEAL, TOL_MODEL, TOL_SLOPE])
+def test_value_just_past_tolerance_rejected(tolerance):
+    reference = 60.2e-3
+    check_close(reference * (1 + 0.95 * tolerance), reference, tolerance)
+    with pytest.raises(AssertionError):
+        check_close(reference * (1 + 1.05 * tolerance), reference, tolerance)
+    with pytest.raises(AssertionError):
+        check_close(reference * (1 - 1.05 * tolerance), reference, tolerance)
+
+
+def test_two_point_one_percent_off_rejected():
+    with pytest.raises(AssertionError):
+        check_close(1.021 * 10.91e3, 10.91e3, TOL_MODEL)
+
+
+@pytest.mark.parametrize("text", [
+    "Error: no such vector dv\n",
+    "HAND dvbe 27 $&dv\n",
+    "HAND dvbe 27 garbage\n",
+    "HAND dvbe 27\n",
+])
+def test_garbled_ngspice_output_rejected(text):
+    with pytest.raises(ValueError):
+        parse_records(text)
