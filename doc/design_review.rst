@@ -137,7 +137,7 @@ that does not exist yet is marked as not built yet.
        runs are added and kept in the README, against a budget of 45 minutes
        (section 8).
      - CI time measured under ``taskset -c 0,1`` and written in the README
-       (see README, section on CI time).
+       (the README, section 5).
 
 
 2. Smaller points

@@ -120,3 +120,10 @@ def test_catalogue_matches_prim_configuration():
 def test_configuration_reader_fails_on_missing_file(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_config(tmp_path / "nokit.toml")
+
+
+def test_strap_runs_break_at_the_centre_unit():
+    from slicebias.prim.pnp import _runs
+    assert _runs([1, 2, 3], skip=2) == [(1, 1), (3, 3)]
+    assert _runs([0, 1, 3, 4], skip=2) == [(0, 1), (3, 4)]
+    assert _runs([0, 1, 2]) == [(0, 2)]

@@ -1,13 +1,23 @@
 * dvbe.sp  delta-VBE of the 8:1 PNP array at 5 uA per side
 * ==========================================================================
+* The array is measured inside each of its guard rings, base and collector
+* grounded. The nwell ring's own well goes to a 3.3 V supply.
 
-Xdut e0 e1 0 0 pnp_array_r8_c3x3_psub
-I0 0 e0 5u
-I1 0 e1 5u
+Vdd vdd 0 3.3
+
+Xpsub e0p e1p 0 0 pnp_array_r8_c3x3_psub
+I0p 0 e0p 5u
+I1p 0 e1p 5u
+
+Xnwell e0n e1n 0 0 vdd pnp_array_r8_c3x3_nwell
+I0n 0 e0n 5u
+I1n 0 e1n 5u
 
 .control
 op
-let dvbe_mv = (v(e1) - v(e0)) * 1000
-echo "dvbe = $&dvbe_mv"
+let psub_mv  = (v(e1p) - v(e0p)) * 1000
+let nwell_mv = (v(e1n) - v(e0n)) * 1000
+echo "dvbe = $&psub_mv"
+echo "dvbe = $&nwell_mv"
 .endc
 .end

@@ -2,8 +2,10 @@
 # pnp.py  common-centroid array of vertical PNP units
 # ==========================================================================
 
+import klayout.db as db
+
 from slicebias.cell import Cell, new_layout
-from slicebias.draw.shapes import Box, centred, rect, ring, contact_array, via_stack, pin
+from slicebias.draw.shapes import Box, centred, dbu_box, rect, ring, contact_array, via_stack, pin
 from slicebias.netlist.spice import Device, subckt
 from slicebias.tech import layers as L
 from slicebias.tech import rules as R
@@ -119,8 +121,6 @@ def pnp_array(ratio=8, pattern="centroid3x3", dummies=True):
     for (i, j) in grid:
         cx, cy = centre_of(i, j)
         emitter_implants.append(centred(cx, cy, EMITTER + EMITTER_GAP))
-    import klayout.db as db
-    from slicebias.draw.shapes import dbu_box
     nsdm = db.Region(dbu_box(implant))
     for b in emitter_implants:
         nsdm -= db.Region(dbu_box(b))
@@ -211,17 +211,15 @@ def pnp_array(ratio=8, pattern="centroid3x3", dummies=True):
 
 
 def _runs(indices, skip=None):
-    """Consecutive runs of column indices, broken at `skip`."""
-    runs, current = [], []
+    """Runs of consecutive column indices, broken at `skip`."""
+    runs = []
     for index in indices:
         if index == skip:
             continue
-        if current and (index != current[-1] + 1 or (skip is not None and current[-1] < skip < index)):
-            runs.append((current[0], current[-1]))
-            current = []
-        current.append(index)
-    if current:
-        runs.append((current[0], current[-1]))
+        if runs and index == runs[-1][1] + 1:
+            runs[-1] = (runs[-1][0], index)
+        else:
+            runs.append((index, index))
     return runs
 
 
