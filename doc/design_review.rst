@@ -136,8 +136,8 @@ that does not exist yet is marked as not built yet.
      - The time of ``.ci/run`` under ``taskset -c 0,1`` is measured whenever
        runs are added and kept in the README, against a budget of 45 minutes
        (section 8).
-     - CI time measured under ``taskset -c 0,1`` and written in the README
-       (the README, section 5).
+     - CI time measured under ``taskset -c 0,1`` on a clean clone and written
+       in the README, section 5.
 
 
 2. Smaller points
