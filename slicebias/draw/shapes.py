@@ -121,9 +121,16 @@ def contact_array(cell, kind, area, margin):
     return cuts
 
 
-def contact_row(cell, kind, area, margin):
-    """Cut array along the long side of a narrow strip."""
-    return contact_array(cell, kind, area, margin)
+def ring_cuts(cell, outer, width):
+    """licon and mcon rows along the four sides of a tap ring."""
+    inner = outer.grow(-width)
+    sides = [Box(outer.x1, inner.y1, inner.x1, inner.y2),
+             Box(inner.x2, inner.y1, outer.x2, inner.y2),
+             Box(outer.x1, outer.y1, outer.x2, inner.y1),
+             Box(outer.x1, inner.y2, outer.x2, outer.y2)]
+    for side in sides:
+        contact_array(cell, "licon", side, R.TAP_ENCLOSE_LICON)
+        contact_array(cell, "mcon", side, R.MET1_ENCLOSE_MCON)
 
 
 def via_stack(cell, area, bottom, top):

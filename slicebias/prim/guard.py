@@ -5,7 +5,7 @@
 import klayout.db as db
 
 from slicebias.cell import Cell, new_layout
-from slicebias.draw.shapes import PIN_LAYERS, Box, rect, ring, contact_array, pin
+from slicebias.draw.shapes import PIN_LAYERS, Box, ring, ring_cuts, pin
 from slicebias.netlist.spice import Device, subckt
 from slicebias.tech import layers as L
 from slicebias.tech import rules as R
@@ -69,15 +69,7 @@ def _draw_ring(top, outer, implant, with_well):
     if with_well:
         margin = max(R.NWELL_ENCLOSE_NTAP, R.NWELL_WIDTH / 2 - RING_WIDTH / 2 + R.GRID)
         ring(top, L.NWELL, outer.grow(margin), RING_WIDTH + 2 * margin)
-
-    inner = outer.grow(-RING_WIDTH)
-    sides = [Box(outer.x1, inner.y1, inner.x1, inner.y2),
-             Box(inner.x2, inner.y1, outer.x2, inner.y2),
-             Box(outer.x1, outer.y1, outer.x2, inner.y1),
-             Box(outer.x1, inner.y2, outer.x2, outer.y2)]
-    for side in sides:
-        contact_array(top, "licon", side, R.TAP_ENCLOSE_LICON)
-        contact_array(top, "mcon", side, R.MET1_ENCLOSE_MCON)
+    ring_cuts(top, outer, RING_WIDTH)
 
 
 def _lift_pins(source, target):

@@ -5,7 +5,8 @@
 import klayout.db as db
 
 from slicebias.cell import Cell, new_layout
-from slicebias.draw.shapes import Box, centred, dbu_box, rect, ring, contact_array, via_stack, pin
+from slicebias.draw.shapes import (Box, centred, dbu_box, rect, ring, ring_cuts, contact_array,
+                                   via_stack, pin)
 from slicebias.netlist.spice import Device, subckt
 from slicebias.tech import layers as L
 from slicebias.tech import rules as R
@@ -172,7 +173,7 @@ def pnp_array(ratio=8, pattern="centroid3x3", dummies=True):
     outer_implant = collector.grow(R.IMPLANT_ENCLOSE_TAP)
     psdm = db.Region(dbu_box(outer_implant)) - db.Region(dbu_box(implant))
     top.shapes(layout.layer(*L.PSDM)).insert(psdm)
-    _ring_cuts(top, collector, COLLECTOR_TAP)
+    ring_cuts(top, collector, COLLECTOR_TAP)
     marks.append({"name": "collector_taps", "kind": "collector", "box": collector.as_list()})
 
     # ports: e1 escapes left on met3, e0 right on met2
@@ -222,14 +223,3 @@ def _runs(indices, skip=None):
             runs.append((index, index))
     return runs
 
-
-def _ring_cuts(cell, outer, width):
-    """licon and mcon rows along the four sides of a tap ring."""
-    inner = outer.grow(-width)
-    sides = [Box(outer.x1, inner.y1, inner.x1, inner.y2),
-             Box(inner.x2, inner.y1, outer.x2, inner.y2),
-             Box(outer.x1, outer.y1, outer.x2, inner.y1),
-             Box(outer.x1, inner.y2, outer.x2, outer.y2)]
-    for side in sides:
-        contact_array(cell, "licon", side, R.TAP_ENCLOSE_LICON)
-        contact_array(cell, "mcon", side, R.MET1_ENCLOSE_MCON)
