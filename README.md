@@ -75,4 +75,4 @@ The time of `.ci/run` on a clean clone under `taskset -c 0,1`, against a budget 
 
 | Change | Time |
 |---|---|
-| PNP array and guard ring | 32 s, virtual environment created from PyPI in the run |
+| PNP array and guard ring | 27 s, virtual environment created from PyPI in the run |
