@@ -31,23 +31,22 @@ def _build(args):
 
 def read_config(path):
     """The configuration merged with the files it includes."""
-    path = Path(path)
-    with path.open("rb") as handle:
+    with Path(path).open("rb") as handle:
         data = tomllib.load(handle)
     merged = {}
-    for included in _as_list(data.get("include")):
-        for key, value in read_config(included).items():
-            merged.setdefault(key, [] if isinstance(value, list) else value)
-            if isinstance(value, list):
-                merged[key] = merged[key] + value
-    for key, value in data.items():
-        if key == "include":
-            continue
-        if isinstance(value, list) and isinstance(merged.get(key), list):
-            merged[key] = merged[key] + value
-        else:
-            merged[key] = value
+    for included in _as_list(data.pop("include", None)):
+        _merge(merged, read_config(included))
+    _merge(merged, data)
     return merged
+
+
+def _merge(into, data):
+    """Lists such as corners, benches and rows add up; other keys replace."""
+    for key, value in data.items():
+        if isinstance(value, list) and isinstance(into.get(key), list):
+            into[key] = into[key] + value
+        else:
+            into[key] = value
 
 
 def _as_list(value):

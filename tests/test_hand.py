@@ -262,3 +262,9 @@ def test_two_point_one_percent_off_rejected():
 def test_garbled_ngspice_output_rejected(text):
     with pytest.raises(ValueError):
         parse_records(text)
+
+
+def test_output_current_gives_up_without_a_bracket(monkeypatch):
+    monkeypatch.setattr(hand, "delta_vbe", lambda temp_c, current, ratio: 1e30)
+    with pytest.raises(ValueError, match="no loop current"):
+        hand.output_current(1.41, 5.49)

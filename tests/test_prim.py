@@ -127,3 +127,14 @@ def test_strap_runs_break_at_the_centre_unit():
     assert _runs([1, 2, 3], skip=2) == [(1, 1), (3, 3)]
     assert _runs([0, 1, 3, 4], skip=2) == [(0, 1), (3, 4)]
     assert _runs([0, 1, 2]) == [(0, 2)]
+
+
+def test_configuration_reader_adds_included_lists(tmp_path):
+    limits = tmp_path / "a.limits.toml"
+    limits.write_text('kind = "analog"\n[[corner]]\nname = "tt"\n[[spec]]\nname = "x"\n')
+    config = tmp_path / "a.toml"
+    config.write_text(f'include = "{limits}"\n[[bench]]\nname = "dc"\n[[spec]]\nname = "y"\n')
+    merged = read_config(config)
+    assert [row["name"] for row in merged["spec"]] == ["x", "y"]
+    assert merged["kind"] == "analog" and merged["bench"][0]["name"] == "dc"
+    assert "include" not in merged

@@ -377,8 +377,12 @@ def output_current(width, length, temp_c=27.0, strips=DESIGN_STRIPS,
     # bracket then bisect
     low = 1e-12
     high = 2.0 * delta_vbe_ideal_celsius(temp_c, ratio) / resistance
-    while excess(high) < 0.0:
+    for _ in range(60):
+        if excess(high) >= 0.0:
+            break
         low, high = high, 2.0 * high
+    else:
+        raise ValueError(f"no loop current found for R1 of {resistance:.4g} ohm")
     for _ in range(80):
         middle = 0.5 * (low + high)
         if excess(middle) > 0.0:
