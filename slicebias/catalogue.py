@@ -2,7 +2,7 @@
 # catalogue.py  cells built for each sign-off configuration
 # ==========================================================================
 
-from slicebias import prim
+from slicebias import blocks, prim
 
 # prim configuration
 PRIM = {
@@ -17,5 +17,10 @@ PRIM = {
                                 kind="nwell"),
 }
 
-CONFIGS = {"prim": PRIM}
-NOT_BUILT = {"ptat": "ptat_ref has no schematic or layout yet"}
+# ptat configuration
+PTAT = {
+    "ptat_ref": lambda: blocks.ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True),
+}
+
+CONFIGS = {"prim": PRIM, "ptat": PTAT}
+NOT_BUILT = {}

@@ -14,32 +14,40 @@ class Cell:
     name: str
     ports: list
     netlist: str
-    layout: db.Layout
-    top: db.Cell
+    layout: db.Layout | None
+    top: db.Cell | None
     marks: list = field(default_factory=list)
     subcells: list = field(default_factory=list)
 
     def bbox(self):
         """Bounding box in micrometres as (x1, y1, x2, y2)."""
+        if self.top is None:
+            raise ValueError(f"{self.name} has no layout yet")
         b = self.top.dbbox()
         return (b.left, b.bottom, b.right, b.top)
 
     def full_netlist(self):
         """This cell's subcircuit after those of its own subcells."""
-        seen, parts = set(), []
+        seen, parts = {}, []
 
         def walk(cell):
             for sub in cell.subcells:
                 walk(sub)
             if cell.name not in seen:
-                seen.add(cell.name)
+                seen[cell.name] = cell.netlist
                 parts.append(cell.netlist.rstrip() + "\n")
+            elif seen[cell.name] != cell.netlist:
+                raise ValueError(f"two different subcircuits named {cell.name}")
 
         walk(self)
         return "\n".join(parts)
 
     def write(self, folder):
-        """Write GDS, schematic netlist and marks under `folder`."""
+        """Write GDS, schematic netlist and marks under `folder`.
+
+        A cell without a layout writes its netlist only, and its GDS and
+        marks paths are None.
+        """
         folder = Path(folder)
         paths = {
             "gds":   folder / "gds" / f"{self.name}.gds",
@@ -49,16 +57,22 @@ class Cell:
         for path in paths.values():
             path.parent.mkdir(parents=True, exist_ok=True)
 
-        options = db.SaveLayoutOptions()
-        options.add_cell(self.top.cell_index())
-        self.layout.write(str(paths["gds"]), options)
+        if self.layout is None:
+            for kind in ("gds", "marks"):
+                paths[kind].unlink(missing_ok=True)
+                paths[kind] = None
+        else:
+            options = db.SaveLayoutOptions()
+            options.add_cell(self.top.cell_index())
+            self.layout.write(str(paths["gds"]), options)
 
         header = f"* {self.name}  schematic written by slicebias\n"
         paths["spice"].write_text(header + self.full_netlist())
 
-        record = {"cell": self.name, "ports": list(self.ports),
-                  "marks": self.marks}
-        paths["marks"].write_text(json.dumps(record, indent=1) + "\n")
+        if paths["marks"] is not None:
+            record = {"cell": self.name, "ports": list(self.ports),
+                      "marks": self.marks}
+            paths["marks"].write_text(json.dumps(record, indent=1) + "\n")
         return paths
 
 

@@ -25,7 +25,10 @@ def _build(args):
                   file=sys.stderr)
             return 1
         paths = cell.write(args.out)
-        print(f"{name}: {paths['gds']} {paths['spice']} {paths['marks']}")
+        if paths["gds"] is None:
+            print(f"{name}: {paths['spice']} (layout not built yet)")
+        else:
+            print(f"{name}: {paths['gds']} {paths['spice']} {paths['marks']}")
     return 0
 
 

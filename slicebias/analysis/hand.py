@@ -398,3 +398,116 @@ def output_current_ratio(width, length, cold_c=-40.0, hot_c=125.0,
     hot = output_current(width, length, hot_c, strips, ratio, corner)
     cold = output_current(width, length, cold_c, strips, ratio, corner)
     return hot / cold
+
+
+# ===========================================================================
+# R1 centred on the resistor corners
+# ===========================================================================
+
+def centred_strip_length(current, width, temp_c=27.0, strips=DESIGN_STRIPS,
+                         ratio=DESIGN_RATIO, low="ll", high="hh"):
+    """Strip length (um) whose currents at the low and high resistor corners
+    average to `current`, so that R1's spread sits evenly about it."""
+    check_positive("current", current)
+
+    def mean_current(length):
+        upper = output_current(width, length, temp_c, strips, ratio, low)
+        lower = output_current(width, length, temp_c, strips, ratio, high)
+        return 0.5 * (upper + lower)
+
+    short = r1_strip_length(width, 2.0 * current, temp_c, strips, ratio)
+    long = r1_strip_length(width, 0.5 * current, temp_c, strips, ratio)
+    if not mean_current(long) < current < mean_current(short):
+        raise ValueError(f"no strip length centres {current} A")
+    for _ in range(60):
+        middle = 0.5 * (short + long)
+        if mean_current(middle) > current:
+            short = middle
+        else:
+            long = middle
+    return 0.5 * (short + long)
+
+
+# ===========================================================================
+# Filter resistor in res_xhigh_po
+# ===========================================================================
+
+# continuous/models_resistors.spice, sky130_fd_pr__res_xhigh_po. The voltage
+# and substrate terms are left out: across a filter strip that carries no
+# DC current they move R by about 0.1%.
+XHIGH_LENGTH_ADD  = -0.0592
+XHIGH_WIDTH_ADD   = -0.056
+XHIGH_HEAD        = 188.2             # ohm um, over (weff + 1.41)
+XHIGH_HEAD_WIDTH  = 1.41
+XHIGH_HEAD_TC     = (-4.3e-4, -1.3e-5)
+XHIGH_TNOM_C      = 25.0
+XHIGH_BODY_TC2    = 2.7e-6
+XHIGH_SHEET       = {"nom": 2000.0, "high": 2300.0, "low": 1700.0}
+
+
+def res_xhigh_po(width, length, temp_c=27.0, corner="tt"):
+    """One sky130_fd_pr__res_xhigh_po strip with both heads, ohms."""
+    check_positive("strip width", width)
+    check_positive("strip length", length)
+    if corner not in KIT_CORNERS:
+        raise ValueError(f"unknown corner {corner!r}, expected one of {sorted(KIT_CORNERS)}")
+    res = KIT_CORNERS[corner][1]
+    sheet = XHIGH_SHEET[res]
+    head_factor = RES_CORNERS[res][1]
+
+    weff = width + XHIGH_WIDTH_ADD - NARROW_SLOPE * max(NARROW_WIDTH - width, 0.0)
+    delta = temp_c - XHIGH_TNOM_C
+    body_tc1 = -1.47e-3 - 5e-7 * sheet
+    body = sheet * (length + XHIGH_LENGTH_ADD) / weff
+    body *= 1.0 + body_tc1 * delta + XHIGH_BODY_TC2 * delta * delta
+    head = XHIGH_HEAD * head_factor / (weff + XHIGH_HEAD_WIDTH)
+    head *= 1.0 + XHIGH_HEAD_TC[0] * delta + XHIGH_HEAD_TC[1] * delta * delta
+    return body + 2.0 * head
+
+
+def xhigh_strip_length(resistance, width, strips, temp_c=27.0):
+    """Drawn length (um) of each of `strips` series res_xhigh_po strips."""
+    check_positive("resistance", resistance)
+    check_positive("strip count", strips)
+    target = resistance / strips
+    short, long = 0.1, 1e4
+    if not res_xhigh_po(width, short, temp_c) < target < res_xhigh_po(width, long, temp_c):
+        raise ValueError(f"{target:.4g} ohm per strip is out of reach for a {width} um strip")
+    for _ in range(80):
+        middle = 0.5 * (short + long)
+        if res_xhigh_po(width, middle, temp_c) > target:
+            long = middle
+        else:
+            short = middle
+    return 0.5 * (short + long)
+
+
+# ===========================================================================
+# MIM capacitor
+# ===========================================================================
+
+# continuous/parameters_cap_{nom,high,low}.spice: sw_cap_mim_ca, sw_cap_mim_dw
+MIM_AREA_CAP = {"nom": 2.00e-15, "high": 2.23e-15, "low": 1.78e-15}   # F/um2
+MIM_WIDTH_ADD = {"nom": 0.150, "high": 0.245, "low": 0.055}           # um
+CAP_CORNERS = {"tt": "nom", "ff": "nom", "ss": "nom", "sf": "nom", "fs": "nom",
+               "ll": "low", "hh": "high", "hl": "low", "lh": "high"}
+
+
+def mim_capacitance(width, length, corner="tt"):
+    """sky130_fd_pr__cap_mim_m3_1 of width x length um, farads."""
+    check_positive("plate width", width)
+    check_positive("plate length", length)
+    if corner not in CAP_CORNERS:
+        raise ValueError(f"unknown corner {corner!r}, expected one of {sorted(CAP_CORNERS)}")
+    cap = CAP_CORNERS[corner]
+    grow = MIM_WIDTH_ADD[cap]
+    return MIM_AREA_CAP[cap] * (width + grow) * (length + grow)
+
+
+def mim_side(capacitance):
+    """Side (um) of the square plate that gives `capacitance` at nominal."""
+    check_positive("capacitance", capacitance)
+    side = math.sqrt(capacitance / MIM_AREA_CAP["nom"]) - MIM_WIDTH_ADD["nom"]
+    if side <= 0.0:
+        raise ValueError(f"{capacitance} F is below what a MIM plate can give")
+    return side

@@ -1,0 +1,25 @@
+* noise.sp  output current noise of ptat_ref at 100 kHz
+* ==========================================================================
+* The output current flows through Vsense into the 1.0 V hold source, and
+* Hsense turns it into a voltage at 1 V/A, so onoise reads in A/rtHz.
+* vbias is unloaded, its noisiest case.
+
+Vdd    vdd 0 dc {vdd} ac 1
+Vsense iout hold 0
+Vhold  hold 0 1.0
+Hsense sense 0 Vsense 1
+
+Xdut vdd 0 vdd iout vbias ptat_ref
+
+.control
+noise v(sense) Vdd dec 10 10k 1meg
+setplot noise1
+let point = 10
+if abs(frequency[point] - 100k) < 1
+  let i_100k_pa = onoise_spectrum[point] * 1e12
+  echo "i_100k = $&i_100k_pa"
+else
+  echo "noise point 10 is not at 100 kHz"
+end
+.endc
+.end

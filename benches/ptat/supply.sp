@@ -1,0 +1,27 @@
+* supply.sp  supply sensitivity and amplifier offset of ptat_ref
+* ==========================================================================
+* VDD is swept from 3.0 V to 3.6 V with pwr_on tied to it. The sensitivity
+* is the largest |(dI/I) / (dV/V)| over the sweep. The offset is the
+* amplifier's input voltage, top of R1 less the Q1 emitter.
+
+Vdd   vdd 0 3.3
+Vout  iout 0 1.0
+
+Xdut vdd 0 vdd iout vbias ptat_ref
+
+.control
+dc Vdd 3.0 3.6 0.01
+let current  = i(Vout)
+let slope    = deriv(current) / current * v(vdd)
+let worst    = vecmax(abs(slope))
+let offset   = (v(xdut.va) - v(xdut.vb)) * 1000
+let last     = length(offset) - 1
+let low_mv   = offset[0]
+let high_mv  = offset[last]
+let drift    = (high_mv - low_mv) / 0.6
+echo "sensitivity = $&worst"
+echo "offset_mv = $&low_mv"
+echo "offset_mv = $&high_mv"
+echo "offset_drift_mv_per_v = $&drift"
+.endc
+.end

@@ -1,0 +1,18 @@
+* temp.sp  temperature ratio of the ptat_ref output current
+* ==========================================================================
+* A DC sweep of the circuit temperature from -40 C to 125 C replaces the
+* bench temperature.
+
+Vdd   vdd 0 {vdd}
+Vout  iout 0 1.0
+
+Xdut vdd 0 vdd iout vbias ptat_ref
+
+.control
+dc temp -40 125 165
+let cold = i(Vout)[0]
+let hot  = i(Vout)[length(i(Vout)) - 1]
+let ratio_value = hot / cold
+echo "ratio = $&ratio_value"
+.endc
+.end
