@@ -7,6 +7,10 @@
 Vdd   vdd 0 3.3
 Vout  iout 0 1.0
 
+* The derivative over 10 mV steps needs the solution far below the
+* default reltol, which otherwise shows as steps of about 2 nA.
+.options reltol=1e-7 vntol=1e-10 abstol=1e-16
+
 Xdut vdd 0 vdd iout vbias ptat_ref
 
 .control

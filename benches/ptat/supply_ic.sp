@@ -1,0 +1,64 @@
+* supply_ic.sp  supply sensitivity of ptat_ref with the start-up device off
+* ==========================================================================
+* pwr_on stays at 0 V, so T16 draws only leakage. The core is started by
+* an initial condition on viref and vbias instead, then VDD ramps slowly
+* from 3.0 V to 3.6 V. The current is read every 10 mV of the ramp, and a
+* run whose core has fallen into its zero-current state prints no
+* sensitivity.
+
+Vdd   vdd 0 pwl(0 3.0 100u 3.0 1.3m 3.6)
+Von   pwr_on 0 0
+Vout  iout 0 1.0
+
+.ic v(xdut.viref)=1.9 v(vbias)=1.9
+
+* The difference over 10 mV steps needs the solution far below the
+* default reltol.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+Xdut vdd 0 pwr_on iout vbias ptat_ref
+
+.control
+tran 1u 1.3m 0 1u
+let points  = 61
+let supply  = vector(points)
+let current = vector(points)
+let offset  = vector(points)
+let k = 0
+while k < points
+  let at = 100u + k * 20u
+  meas tran supply_k find v(vdd) at=$&at
+  meas tran current_k find i(Vout) at=$&at
+  meas tran va_k find v(xdut.va) at=$&at
+  meas tran vb_k find v(xdut.vb) at=$&at
+  let supply[k]  = supply_k
+  let current[k] = current_k
+  let offset[k]  = (va_k - vb_k) * 1000
+  let k = k + 1
+end
+
+let worst = 0
+let k = 1
+while k < points - 1
+  let slope = (current[k + 1] - current[k - 1]) / (supply[k + 1] - supply[k - 1])
+  let slope = abs(slope * supply[k] / current[k])
+  if slope > worst
+    let worst = slope
+  end
+  let k = k + 1
+end
+
+let last     = points - 1
+let low_mv   = offset[0]
+let high_mv  = offset[last]
+let drift    = (high_mv - low_mv) / (supply[last] - supply[0])
+let least_ua = vecmin(current) * 1e6
+if least_ua > 1
+  echo "sensitivity = $&worst"
+  echo "offset_mv = $&low_mv"
+  echo "offset_mv = $&high_mv"
+  echo "offset_drift_mv_per_v = $&drift"
+end
+echo "i_out_least = $&least_ua"
+.endc
+.end
