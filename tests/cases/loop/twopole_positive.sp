@@ -1,0 +1,9 @@
+* twopole_positive.sp  two-pole test loop with its feedback sign reversed
+* ==========================================================================
+
+.param gm1=1e-3 ro1=200e3 r1=200e3 c1=1.59e-9 gm2=-1e-3 r2=10e3 c2=10.6e-12
+
+Vref ref 0 0
+Xv   ref twopole_loop vac=1
+Xi   ref twopole_loop iac=1
+.end
