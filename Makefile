@@ -13,8 +13,9 @@ SIGNOFF ?= signoff
 RUN  = PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 PLAN = $(RUN) -m slicebias.cli plan
 TOML = signoff/$(CONFIG).toml
+HOLD = $(RUN) -m slicebias.verify.figures signoff/ptat.toml
 
-.PHONY: venv gds drc lvs pex sim mc marks test clean
+.PHONY: venv gds drc lvs pex sim mc marks figures test clean
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -36,6 +37,12 @@ marks: gds
 	$(RUN) -m slicebias.cli check-marks \
 	  $$(for marks in build/marks/*.json; do \
 	       echo build/gds/$$(basename $$marks .json).gds $$marks; done)
+
+# Loop phase margin and the amplifier's gain against VDD on the schematic
+figures:
+	$(MAKE) gds CONFIG=ptat
+	$(HOLD) --bench loop --figure loop_pm --min 60 --temps -40 27 125
+	$(HOLD) --bench supply_ic --figure vdd_gain_db --min 70 --temps -40 27 125
 
 # ---------------------------------------------------------------------------
 # Sign-off groups
@@ -64,6 +71,8 @@ test: venv
 	$(RUN) -m pytest -q
 	$(MAKE) marks CONFIG=prim
 	$(SIGNOFF) run signoff/prim.toml
+	$(MAKE) figures
+	$(SIGNOFF) run signoff/ptat.toml
 
 clean:
 	rm -rf build spec

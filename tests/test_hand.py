@@ -19,6 +19,10 @@ SLOPE_POINTS = (4.5e-6, 5.5e-6)
 RATIO        = 8
 STRIP_WIDTH  = 0.35
 STRIP_LENGTH = 10.0
+XHIGH_WIDTH  = 0.69
+XHIGH_LENGTH = 19.91
+MIM_SIDE     = 31.47
+TOL_PASSIVE  = 0.005
 
 TOL_IDEAL    = 1e-9
 TOL_MODEL    = 0.02
@@ -27,6 +31,8 @@ SLOPE_TARGET = 0.83e-3 / 1e-6         # V/A
 
 PNP = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
 RES = "sky130_fd_pr__res_high_po"
+XHIGH = "sky130_fd_pr__res_xhigh_po"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 # ---------------------------------------------------------------------------
@@ -84,6 +90,10 @@ def kit_deck():
     lines += [
         "IR 0 r 1u",
         f"XR r 0 0 {RES} w={STRIP_WIDTH} l={STRIP_LENGTH}",
+        "IX 0 x 1u",
+        f"XX x 0 0 {XHIGH} w={XHIGH_WIDTH} l={XHIGH_LENGTH}",
+        "VC c 0 dc 0 ac 1",
+        f"XC c 0 {MIM} w={MIM_SIDE} l={MIM_SIDE}",
         ".control",
         "set num_threads=1",
         "foreach t " + " ".join(f"{t:g}" for t in TEMPERATURES),
@@ -91,8 +101,10 @@ def kit_deck():
         "  op",
         "  let dv = v(e1) - v(en)",
         "  let rr = v(r) / 1u",
+        "  let rx = v(x) / 1u",
         '  echo "HAND dvbe $t $&dv"',
         '  echo "HAND res $t $&rr"',
+        '  echo "HAND xhigh $t $&rx"',
         "end",
         "set temp = 27",
         "foreach i " + " ".join(spice_number(i) for i in SLOPE_POINTS),
@@ -102,6 +114,9 @@ def kit_deck():
         "  let dv = v(e1) - v(en)",
         '  echo "HAND point $i $&dv"',
         "end",
+        "ac lin 1 1meg 1meg",
+        "let cm = mag(i(VC)) / (2 * pi * 1e6)",
+        'echo "HAND mim 27 $&cm"',
         ".endc",
         ".end",
     ]
@@ -126,6 +141,8 @@ def run_kit_deck(folder):
     records = parse_records(result.stdout)
     wanted = [("dvbe", f"{t:g}") for t in TEMPERATURES]
     wanted += [("res", f"{t:g}") for t in TEMPERATURES]
+    wanted += [("xhigh", f"{t:g}") for t in TEMPERATURES]
+    wanted += [("mim", "27")]
     wanted += [("point", spice_number(i)) for i in SLOPE_POINTS]
     missing = [key for key in wanted if key not in records]
     if missing:
@@ -268,3 +285,23 @@ def test_output_current_gives_up_without_a_bracket(monkeypatch):
     monkeypatch.setattr(hand, "delta_vbe", lambda temp_c, current, ratio: 1e30)
     with pytest.raises(ValueError, match="no loop current"):
         hand.output_current(1.41, 5.49)
+
+
+# ---------------------------------------------------------------------------
+# Filter resistor and MIM capacitor
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("temp_c", TEMPERATURES)
+def test_xhigh_strip_against_kit(kit_run, temp_c):
+    measured = records_of(kit_run)[("xhigh", f"{temp_c:g}")]
+    check_close(hand.res_xhigh_po(XHIGH_WIDTH, XHIGH_LENGTH, temp_c), measured, TOL_PASSIVE,
+                f"res_xhigh_po strip at {temp_c:g} C")
+
+
+def test_xhigh_strip_length_gives_the_resistance():
+    length = hand.xhigh_strip_length(500e3, XHIGH_WIDTH, 8)
+    assert 8 * hand.res_xhigh_po(XHIGH_WIDTH, length) == pytest.approx(500e3, rel=1e-6)
+
+
+def test_mim_against_kit(kit_run):
+    measured = records_of(kit_run)[("mim", "27")]
+    check_close(hand.mim_capacitance(MIM_SIDE, MIM_SIDE), measured, TOL_PASSIVE, "MIM plate")

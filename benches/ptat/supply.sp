@@ -2,7 +2,8 @@
 * ==========================================================================
 * VDD is swept from 3.0 V to 3.6 V with pwr_on tied to it. The sensitivity
 * is the largest |(dI/I) / (dV/V)| over the sweep. The offset is the
-* amplifier's input voltage, top of R1 less the Q1 emitter.
+* amplifier's input voltage, top of R1 less the Q1 emitter, and the gain
+* against VDD is the sweep's 0.6 V over the change of that offset.
 
 Vdd   vdd 0 3.3
 Vout  iout 0 1.0
@@ -23,9 +24,11 @@ let last     = length(offset) - 1
 let low_mv   = offset[0]
 let high_mv  = offset[last]
 let drift    = (high_mv - low_mv) / 0.6
+let vdd_gain = 20 * log10(600 / abs(high_mv - low_mv))
 echo "sensitivity = $&worst"
 echo "offset_mv = $&low_mv"
 echo "offset_mv = $&high_mv"
 echo "offset_drift_mv_per_v = $&drift"
+echo "vdd_gain_db = $&vdd_gain"
 .endc
 .end

@@ -4,7 +4,8 @@
 * an initial condition on viref and vbias instead, then VDD ramps slowly
 * from 3.0 V to 3.6 V. The current is read every 10 mV of the ramp, and a
 * run whose core has fallen into its zero-current state prints no
-* sensitivity.
+* sensitivity. The gain against VDD is the ramp's 0.6 V over the change of
+* the amplifier's input offset.
 
 Vdd   vdd 0 pwl(0 3.0 100u 3.0 1.3m 3.6)
 Von   pwr_on 0 0
@@ -52,12 +53,14 @@ let last     = points - 1
 let low_mv   = offset[0]
 let high_mv  = offset[last]
 let drift    = (high_mv - low_mv) / (supply[last] - supply[0])
+let vdd_gain = 20 * log10((supply[last] - supply[0]) * 1000 / abs(high_mv - low_mv))
 let least_ua = vecmin(current) * 1e6
 if least_ua > 1
   echo "sensitivity = $&worst"
   echo "offset_mv = $&low_mv"
   echo "offset_mv = $&high_mv"
   echo "offset_drift_mv_per_v = $&drift"
+  echo "vdd_gain_db = $&vdd_gain"
 end
 echo "i_out_least = $&least_ua"
 .endc

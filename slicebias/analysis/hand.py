@@ -434,21 +434,23 @@ def centred_strip_length(current, width, temp_c=27.0, strips=DESIGN_STRIPS,
 
 # continuous/models_resistors.spice, sky130_fd_pr__res_xhigh_po. The voltage
 # and substrate terms are left out: across a filter strip that carries no
-# DC current they move R by about 0.1%.
+# DC current they move R by about 0.1%. The model cards carry tc1 and tc2,
+# but the strips set r= on the instance and ngspice then applies neither,
+# so the kit's strip stays within 0.05% from -40 C to 125 C and the hand
+# value has no temperature term either.
 XHIGH_LENGTH_ADD  = -0.0592
 XHIGH_WIDTH_ADD   = -0.056
 XHIGH_HEAD        = 188.2             # ohm um, over (weff + 1.41)
 XHIGH_HEAD_WIDTH  = 1.41
-XHIGH_HEAD_TC     = (-4.3e-4, -1.3e-5)
-XHIGH_TNOM_C      = 25.0
-XHIGH_BODY_TC2    = 2.7e-6
 XHIGH_SHEET       = {"nom": 2000.0, "high": 2300.0, "low": 1700.0}
 
 
 def res_xhigh_po(width, length, temp_c=27.0, corner="tt"):
-    """One sky130_fd_pr__res_xhigh_po strip with both heads, ohms."""
+    """One sky130_fd_pr__res_xhigh_po strip with both heads, ohms, as the
+    kit simulates it (temp_c is checked and otherwise unused)."""
     check_positive("strip width", width)
     check_positive("strip length", length)
+    kelvin(temp_c)
     if corner not in KIT_CORNERS:
         raise ValueError(f"unknown corner {corner!r}, expected one of {sorted(KIT_CORNERS)}")
     res = KIT_CORNERS[corner][1]
@@ -456,12 +458,8 @@ def res_xhigh_po(width, length, temp_c=27.0, corner="tt"):
     head_factor = RES_CORNERS[res][1]
 
     weff = width + XHIGH_WIDTH_ADD - NARROW_SLOPE * max(NARROW_WIDTH - width, 0.0)
-    delta = temp_c - XHIGH_TNOM_C
-    body_tc1 = -1.47e-3 - 5e-7 * sheet
     body = sheet * (length + XHIGH_LENGTH_ADD) / weff
-    body *= 1.0 + body_tc1 * delta + XHIGH_BODY_TC2 * delta * delta
     head = XHIGH_HEAD * head_factor / (weff + XHIGH_HEAD_WIDTH)
-    head *= 1.0 + XHIGH_HEAD_TC[0] * delta + XHIGH_HEAD_TC[1] * delta * delta
     return body + 2.0 * head
 
 

@@ -13,12 +13,12 @@ DEVICES = {
 }
 
 # ---------------------------------------------------------------------------
-# Kit size range of the 5 V devices (um)
+# Kit size range of the 5 V devices (um), from the model bins
 # ---------------------------------------------------------------------------
 MIN_WIDTH  = 0.42
 MIN_LENGTH = 0.5
 MAX_WIDTH  = 100.0
-MAX_LENGTH = 100.0
+MAX_LENGTH = 20.0
 GRID       = 0.005
 
 NET_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
