@@ -1,0 +1,89 @@
+# ptat_ref on the schematic
+
+## 1. Circuit
+
+`blocks.ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True)` returns the schematic of the PTAT current reference. The core is the reference note's circuit with the two-stage error amplifier of the plan: the PMOS pair T1, T4 with the NMOS load T12, T13 and the tail T5, the second stage T17 into the diode T18 on viref, and CC from the first-stage output to ground. T9 and T10 force equal currents into R1 with Q0 and into Q1, and T0 copies the current from the filtered gate vbias. The layout is not drawn yet, so every figure below is a schematic figure.
+
+The block's ports are listed in the table below.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 3.0 V to 3.6 V |
+| vss | supply | ground and substrate |
+| pwr_on | input | high enables the start-up pull-down T16 |
+| iout | output | PTAT current sourced from vdd |
+| vbias | output | filtered viref for external PMOS mirrors |
+
+The device sizes are listed in the table below. R1 is sized by `hand.centred_strip_length`, which places the output currents at the high and low resistor corners evenly about i_out.
+
+| Device | Primitive | Size |
+|---|---|---|
+| Q0, Q1 | `pnp_array(8, 'centroid3x3')` in a psub ring | 8 + 1 units of pnp_05v5 W0p68L0p68 |
+| R1 | `res_array('res_high_po', 8, interdigitate=True)` | 8 strips of 1.41 um x 5.49 um, 12.36 kOhm at tt, 27 C |
+| T18, T9, T10, T5 / T0 | `mirror('pfet_g5v0d10v5', (1, 1, 1, 1, 1))`, gate groups viref and vbias | 4/8 each |
+| T1, T4 | `pair('pfet_g5v0d10v5', 100, 8, units=4)` | 4 x 25/8 each |
+| T12, T13 | `mirror('nfet_g5v0d10v5', (1, 1))` | 6/16 |
+| T17 | `mos('nfet_g5v0d10v5', 3, 4)` | 3/4 |
+| T16 | `mos('nfet_g5v0d10v5', 0.42, 20, series=4)` | 4 x 0.42/20 in series |
+| CC, CF | `mim_cap(2e-12)` | 31.47 um square, 2 pF |
+| RF | `res_array('res_xhigh_po', 8)` | 8 strips of 0.69 um x 19.81 um, 500 kOhm |
+
+`viref_filter=False` gives `ptat_ref_nofilter`, in which vbias is viref itself and RF and CF are left out.
+
+## 2. Results against the specification
+
+The rows were held by `signoff run signoff/ptat.toml` on the schematic of commit 831cae0, at the nine corners of the specification and at the temperatures and supplies of each row. The results are listed in the table below. Every binding row except startup is met on the schematic. The startup row has no bench yet.
+
+| Row | Limit | Worst on the schematic | Where | Range |
+|---|---|---|---|---|
+| iout_27c | 3.75 uA to 6.25 uA | 5.818 uA | ss_rlow, 3.6 V | 4.211 uA to 5.818 uA |
+| tc_ratio | 1.4 to 2.1 | 1.671 | sf, 3.6 V | 1.671 to 1.714 |
+| supply_sensitivity | 0.1 at most | 0.038 | ff_rhigh, -40 C | 0.006 to 0.038 |
+| noise_100k | 5 pA/rtHz at most | 3.64 pA/rtHz | ss_rlow, 125 C, 3.0 V | 2.05 to 3.64 pA/rtHz |
+| mc_spread | sigma/mean 0.0267 at most | 0.0208 | tt, 40 samples | |
+| supply_current (stretch) | 30 uA at most | 30.8 uA, missed | ss_rlow, 125 C, 3.6 V | 13.1 uA to 30.8 uA |
+| psrr_1meg (stretch) | measured | 216 nA/V | | 118 to 216 nA/V |
+
+The supply current misses its stretch row at 125 C with low resistors, where the core current is highest. It counts T18, T9, T10 and T5, each at about the core current, and T16, so it is about four times the core current.
+
+## 3. Loop stability
+
+The loop gain is measured with Middlebrook's double injection at viref (`slicebias.analysis.loop_gain`). The drain of T17 is moved onto its own net, and a voltage probe and a current probe between that net and viref give the voltage and current ratios, so the load of viref stays in place. The deck is benches/ptat/loop.sp, with 2 pF from vbias to vdd. `make figures` holds the phase margin to 60 degrees at every corner and at -40 C, 27 C and 125 C.
+
+The least margin at each temperature is listed in the table below, from `make figures` on commit 831cae0.
+
+| Temperature | Least phase margin | Corner | Crossover | DC loop gain |
+|---|---|---|---|---|
+| -40 C | 68.4 degrees | ss_rlow | 635 kHz | 35.7 dB to 37.2 dB |
+| 27 C | 66.5 degrees | fs | 674 kHz | 36.9 dB to 38.0 dB |
+| 125 C | 65.6 degrees | fs | 655 kHz | 36.2 dB to 37.6 dB |
+
+T17 was sized from this trade. At 2/4 the least margin was 70.2 degrees and at 4/4 it was 61.3 degrees, while the gain against VDD with T16 on rose from 67.7 dB to 70.5 dB at ff_rhigh, -40 C. At 3/4 the amplifier's systematic offset with T16 off is also smallest (-0.02 mV at tt, -40 C, against -0.24 mV at 2/4 and 0.12 mV at 4/4), because T17 then runs at the current density of T12.
+
+## 4. Supply and the amplifier offset
+
+The supply bench sweeps VDD from 3.0 V to 3.6 V with pwr_on tied to VDD and prints the amplifier's input offset (top of R1 less the Q1 emitter) at both ends and the gain against VDD, which is the 0.6 V of the sweep over the change of that offset. The derivative over 10 mV steps needs a reltol of 1e-7, because the default leaves steps of about 2 nA in the current and read up to 0.13 as sensitivity.
+
+For the first case of the design review, the bench benches/ptat/supply_ic.sp holds pwr_on at 0 V, so T16 draws only leakage, starts the core from an initial condition on viref and vbias, and ramps VDD slowly from 3.0 V to 3.6 V over 1.2 ms. The runs in the table below were made with the command lines given, on commit 831cae0, beside the normal supply bench at the same points.
+
+| Command | Sensitivity without T16 | Offset | Gain against VDD | Sensitivity with T16 | Gain against VDD with T16 |
+|---|---|---|---|---|---|
+| `signoff sim signoff/ptat.toml supply_ic --corner tt --schematic` | 0.0029 | -0.025 mV to -0.016 mV | 96.6 dB | 0.011 | 76.0 dB |
+| `signoff sim signoff/ptat.toml supply_ic --corner ss --at temp=-40 --schematic` | 0.0055 | -0.037 mV to -0.030 mV | 99.2 dB | 0.021 | 73.4 dB |
+| `signoff sim signoff/ptat.toml supply_ic --corner ff --at temp=125 --schematic` | 0.0033 | -0.017 mV to 0.002 mV | 90.2 dB | 0.0073 | 77.2 dB |
+
+The amplifier holds its input within 0.04 mV over the supply range, against the 3 mV to 5 mV per volt of the single-stage amplifier in the design review. `make figures` holds the gain against VDD without T16 above 70 dB at every corner and temperature; its least value was 86.6 dB (sf_rlow, 125 C). With T16 on, the current of T16 grows with VDD and shifts the offset through T17's gain, so the gain against VDD with T16 falls to 69.4 dB at ff_rhigh, -40 C, where the supply sensitivity is still 0.038. The start-up study sets T16.
+
+## 5. Hand analysis against the benches
+
+tests/test_ptat_hand.py builds the block, runs `signoff sim signoff/ptat.toml dc --corner tt --schematic` and the same for temp, and compares both with the hand analysis for the drawn R1. At tt the hand analysis gives 4.868 uA and a ratio of 1.699, against 4.844 uA to 4.855 uA and 1.687 to 1.691 from the benches. The test allows 3%, which catches a factor of 2 or an inverted slope.
+
+## 6. Planted faults
+
+Both faults of the block are caught on the schematic by spec:iout_27c in the same run. With R1 built from four strips instead of eight, I_out rose to 8.94 uA to 12.60 uA, and with the PNP array at a ratio of 1 it fell to 0.81 uA to 1.75 uA.
+
+## 7. Known limits
+
+- Noise is read with T16 fully on. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so the inner devices of the T16 stack may read the noise slightly low. This was not quantified.
+- The loop-gain tool takes the Middlebrook combination, which matches the return ratio when no signal passes backwards through the break. Backward paths through the gate-drain capacitance of T17 and through RF were not examined.
+- The figures of the res_xhigh_po filter resistor do not move with temperature in the simulation, because the kit's strips set r= on their instances and ngspice then applies no temperature coefficient.
