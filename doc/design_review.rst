@@ -42,9 +42,14 @@ that does not exist yet is marked as not built yet.
      - Two-stage amplifier (section 2). The first stage drives NMOS T17 into
        the diode-connected PMOS T18 on viref, the gain against VDD is above
        70 dB, and the PMOS sources work in strong inversion.
-     - Supply bench on the schematic with the start-up replaced by an initial
-       condition, at tt 27 C, ss -40 C and ff 125 C, printing the input
-       offset. Temp bench at ff, 3.6 V. Not built yet.
+     - benches/ptat/supply_ic.sp holds pwr_on low and starts the core from
+       an initial condition. Its runs at tt 27 C, ss -40 C and ff 125 C are
+       recorded with their command lines in the schematic datasheet of
+       ptat_ref, section 4 (offset within 0.04 mV, gain against VDD 90 dB or
+       more). ``make figures`` holds that gain above 70 dB at every corner
+       and temperature. The temp bench runs at ff, 3.6 V in
+       ``signoff run signoff/ptat.toml`` (tc_ratio 1.671 to 1.714 over the
+       corners).
    * - DR-2
      - T16 at the reference note's 1 uA is 20% of the 5 uA core, and the
        amplifier needs an offset of I16/Gm = 15 to 23 mV to supply it. I_out
@@ -69,8 +74,12 @@ that does not exist yet is marked as not built yet.
      - high
      - CC on the first-stage output (section 2), with a phase margin of at
        least 60 degrees at every corner and temperature.
-     - Loop-gain run with Middlebrook or Tian injection at viref on the
-       schematic, and the step bench after extraction (section 6.2). Not
+     - ``make figures`` holds the phase margin of the loop-gain run
+       (benches/ptat/loop.sp, Middlebrook injection at viref) to 60 degrees
+       at every corner and at -40 C, 27 C and 125 C; the least was 65.6
+       degrees. tests/test_loop_gain.py checks the measure on two-pole loops
+       of 60 and 45 degrees against the hand value, and a reversed loop that
+       must be reported unstable. The step bench after extraction is not
        built yet.
    * - DR-4
      - The start-up budget allowed 2.3 tau at the nominal tau. From zero
@@ -104,8 +113,11 @@ that does not exist yet is marked as not built yet.
      - medium
      - One pending row for each item once the first bench runs
        (section 6.6). The pending list names the ptat rows one by one.
-     - A signoff run on a copy with R1 halved while another row is pending
-       must end in SIGNOFF FAIL. Not built yet.
+     - The pending rows of the met ptat items name only the layout item
+       (``ptat:spec:iout_27c``), so the schematic item still gates CI. A
+       clone of commit 451643f with tests/faults/r1_halved.patch applied
+       ended ``signoff run signoff/ptat.toml`` in SIGNOFF FAIL, on
+       iout_27c/schematic, while the startup row was pending.
    * - DR-7
      - R1 drawn as eight 0.35 um strips of 1.55 kOhm is 46% head (717 Ohm
        each), with a head mismatch of 9.1% per strip. R1 then spreads by
@@ -116,8 +128,9 @@ that does not exist yet is marked as not built yet.
        hand analysis carries the head, the poly width shift at the corners,
        the PNP slope of 0.83 mV/uA and high injection (section 2.2).
      - Hand-analysis cases for the resistor head and the PNP slope in
-       tests/test_hand.py. The mc row with the drawn R1 against a run with an
-       ideal R1, and the dc bench at ss_rlow and ff_rhigh, are not built yet.
+       tests/test_hand.py. The dc bench runs at ss_rlow and ff_rhigh in
+       ``signoff run signoff/ptat.toml`` on the schematic. The mc row with
+       the drawn R1 against a run with an ideal R1 is not built yet.
    * - DR-8
      - ``mirror(ratios=(1, 1, 1, 1))`` places its four outputs on one poly
        gate, so it cannot hold T0, whose gate is vbias behind RF. The layout
@@ -125,8 +138,10 @@ that does not exist yet is marked as not built yet.
      - medium
      - ``mirror`` takes gate groups. The four-output mirror holds T18, T9, T10
        and T5, and T0 has a gate group of its own (section 3).
-     - LVS on ptat_ref, and a unit test that a mirror with two gate nets keeps
-       them apart in the netlist and in the extracted layout. Not built yet.
+     - tests/test_block.py: test_mirror_with_two_gate_nets_keeps_two_nets
+       and test_viref_and_vbias_stay_apart_in_the_mirror hold the netlists.
+       LVS on ptat_ref and the test on the extracted layout are not built
+       yet.
    * - DR-9
      - CI holds about 350 ngspice starts at 3 to 5 s of model loading each,
        plus 108 start-up transients on RC-extracted netlists and the fault
@@ -156,11 +171,11 @@ below.
    * - The VBE of Q1 at 125 C is 0.63 V, not 0.55 V.
      - The input range of the PMOS pair is planned for 0.63 V to 0.89 V
        (section 2).
-     - Not built yet.
+     - ``signoff run signoff/ptat.toml`` on the schematic at 125 C.
    * - About half of the excess of delta-VBE over VT ln 8 comes from high
        injection against IKF.
      - The hand analysis carries IKF = 33 uA in the 1x unit (section 2.2).
-     - Not built yet.
+     - tests/test_hand.py, delta-VBE against the kit.
    * - The layout marks check could take the guard ring of the PNP array for
        the array's own collector taps.
      - The marks of the PNP array name the guard ring apart from the

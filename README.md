@@ -24,14 +24,22 @@ make sim CORNERS='tt ss ff'
 make mc N=200
 ```
 
-Of these, `prim.pnp_array` and `prim.guard_ring` are built now. The other primitives and the block are listed in `signoff/pending` until they are, and `slicebias build ptat` says so and exits with status 1.
+`prim.pnp_array` and `prim.guard_ring` return a netlist and a layout. The other primitives and `blocks.ptat_ref` return their schematic netlist only, and their layouts are listed in `signoff/pending` until they are drawn. `slicebias build ptat` writes build/spice/ptat_ref.spice and reports the layout as not built yet.
 
-The primitives that are built are listed in the table below.
+The calls are listed in the table below.
 
 | Call | Cell name | Ports |
 |---|---|---|
 | `prim.pnp_array(ratio, pattern, dummies)` | `pnp_array_r8_c3x3` | e0 (ratio side), e1 (1x unit), b (n-well base), vss (substrate collector) |
 | `prim.guard_ring(around, kind)` | `pnp_array_r8_c3x3_psub` | the ports of `around`, with vss (psub) or vdd (nwell) added |
+| `prim.mirror(dev, ratios, dummies, gates, w, l, names)` | `mirror_p_w4_l8_r1_1_g1` | d0 .. dN-1, one port for each gate net in `gates`, s, b |
+| `prim.pair(dev, w, l, units, dummies, names)` | `pair_p_w100_l8_u4` | da, db, ga, gb, s, b |
+| `prim.mos(dev, w, l, series)` | `mos_n_w0p42_l20_s4` | d, g, s, b |
+| `prim.res_array(dev, segments, interdigitate, dummies, width, length)` | `res_high_po_w1p41_l5p49_s8_i` | a, m (joint of the two halves, when interdigitated), b, sub |
+| `prim.mim_cap(c)` | `mim_cap_w31p47` | top (met4 plate), bottom (met3 plate) |
+| `blocks.ptat_ref(i_out, supply, viref_filter)` | `ptat_ref` | vdd, vss, pwr_on, iout, vbias |
+
+`dev` is `pfet_g5v0d10v5` or `nfet_g5v0d10v5` for the MOS primitives and `res_high_po` or `res_xhigh_po` for `res_array`; sizes are in micrometres. Each primitive names the argument that it refuses. The sizes and schematic figures of ptat_ref are given in doc/ptat_ref_schematic.md.
 
 `pattern` is `centroid3x3` (ratio up to 8) or `centroid5x5` (ratio up to 24). The 1x unit sits at the centre, and `dummies=True` adds a ring of dummy units with the emitter tied to the base. Each unit has its own PNP marker region over the shared n-well, because Magic counts one device for each connected marked region.
 
@@ -41,7 +49,7 @@ Two commands set up a fresh machine of the `chip` kind, from the root of a clone
 
 | Purpose | Command |
 |---|---|
-| run the main job (build, sign-off) | `make gds CONFIG=prim && signoff run signoff/prim.toml` |
+| run the main job (build, sign-off) | `make gds CONFIG=prim && make gds CONFIG=ptat && signoff run signoff/prim.toml && signoff run signoff/ptat.toml` |
 | pass the tests | `make test` |
 
 `make` creates the project's virtual environment `.venv` itself (klayout, numpy and pytest from PyPI). The package can also be installed with `pip install -e .`, which gives the `slicebias` command.
@@ -63,7 +71,8 @@ The targets are listed in the table below. They call the build and `signoff` and
 | `sim` | `signoff sim` for each bench of the configuration at each corner in `CORNERS` (default all) |
 | `mc` | `signoff sim` on the bench of the Monte Carlo row with `--samples $(N)`, or on every bench where the configuration has no such row |
 | `marks` | the layout marks check on every built cell |
-| `test` | pytest, the marks check, then `signoff run signoff/prim.toml` whole |
+| `figures` | the loop-gain phase margin (at least 60 degrees) and the amplifier's gain against VDD with T16 off (at least 70 dB) of ptat_ref, on the schematic at every corner and at -40 C, 27 C and 125 C |
+| `test` | pytest, the marks check, `signoff run signoff/prim.toml` whole, `make figures`, then `signoff run signoff/ptat.toml` whole |
 
 `CONFIG` defaults to `prim`.
 
