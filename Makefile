@@ -41,8 +41,10 @@ marks: gds
 # Loop phase margin and the amplifier's gain against VDD on the schematic
 figures:
 	$(MAKE) gds CONFIG=ptat
-	$(HOLD) --bench loop --figure loop_pm --min 60 --temps -40 27 125
-	$(HOLD) --bench supply_ic --figure vdd_gain_db --min 70 --temps -40 27 125
+	status=0; \
+	$(HOLD) --bench supply_ic --figure vdd_gain_db --min 70 --temps -40 27 125 || status=1; \
+	$(HOLD) --bench loop --figure loop_pm --min 60 --temps -40 27 125 || status=1; \
+	exit $$status
 
 # ---------------------------------------------------------------------------
 # Sign-off groups

@@ -141,7 +141,7 @@ def main(argv=None):
         points = collect(args.config, args.bench, args.figure, args.temps)
         verdict = judge(points, args.min, args.max)
     except FigureError as error:
-        print(f"figures check: {args.bench}.{args.figure}: FAIL: {error}")
+        print(f"figures check: {args.bench}.{args.figure} FAIL: {error}")
         return 1
 
     print(f"{args.bench}.{args.figure} on the schematic of {args.config}")
@@ -151,8 +151,8 @@ def main(argv=None):
                                        f"at most {args.max:g}" if args.max is not None else "")
                      if part)
     state = "pass" if verdict.passed else "FAIL"
-    print(f"figures check: {args.bench}.{args.figure} worst {verdict.worst:.4g} at "
-          f"{verdict.where} ({bound}): {state}")
+    print(f"figures check: {args.bench}.{args.figure} {state}: worst {verdict.worst:.4g} at "
+          f"{verdict.where} ({bound})")
     return 0 if verdict.passed else 1
 
 

@@ -80,7 +80,16 @@ tests/test_ptat_hand.py builds the block, runs `signoff sim signoff/ptat.toml dc
 
 ## 6. Planted faults
 
-Both faults of the block are caught on the schematic by spec:iout_27c in the same run. With R1 built from four strips instead of eight, I_out rose to 8.94 uA to 12.60 uA, and with the PNP array at a ratio of 1 it fell to 0.81 uA to 1.75 uA.
+The faults of the block are listed in the table below, each with the gate that caught it in `signoff run signoff/ptat.toml`. The two faults of `make figures` guard its two checks.
+
+| Fault | Patch | Gate | Seen under the fault |
+|---|---|---|---|
+| R1 halved | tests/faults/r1_halved.patch, R1 from four strips | spec:iout_27c | I_out 8.94 uA to 12.60 uA |
+| PNP ratio 1 | tests/faults/ptat_pnp_ratio_one.patch | spec:iout_27c | I_out 0.81 uA to 1.75 uA |
+| one-stage amplifier | tests/faults/single_stage.patch, the first stage drives viref | `make figures`, gain against VDD | 50.1 dB and 3.1 mV/V of offset drift at tt, 27 C, supply sensitivity 0.23 without T16 and 0.84 with it |
+| CC at a quarter | tests/faults/cc_quarter.patch, 0.5 pF | `make figures`, phase margin | 12.7 degrees at fs, 125 C, and the core falls to its zero state in the supply run without T16 at tt, -40 C |
+
+The figures of the last two rows came from runs of `make figures` and `signoff sim` with each patch applied by hand to the working tree of commit 831cae0.
 
 ## 7. Known limits
 
