@@ -89,7 +89,7 @@ The faults of the block are listed in the table below, each with the gate that c
 | one-stage amplifier | tests/faults/single_stage.patch, the first stage drives viref | `make figures`, gain against VDD | 50.1 dB and 3.1 mV/V of offset drift at tt, 27 C, supply sensitivity 0.23 without T16 and 0.84 with it |
 | CC at a quarter | tests/faults/cc_quarter.patch, 0.5 pF | `make figures`, phase margin | 12.7 degrees at fs, 125 C, and the core falls to its zero state in the supply run without T16 at tt, -40 C |
 
-The figures of the last two rows came from runs of `make figures` and `signoff sim` with each patch applied by hand to the working tree of commit 831cae0.
+The figures of the last two rows came from runs of `make figures` and `signoff sim` on a working tree of commit 831cae0 with each patch applied, outside the fault runs.
 
 ## 7. Known limits
 
