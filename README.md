@@ -85,4 +85,4 @@ The time of `.ci/run` on a clean clone under `taskset -c 0,1`, against a budget 
 | Change | Time |
 |---|---|
 | PNP array and guard ring | 27 s, virtual environment created from PyPI in the run |
-| ptat_ref schematic with the two-stage error amplifier | 88 s, with `signoff run signoff/ptat.toml` on the schematic at nine corners, its two faults and `make figures` |
+| ptat_ref schematic with the two-stage error amplifier | 134 s, with `signoff run signoff/ptat.toml` on the schematic at nine corners, its four faults and `make figures` |
