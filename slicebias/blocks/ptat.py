@@ -2,6 +2,8 @@
 # ptat.py  5 uA PTAT current reference
 # ==========================================================================
 
+from dataclasses import dataclass, fields
+
 from slicebias import prim
 from slicebias.analysis import hand
 from slicebias.cell import Cell
@@ -26,16 +28,46 @@ RF_WIDTH           = 0.69
 RF_SEGMENTS        = 8
 CF                 = 2e-12
 
+MILLER_RESISTOR    = 0.0             # nulling resistor; 0 puts CC to vss
+
 I_OUT_RANGE  = (2.5e-6, 10e-6)
 SUPPLY_RANGE = (3.0, 3.6)
 
 
-def ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True):
+@dataclass(frozen=True)
+class Sizes:
+    """Device sizes of ptat_ref; the defaults are the block's own."""
+    mirror_w:        float = MIRROR_W
+    mirror_l:        float = MIRROR_L
+    pair_w:          float = PAIR_W
+    pair_l:          float = PAIR_L
+    load_w:          float = LOAD_W
+    load_l:          float = LOAD_L
+    stage_w:         float = STAGE_W
+    stage_l:         float = STAGE_L
+    start_w:         float = START_W
+    start_l:         float = START_L
+    start_series:    int   = START_SERIES
+    cc:              float = CC
+    miller_resistor: float = MILLER_RESISTOR
+    rf:              float = RF
+    cf:              float = CF
+
+    def changed(self):
+        """Fields that differ from the defaults, as name=value text."""
+        base = Sizes()
+        return ", ".join(f"{field.name}={getattr(self, field.name):g}" for field in fields(self)
+                         if getattr(self, field.name) != getattr(base, field.name))
+
+
+def ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True, sizes=None):
     """PTAT current reference sourcing `i_out` at 27 C into iout.
 
     R1 is sized from the hand analysis so that its two resistor corners sit
     evenly about i_out. With viref_filter False, vbias is viref itself and
-    RF and CF are left out.
+    RF and CF are left out. `sizes` replaces the block's device sizes, for
+    studies. With a Miller resistor, CC runs from the first-stage output
+    through that resistor to viref instead of to vss.
     """
     for argument, value, (low, high) in (("i_out", i_out, I_OUT_RANGE),
                                          ("supply", supply, SUPPLY_RANGE)):
@@ -45,6 +77,12 @@ def ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True):
             raise ValueError(f"{argument} must lie from {low:g} to {high:g}, got {value:g}")
     if not isinstance(viref_filter, bool):
         raise TypeError(f"viref_filter must be True or False, got {viref_filter!r}")
+    if sizes is None:
+        sizes = Sizes()
+    if not isinstance(sizes, Sizes):
+        raise TypeError(f"sizes must be a ptat.Sizes, got {sizes!r}")
+    if sizes.miller_resistor < 0.0:
+        raise ValueError(f"sizes.miller_resistor must not be negative, got {sizes.miller_resistor}")
 
     # primitives
     length = hand.centred_strip_length(i_out, R1_WIDTH, strips=R1_SEGMENTS)
@@ -55,13 +93,16 @@ def ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True):
     gate = "vbias" if viref_filter else "viref"
     sources = prim.mirror("pfet_g5v0d10v5", ratios=(1, 1, 1, 1, 1), dummies=True,
                           gates=("viref", "viref", "viref", "viref", gate),
-                          w=MIRROR_W, l=MIRROR_L, names=("T18", "T9", "T10", "T5", "T0"))
-    inputs = prim.pair("pfet_g5v0d10v5", w=PAIR_W, l=PAIR_L, units=4, names=("T1", "T4"))
+                          w=sizes.mirror_w, l=sizes.mirror_l,
+                          names=("T18", "T9", "T10", "T5", "T0"))
+    inputs = prim.pair("pfet_g5v0d10v5", w=sizes.pair_w, l=sizes.pair_l, units=4,
+                       names=("T1", "T4"))
     loads = prim.mirror("nfet_g5v0d10v5", ratios=(1, 1), dummies=True,
-                        w=LOAD_W, l=LOAD_L, names=("T12", "T13"))
-    stage = prim.mos("nfet_g5v0d10v5", w=STAGE_W, l=STAGE_L)
-    start = prim.mos("nfet_g5v0d10v5", w=START_W, l=START_L, series=START_SERIES)
-    cc = prim.mim_cap(CC)
+                        w=sizes.load_w, l=sizes.load_l, names=("T12", "T13"))
+    stage = prim.mos("nfet_g5v0d10v5", w=sizes.stage_w, l=sizes.stage_l)
+    start = prim.mos("nfet_g5v0d10v5", w=sizes.start_w, l=sizes.start_l,
+                     series=sizes.start_series)
+    cc = prim.mim_cap(sizes.cc)
     parts = [pnp, r1, sources, inputs, loads, stage, start, cc]
 
     # nets: va top of R1, vb Q1 emitter, ve0 Q0 emitter, o1 first stage
@@ -78,9 +119,14 @@ def ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True):
         Device("XT16", [viref, "pwr_on", "vss", "vss"], start.name),
         Device("XCC",  ["o1", "vss"], cc.name),
     ]
+    if sizes.miller_resistor > 0.0:
+        rz = prim.passive.res_array_for("res_xhigh_po", sizes.miller_resistor, 2, RF_WIDTH)
+        parts.append(rz)
+        devices[-1] = Device("XCC", ["o1", "ccz"], cc.name)
+        devices.append(Device("XRZ", ["ccz", viref, "vss"], rz.name))
     if viref_filter:
-        rf = prim.passive.res_array_for("res_xhigh_po", RF, RF_SEGMENTS, RF_WIDTH)
-        cf = prim.mim_cap(CF)
+        rf = prim.passive.res_array_for("res_xhigh_po", sizes.rf, RF_SEGMENTS, RF_WIDTH)
+        cf = prim.mim_cap(sizes.cf)
         parts += [rf, cf]
         devices += [
             Device("XRF", ["viref", "vbias", "vss"], rf.name),
