@@ -14,6 +14,7 @@ import numpy as np
 import pytest
 
 from slicebias.analysis import loop_gain, settle
+from slicebias.cli import read_config
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "settle"
@@ -502,3 +503,41 @@ def test_proposed_limits_split_the_loops(loops):
     good, poor = loops[60][2], loops[45][2]
     assert good["overshoot"] < OVERSHOOT_LIMIT < poor["overshoot"]
     assert good["settle_us"] < SETTLE_LIMIT < poor["settle_us"]
+
+
+# ---------------------------------------------------------------------------
+# Limits of the ptat_ref kick rows
+# ---------------------------------------------------------------------------
+
+def step_limits():
+    rows = {row["name"]: row for row in read_config(ROOT / "signoff" / "ptat.toml")["spec"]}
+    return rows["step_overshoot"]["max"], rows["step_settle"]["max"]
+
+
+@pytest.fixture(scope="module")
+def dominant_loops(tmp_path_factory):
+    found = {}
+    for margin in (60, 45):
+        deck = CASES / f"kick_{margin}_dominant.sp"
+        p = deck_parameters(deck)
+        data = run_deck(deck, tmp_path_factory.mktemp(f"dominant_{margin}"))
+        start, end = kick_window(p)
+        found[margin] = kick_printed(run_tool("kick", "--data", data, "--kick-start",
+                                              f"{start:.9g}", "--kick-end", f"{end:.9g}"))
+        found[margin]["ratio"] = hand_kick(p)[1]
+    return found
+
+
+@pytest.mark.parametrize("margin", [60, 45])
+def test_dominant_node_swing_follows_the_closed_loop_damping(dominant_loops, margin):
+    printed = dominant_loops[margin]
+    expected = 100.0 * printed["ratio"]
+    assert abs(printed["overshoot"] / expected - 1.0) < 0.02, (
+        f"{margin} degrees: {printed['overshoot']:.4f}% against {expected:.4f}%")
+
+
+def test_step_rows_split_the_dominant_node_loops(dominant_loops):
+    overshoot, settle_us = step_limits()
+    good, poor = dominant_loops[60], dominant_loops[45]
+    assert good["overshoot"] < overshoot < poor["overshoot"]
+    assert good["settle_us"] < settle_us < poor["settle_us"]

@@ -62,6 +62,10 @@ if least_ua > 1
   echo "offset_drift_mv_per_v = $&drift"
   echo "vdd_gain_db = $&vdd_gain"
 end
+let low_ua   = current[0] * 1e6
+let high_ua  = current[last] * 1e6
 echo "i_out_least = $&least_ua"
+echo "i_out_3v0 = $&low_ua"
+echo "i_out_3v6 = $&high_ua"
 .endc
 .end
