@@ -62,9 +62,11 @@ that does not exist yet is marked as not built yet.
        I16 / (gm17 A1). The start-up study also weighs a series disable device
        that is turned off once the core runs, and it includes the discharge of
        CF (section 2.4).
-     - Start-up study at ss -40 C 3.0 V and ff -40 C 3.6 V, giving for each
-       size the error of dc.i_out against a run without T16, the supply
-       sensitivity and t_settle. Not built yet.
+     - The start-up study (doc/startup_study.md, made by
+       ``python -m slicebias.analysis.startup_sweep``) gives for each T16
+       size the error of dc.i_out against the same core held up without
+       T16, the supply sensitivity and t_settle, at every corner of the
+       rows.
    * - DR-3
      - The loop has no compensation. An input pair large enough for the offset
        budget (about 600 um2 per side) puts a pole near 10 MHz on the top of
@@ -92,9 +94,11 @@ that does not exist yet is marked as not built yet.
      - Nominal tau of 2 us, or an RF bypass that is released once the core
        runs (section 2.3). The noise row still holds at 2 us (1.24 pA/rtHz in
        the sketch).
-     - Startup bench at ss, sf and ff_rhigh at -40 C, 3.0 V, compared with
-       t_core + tau ln(VSG / (0.1 / (gm/ID))). Noise bench at ff and fs,
-       125 C, 3.6 V. Not built yet.
+     - The startup row at all 54 points, ss, sf and ff_rhigh at -40 C,
+       3.0 V among them. The budget formula
+       t_core + tau ln(VSG / (0.1 / (gm/ID))) is compared with the bench at
+       ss, 125 C, 3.0 V in doc/startup_study.md. The noise row runs at ff
+       and fs, 125 C, 3.6 V with the rest.
    * - DR-5
      - The planted fault that deletes T16 from both views was caught only by
        chance. Without T16 the sketch still starts by leakage at ff 125 C and
@@ -104,8 +108,9 @@ that does not exist yet is marked as not built yet.
      - The startup bench prints the window length as t_settle when the final
        current is below half of the nominal PTAT current at the bench
        temperature (section 2.4).
-     - The planted fault itself, and unit cases of the settling measure of the
-       bench with a stuck and a late-starting waveform. Not built yet.
+     - The fault startup_deleted, caught by spec:startup on the schematic,
+       and the unit cases of the settling measure in tests/test_settle.py
+       (test_stuck_block_reads_the_window, test_late_start).
    * - DR-6
      - A single pending row ``ptat:*`` excuses every ptat item while any one
        of them fails. A met row that regresses (iout_27c moved to 6.5 uA at
@@ -235,8 +240,9 @@ not simulated, and their figures are hand estimates.
        with pass limits on the overshoot and settling of viref matched to a
        phase margin of 60 degrees. It runs on the extracted netlist at every
        corner and at -40 C, 27 C and 125 C.
-     - Not built yet, because the step bench and the block do not exist.
-       Kept on the pending list under the loop-gain and step-bench item.
+     - Built as the kick rows step_overshoot and step_settle (DR-10 and
+       DR-14 in section 5). They hold on the schematic now and stay on the
+       pending list until they hold on the extracted block.
    * - 2
      - Start-up is signed off with vbias unloaded, although the gates of the
        charge pump load the same filter. A pump with a 60 uA UP source and its
@@ -247,5 +253,74 @@ not simulated, and their figures are hand estimates.
      - The port table states a maximum load capacitance on vbias. The startup
        bench connects that capacitance from vbias to VDD, and RF and CF are
        sized with it present.
-     - Not built yet, because neither the block nor the startup bench exists.
-       Kept on the pending list under the start-up study and the startup row.
+     - Built: benches/ptat/startup.sp connects 2 pF from vbias to VDD, and
+       the start-up study sizes RF and CF with it (DR-11 in section 5).
+
+
+5. Later cases
+==============
+
+The plan took five more cases after its schematic sketch was run with the
+kit's mismatch models, a load on vbias and a kick into the loop. Their
+figures are the plan's, from that sketch. The tests and runs that now cover
+them are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-10
+     - An oscillating core can pass every row after extraction, because the
+       DC benches cannot see a ring and the startup bench sees I_out only
+       behind RF and CF.
+     - high
+     - Kick rows held at every corner and at -40 C, 27 C and 125 C, with
+       limits that pass a 60 degree loop and fail a 45 degree one.
+     - step_overshoot and step_settle in ``signoff run signoff/ptat.toml``,
+       met on the schematic (2.7% and 0.89 us at worst). In
+       tests/test_settle.py, test_step_rows_split_the_dominant_node_loops
+       holds the row limits against two-pole loops of 60 and 45 degrees
+       kicked at their dominant node, and the fault cc_quarter shows the
+       loop-gain check failing a loop with a quarter of CC. The rows on the
+       extracted block wait for its layout.
+   * - DR-11
+     - Start-up signed off with vbias unloaded; the charge-pump gates slow
+       the same filter by about 6.6 us.
+     - medium
+     - 2 pF from vbias to VDD in the startup and kick benches; the noise
+       bench stays unloaded.
+     - benches/ptat/startup.sp and benches/ptat/step.sp carry the load;
+       benches/ptat/noise.sp does not. The start-up study weighs RF and CF
+       with it.
+   * - DR-12
+     - The mismatch budget used half of the kit's threshold mismatch; at the
+       first sketch's sizes the spread was 9.5% at 3 sigma.
+     - high
+     - Pair 100/8 and loads 6/16.
+     - mc_spread on the schematic, sigma/mean 0.0208 over 40 samples. The
+       test of the pair's offset sigma against 12 mV um / sqrt(WL) comes with
+       the drawn pair.
+   * - DR-13
+     - The matched sizes with CC of 2 to 3 pF slow the start-up past 20 us.
+     - high
+     - Mirror and T0 at 4/8, CC of 2 pF, T16 as four 0.42/20 in series; the
+       start-up study settles the choice.
+     - startup row on the schematic at all 54 points (18.2 us at worst, ss,
+       125 C, 3.0 V); the table of doc/startup_study.md.
+   * - DR-14
+     - A small VDD step moves vdd - viref by only about 0.1 mV, so an
+       overshoot measured against it means nothing.
+     - high
+     - A 20 fC current kick into a loop node, with the opposite swing over
+       the first and the settling time as figures.
+     - benches/ptat/step.sp kicks the first-stage output by name. In
+       tests/test_settle.py the kick measure is held against closed-loop
+       poles on two-pole loops, and tests/test_step_vs_loop.py compares the
+       settling time at tt, 27 C with the one predicted from the loop-gain
+       run.
+

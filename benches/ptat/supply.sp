@@ -10,7 +10,7 @@ Vout  iout 0 1.0
 
 * The derivative over 10 mV steps needs the solution far below the
 * default reltol, which otherwise shows as steps of about 2 nA.
-.options reltol=1e-7 vntol=1e-10 abstol=1e-16
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl2=200
 
 Xdut vdd 0 vdd iout vbias ptat_ref
 

@@ -299,3 +299,42 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ===========================================================================
+# Kick at the dominant node from a loop gain
+# ===========================================================================
+
+def kick_from_loop(frequency, loop, time, points=50000):
+    """Response of the dominant node to a charge kick, from the loop gain T(f).
+
+    Where the node's own impedance is its capacitance, the kick leaves the
+    step response of S = 1 / (1 + T), scaled by q / C, which is returned with
+    q / C taken as 1. It is 1 + (2 / pi) times the sine integral of Re(S) - 1
+    over ln(omega); Re(S) - 1 is taken as 0 above the last frequency and as
+    -1 below the first.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    time = np.asarray(time, dtype=float)
+    if frequency.ndim != 1 or frequency.size < 3 or loop.shape != frequency.shape:
+        raise ValueError("frequency and loop gain must be vectors of one length, 3 or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop))):
+        raise ValueError("frequency or loop gain holds NaN or infinite values")
+    if frequency[0] <= 0.0 or np.any(np.diff(frequency) <= 0.0):
+        raise ValueError("frequencies must be positive and strictly rising")
+    if np.any(time <= 0.0):
+        raise ValueError("times must be after the kick")
+
+    # Re(S) - 1 fades above the crossover, so the grid does not alias there
+    log_omega = np.log(2.0 * np.pi * frequency)
+    grid = np.linspace(log_omega[0], log_omega[-1], points)
+    excess = np.interp(grid, log_omega, (1.0 / (1.0 + loop)).real - 1.0)
+    omega = np.exp(grid)
+
+    response = np.empty_like(time)
+    for index, moment in enumerate(time):
+        body = np.trapezoid(excess * np.sin(omega * moment), grid)
+        below = omega[0] * moment
+        response[index] = 1.0 + 2.0 / np.pi * (body - below)
+    return response

@@ -4,17 +4,22 @@
 
 import argparse
 import json
+import math
+import re
 import subprocess
 import sys
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
+from slicebias.analysis import hand
 from slicebias.blocks import ptat
 from slicebias.blocks.ptat import Sizes
 from slicebias.verify.figures import FigureError, parse_run
 
 CONFIG  = "signoff/study.toml"
 STUDY   = Path("build/study")
+RESULTS = STUDY / "results.json"
+BUDGET  = STUDY / "budget.json"
 TEMPS   = ("-40", "27", "125")
 TIMEOUT = 3600
 
@@ -34,14 +39,22 @@ VARIANTS = [
     ("cc_1p5",      Sizes(cc=1.5e-12)),
     ("cc_2p5",      Sizes(cc=2.5e-12)),
     ("cc_3p",       Sizes(cc=3e-12)),
+    ("miller_0p3",  Sizes(cc=0.3e-12, miller_resistor=200e3)),
     ("miller_0p5",  Sizes(cc=0.5e-12, miller_resistor=200e3)),
+    ("miller_0p5_r100k", Sizes(cc=0.5e-12, miller_resistor=100e3)),
+    ("miller_0p5_r400k", Sizes(cc=0.5e-12, miller_resistor=400e3)),
     ("miller_1p",   Sizes(cc=1e-12, miller_resistor=100e3)),
     ("rf_250k",     Sizes(rf=250e3)),
     ("rf_350k",     Sizes(rf=350e3)),
     ("rf_700k",     Sizes(rf=700e3)),
     ("cf_1p",       Sizes(cf=1e-12)),
     ("cf_3p",       Sizes(cf=3e-12)),
+    ("cf_1p5",      Sizes(cf=1.5e-12)),
+    ("rf_1m",       Sizes(rf=1e6)),
+    ("t16_s3_cf_1p5", Sizes(start_series=3, cf=1.5e-12)),
     ("mirror_8_16", Sizes(mirror_w=8.0, mirror_l=16.0)),
+    ("pair_60_8",   Sizes(pair_w=60.0)),
+    ("loads_6_8",   Sizes(load_l=8.0)),
 ]
 
 
@@ -59,6 +72,11 @@ class Result:
     n_where:      str = ""
     phase_margin: float = None
     p_where:      str = ""
+    overshoot:    float = None
+    o_where:      str = ""
+    kick_settle:  float = None
+    k_where:      str = ""
+    spread:       float = None
     failure:      str = ""
 
 
@@ -70,7 +88,9 @@ def simulate(label, bench, extra=()):
     command = ["signoff", "sim", CONFIG, bench, "-D", f"variant={label}", "--schematic",
                "--out", str(STUDY / label / f"sim_{bench}"), *extra]
     result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT)
-    if result.returncode != 0:
+
+    # exit 1 is a missed row, which a study expects; each run is still parsed
+    if result.returncode not in (0, 1):
         raise FigureError(f"{' '.join(command)} exited with {result.returncode}:\n"
                           f"{(result.stdout + result.stderr)[-1500:]}")
     return result.stdout
@@ -89,42 +109,68 @@ def study(label, sizes):
     result = Result(label, sizes.changed() or "block as built")
     folder = STUDY / label
     ptat.ptat_ref(sizes=sizes).write(folder)
+    failures = []
 
-    try:
-        text = simulate(label, "startup")
-        result.t_settle, result.t_where = worst(parse_run(text, "startup", "t_settle"), max)
+    def attempt(what, measure):
+        try:
+            return measure()
+        except FigureError as error:
+            failures.append(f"{what}: {str(error).splitlines()[0]}")
+            return None, ""
 
-        text = simulate(label, "supply")
-        result.sensitivity, result.s_where = worst(parse_run(text, "supply", "sensitivity"), max)
-
-        text = simulate(label, "noise")
-        result.noise, result.n_where = worst(parse_run(text, "noise", "i_100k"), max)
-
-        margins = {}
-        for temp in TEMPS:
-            text = simulate(label, "loop", ("--at", f"temp={temp}"))
-            margins.update(parse_run(text, "loop", "loop_pm"))
-        result.phase_margin, result.p_where = worst(margins, min)
-
-        # error of I_out with T16 against the same core held up without it
-        errors = {}
-        for temp in ("-40", "125"):
-            with_t16 = parse_run(simulate(label, "dc", ("--samples", "0", "--at", f"temp={temp}")),
-                                 "dc", "i_out")
-            without = simulate(label, "supply_ic", ("--at", f"temp={temp}"))
-            low = parse_run(without, "supply_ic", "i_out_3v0")
-            high = parse_run(without, "supply_ic", "i_out_3v6")
-            for key, values in with_t16.items():
-                corner, conditions = key
-                base = low if "vdd=3.0" in conditions else high
-                matches = [value for (c, _), value in base.items() if c == corner]
-                if len(matches) != 1:
-                    raise FigureError(f"no run without T16 at {corner} temp={temp}")
-                errors[key] = [abs(values[0] / matches[0][0] - 1.0)]
-        result.start_error, result.e_where = worst(errors, max)
-    except FigureError as error:
-        result.failure = str(error).splitlines()[0]
+    result.t_settle, result.t_where = attempt("startup", lambda: worst(
+        parse_run(simulate(label, "startup"), "startup", "t_settle"), max))
+    result.sensitivity, result.s_where = attempt("supply", lambda: worst(
+        parse_run(simulate(label, "supply"), "supply", "sensitivity"), max))
+    result.noise, result.n_where = attempt("noise", lambda: worst(
+        parse_run(simulate(label, "noise"), "noise", "i_100k"), max))
+    result.phase_margin, result.p_where = attempt("loop", lambda: worst(
+        margins_of(label), min))
+    result.start_error, result.e_where = attempt("error", lambda: worst(
+        start_errors(label), max))
+    kick = attempt("step", lambda: (simulate(label, "step", ("--at", "temp=" + ",".join(TEMPS))),
+                                    ""))[0]
+    if kick is not None:
+        result.overshoot, result.o_where = attempt("step", lambda: worst(
+            parse_run(kick, "step", "overshoot"), max))
+        result.kick_settle, result.k_where = attempt("step", lambda: worst(
+            parse_run(kick, "step", "settle_us"), max))
+    result.spread, _ = attempt("spread", lambda: (spread_of(label), "tt"))
+    result.failure = "; ".join(failures)
     return result
+
+
+def spread_of(label):
+    """sigma/mean of dc.i_out over the mc_spread row's samples at tt."""
+    text = simulate(label, "dc", ("--corner", "tt", "--at", "temp=27"))
+    match = re.search(r"^row mc_spread, [^:]*: ([-+0-9.eE]+)", text, re.M)
+    if not match:
+        raise FigureError("no mc_spread row in the dc run")
+    return float(match.group(1))
+
+
+def margins_of(label):
+    text = simulate(label, "loop", ("--at", "temp=" + ",".join(TEMPS)))
+    return parse_run(text, "loop", "loop_pm")
+
+
+def start_errors(label):
+    """|I_out with T16 / I_out of the same core held up without it - 1|."""
+    errors = {}
+    for temp in ("-40", "125"):
+        with_t16 = parse_run(simulate(label, "dc", ("--samples", "0", "--at", f"temp={temp}")),
+                             "dc", "i_out")
+        without = simulate(label, "supply_ic", ("--at", f"temp={temp}"))
+        low = parse_run(without, "supply_ic", "i_out_3v0")
+        high = parse_run(without, "supply_ic", "i_out_3v6")
+        for key, values in with_t16.items():
+            corner, conditions = key
+            base = low if "vdd=3.0" in conditions else high
+            matches = [value for (c, _), value in base.items() if c == corner]
+            if len(matches) != 1:
+                raise FigureError(f"no run without T16 at {corner} temp={temp}")
+            errors[key] = [abs(values[0] / matches[0][0] - 1.0)]
+    return errors
 
 
 # ===========================================================================
@@ -135,27 +181,112 @@ def number(value, digits=3):
     return "" if value is None else f"{value:.{digits}g}"
 
 
+def cell(value, where):
+    return f"{value} ({where})" if value else "failed"
+
+
+def misses(entry):
+    """Rows that a variant misses or could not measure."""
+    found = []
+    for name, limit in LIMITS.items():
+        value = entry.get(name)
+        if value is None or value > limit:
+            found.append(ROW_NAMES[name])
+    if entry.get("phase_margin") is None or entry["phase_margin"] < PHASE_LIMIT:
+        found.append("phase margin")
+    return ", ".join(found) or "none"
+
+
+ROW_NAMES = {"t_settle": "startup", "sensitivity": "supply_sensitivity",
+             "noise": "noise_100k", "spread": "mc_spread", "overshoot": "step_overshoot",
+             "kick_settle": "step_settle"}
+
+
 def table(results):
     lines = [
         "| Variant | Change | t_settle (us) | Sensitivity | I_out error from T16 | "
-        "Noise (pA/rtHz) | Phase margin (deg) |",
-        "|---|---|---|---|---|---|---|",
+        "Noise (pA/rtHz) | Phase margin (deg) | Kick overshoot (%) | Kick settling (us) | "
+        "mc_spread | Misses |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for r in results:
-        if r.failure:
-            lines.append(f"| {r.label} | {r.change} | failed: {r.failure} | | | | |")
-            continue
-        lines.append(f"| {r.label} | {r.change} | {number(r.t_settle)} ({r.t_where}) | "
-                     f"{number(r.sensitivity, 2)} ({r.s_where}) | "
-                     f"{100 * r.start_error:.2f}% ({r.e_where}) | "
-                     f"{number(r.noise)} ({r.n_where}) | "
-                     f"{number(r.phase_margin)} ({r.p_where}) |")
+        error = "" if r["start_error"] is None else f"{100 * r['start_error']:.2f}%"
+        lines.append(f"| {r['label']} | {r['change']} | {cell(number(r['t_settle']), r['t_where'])} | "
+                     f"{cell(number(r['sensitivity'], 2), r['s_where'])} | "
+                     f"{cell(error, r['e_where'])} | "
+                     f"{cell(number(r['noise']), r['n_where'])} | "
+                     f"{cell(number(r['phase_margin']), r['p_where'])} | "
+                     f"{cell(number(r['overshoot']), r['o_where'])} | "
+                     f"{cell(number(r['kick_settle']), r['k_where'])} | "
+                     f"{number(r.get('spread'), 3) or 'failed'} | {misses(r)} |")
     return "\n".join(lines) + "\n"
+
+
+def report(results, found):
+    value, chosen = choose(results)
+    entries = {entry["label"]: entry for entry in results}
+    base = entries.get("base")
+    if base is None:
+        raise FigureError("the sweep holds no base variant")
+    failed = [f"{entry['label']} ({entry['failure']})" for entry in results if entry["failure"]]
+    text = f"""<!-- Generated by `python -m slicebias.analysis.startup_sweep report` from the results
+of `python -m slicebias.analysis.startup_sweep run` and `... budget`; edit the generator. -->
+
+# Start-up study of ptat_ref
+
+## 1. Problem
+
+At power-up CF holds vbias, and through RF also viref, at VDD. The weak pull-down T16 must pull viref one threshold below VDD before the PMOS sources conduct, while RF draws current from CF into viref, so T16 first discharges the filter. Once the core runs, the filter settles with tau = RF (CF + 2 pF of load). T16 must also draw less than T18 carries at every corner, because the second stage can only sink current, and its current moves the amplifier's input, which sets most of the supply sensitivity.
+
+## 2. Method
+
+Each variant changes one lever of the block from its own sizes: the T16 stack, the compensation (CC to ground, or a smaller CC from the first-stage output to viref through a nulling resistor), RF and CF, the size of the viref mirror and T0, and the split of the mismatch budget between the pair and the loads. `python -m slicebias.analysis.startup_sweep run` writes the netlist of each variant under build/study and runs the benches of signoff/study.toml on it with `signoff sim --schematic`:
+
+- the startup, supply_sensitivity and noise_100k rows at all their corners, temperatures and supplies, with 2 pF on vbias in the startup bench;
+- the loop gain at every corner and at -40 C, 27 C and 125 C;
+- the error of dc.i_out at -40 C and 125 C against the same core held up without T16 (the supply_ic bench, which starts the core from an initial condition with pwr_on low);
+- mc_spread over the 40 samples of its row at tt.
+
+"failed" marks a figure that could not be measured. The reasons are listed under the table.
+
+## 3. Results
+
+The worst figure of each variant and the point where it occurred are listed in the table below.
+
+{table(results)}
+""" + ("Figures that could not be measured:\n\n" + "\n".join(f"- {item}" for item in failed) + "\n\n"
+       if failed else "") + f"""The worst start-up time is plotted against the worst supply sensitivity in startup_study.svg. The dashed lines are the limits of the two rows.
+
+![t_settle against supply sensitivity](startup_study.svg)
+
+## 4. Start-up budget at one point
+
+At {found['corner']}, {found['temp']} C, {found['vdd']} V the budget t_core + tau ln(VSG / (0.1 / (gm/ID))) was checked against the bench for the variant {found['label']} (`python -m slicebias.analysis.startup_sweep budget --variant {found['label']}`). The bench benches/ptat/startup_probe.sp gave the figures in the table below, and tau comes from the hand values of RF and CF at high resistors and capacitors.
+
+| Figure | Value |
+|---|---|
+| t_core, VDD - viref at 90% of its final value after the ramp | {found['t_core_us']:.2f} us |
+| VSG of T0 | {found['vsg_t0']:.3f} V |
+| gm/ID of T0 | {found['gm_id_t0']:.2f} /V |
+| RF, CF | {found['rf'] / 1e3:.0f} kOhm, {found['cf'] * 1e12:.2f} pF |
+| tau = RF (CF + 2 pF) | {found['tau_us']:.2f} us |
+| ln(VSG / (0.1 / (gm/ID))) | {found['steps']:.2f} |
+| budget | {found['predicted_us']:.1f} us |
+| bench t_settle | {found['t_settle']:.1f} us |
+
+The budget is {100 * (found['predicted_us'] / found['t_settle'] - 1):.0f}% above the bench, because vbias already follows viref while the core is still coming up, so the filter does not start its settling from a full VSG.
+
+## 5. Choice
+
+A variant is kept when it meets the startup, supply_sensitivity, noise_100k and mc_spread rows and a phase margin of 60 degrees. Among those, the one whose least share of margin over the five is largest is chosen. That is **{chosen}**, with {100 * value:.0f}% of margin on its tightest figure. The block as built (base) has t_settle {base['t_settle']:.1f} us, supply sensitivity {base['sensitivity']:.3f}, noise {base['noise']:.2f} pA/rtHz, a phase margin of {base['phase_margin']:.1f} degrees and mc_spread {base['spread']:.4f}.
+"""
+    return text
 
 
 def scatter_svg(results, width=520, height=360):
     """t_settle against supply sensitivity, one labelled dot per variant."""
-    points = [(r.sensitivity, r.t_settle, r.label) for r in results if not r.failure]
+    points = [(r.sensitivity, r.t_settle, r.label) for r in results
+              if r.sensitivity is not None and r.t_settle is not None]
     if not points:
         raise FigureError("no variant to plot")
     left, right, top, bottom = 60, 20, 20, 50
@@ -193,29 +324,135 @@ def scatter_svg(results, width=520, height=360):
     return "\n".join(parts) + "\n"
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m slicebias.analysis.startup_sweep")
-    parser.add_argument("--only", nargs="*", help="variant labels (default all)")
-    parser.add_argument("--out", default="build/study/results.json")
-    args = parser.parse_args(argv)
+# ===========================================================================
+# Budget at one point
+# ===========================================================================
 
+BUDGET_POINT = ("ss", "125", "3.0")
+LOAD         = 2e-12
+
+
+def budget(label, sizes):
+    """Start-up budget t_core + tau ln(VSG / (0.1 / (gm/ID))) against the bench."""
+    corner, temp, vdd = BUDGET_POINT
+    ptat.ptat_ref(sizes=sizes).write(STUDY / label)
+    text = simulate(label, "startup_probe", ("--corner", corner, "--at", f"temp={temp}",
+                                             "--at", f"vdd={vdd}"))
+    figures = {}
+    for name in ("t_core_us", "vsg_t0", "gm_id_t0", "t_settle"):
+        values = [value for found in parse_run(text, "startup_probe", name).values()
+                  for value in found]
+        if len(values) != 1:
+            raise FigureError(f"startup_probe printed {len(values)} values of {name}")
+        figures[name] = values[0]
+
+    # RF and CF at the corner's high resistors and capacitors
+    length = ptat_rf_length(sizes)
+    rf = ptat.RF_SEGMENTS * hand.res_xhigh_po(ptat.RF_WIDTH, length, float(temp), "hh")
+    side = hand.mim_side(sizes.cf)
+    cf = hand.mim_capacitance(round(side, 2), round(side, 2), "hh")
+    tau_us = rf * (cf + LOAD) * 1e6
+    steps = math.log(figures["vsg_t0"] * figures["gm_id_t0"] / 0.1)
+    predicted = figures["t_core_us"] + tau_us * steps
+    return {"label": label, "corner": corner, "temp": temp, "vdd": vdd, "rf": rf, "cf": cf,
+            "tau_us": tau_us, "steps": steps, "predicted_us": predicted, **figures}
+
+
+def ptat_rf_length(sizes):
+    return round(hand.xhigh_strip_length(sizes.rf, ptat.RF_WIDTH, ptat.RF_SEGMENTS), 2)
+
+
+# ===========================================================================
+# Choice
+# ===========================================================================
+
+LIMITS = {"t_settle": 20.0, "sensitivity": 0.1, "noise": 5.0, "spread": 0.02666666666666667,
+          "overshoot": 15.0, "kick_settle": 1.3}
+PHASE_LIMIT = 60.0
+
+
+def score(result):
+    """Least share of margin over the rows; None where a row is missed or failed."""
+    values = {name: result.get(name) for name in LIMITS}
+    if result.get("phase_margin") is None or any(value is None for value in values.values()):
+        return None
+    shares = [(LIMITS[name] - value) / LIMITS[name] for name, value in values.items()]
+    shares.append((result["phase_margin"] - PHASE_LIMIT) / PHASE_LIMIT)
+    least = min(shares)
+    return least if least > 0.0 else None
+
+
+def choose(results):
+    scored = [(score(result), result["label"]) for result in results]
+    scored = [(value, label) for value, label in scored if value is not None]
+    if not scored:
+        raise FigureError("no variant meets every row")
+    return max(scored)
+
+
+def run(args):
     chosen = [(label, sizes) for label, sizes in VARIANTS
               if not args.only or label in args.only]
     if not chosen:
         print("startup_sweep: no variant chosen", file=sys.stderr)
         return 2
-    results = []
+    results = {}
+    if args.only and RESULTS.is_file():
+        results = {entry["label"]: entry for entry in json.loads(RESULTS.read_text())}
     for label, sizes in chosen:
         result = study(label, sizes)
         print(json.dumps(asdict(result)), flush=True)
-        results.append(result)
+        results[label] = asdict(result)
 
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps([asdict(r) for r in results], indent=1) + "\n")
-    (out.parent / "table.md").write_text(table(results))
-    (out.parent / "settle_vs_sensitivity.svg").write_text(scatter_svg(results))
-    return 1 if any(r.failure for r in results) else 0
+    order = [label for label, _ in VARIANTS if label in results]
+    RESULTS.parent.mkdir(parents=True, exist_ok=True)
+    RESULTS.write_text(json.dumps([results[label] for label in order], indent=1) + "\n")
+    return 0
+
+
+def run_budget(args):
+    sizes = dict(VARIANTS).get(args.variant)
+    if sizes is None:
+        print(f"startup_sweep: no variant {args.variant}", file=sys.stderr)
+        return 2
+    found = budget(args.variant, sizes)
+    BUDGET.write_text(json.dumps(found, indent=1) + "\n")
+    print(json.dumps(found))
+    return 0
+
+
+def run_report(args):
+    for path in (RESULTS, BUDGET):
+        if not path.is_file():
+            print(f"startup_sweep: {path} is missing; run the sweep and the budget first",
+                  file=sys.stderr)
+            return 2
+    results = json.loads(RESULTS.read_text())
+    found = json.loads(BUDGET.read_text())
+    Path(args.doc).write_text(report(results, found))
+    Path(args.doc).with_suffix(".svg").write_text(
+        scatter_svg([Result(**entry) for entry in results]))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m slicebias.analysis.startup_sweep")
+    commands = parser.add_subparsers(dest="command", required=True)
+    sweep = commands.add_parser("run", help="simulate the variants")
+    sweep.add_argument("--only", nargs="*", help="variant labels (default all)")
+    sweep.set_defaults(action=run)
+    point = commands.add_parser("budget", help="start-up budget at one point")
+    point.add_argument("--variant", default="base")
+    point.set_defaults(action=run_budget)
+    write = commands.add_parser("report", help="write the study's report")
+    write.add_argument("--doc", default="doc/startup_study.md")
+    write.set_defaults(action=run_report)
+    args = parser.parse_args(argv)
+    try:
+        return args.action(args)
+    except FigureError as error:
+        print(f"startup_sweep: {error}", file=sys.stderr)
+        return 1
 
 
 if __name__ == "__main__":
