@@ -15,7 +15,7 @@ PLAN = $(RUN) -m slicebias.cli plan
 TOML = signoff/$(CONFIG).toml
 HOLD = $(RUN) -m slicebias.verify.figures signoff/ptat.toml
 
-.PHONY: venv gds drc lvs pex sim mc marks figures test clean
+.PHONY: venv gds drc lvs pex sim mc marks figures study test clean
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -45,6 +45,12 @@ figures:
 	$(HOLD) --bench supply_ic --figure vdd_gain_db --min 70 --temps -40 27 125 || status=1; \
 	$(HOLD) --bench loop --figure loop_pm --min 60 --temps -40 27 125 || status=1; \
 	exit $$status
+
+# Start-up study of ptat_ref, outside CI; it writes doc/startup_study.md
+study: venv
+	$(RUN) -m slicebias.analysis.startup_sweep run
+	$(RUN) -m slicebias.analysis.startup_sweep budget --variant base
+	$(RUN) -m slicebias.analysis.startup_sweep report
 
 # ---------------------------------------------------------------------------
 # Sign-off groups

@@ -37,9 +37,9 @@ The calls are listed in the table below.
 | `prim.mos(dev, w, l, series)` | `mos_n_w0p42_l20_s4` | d, g, s, b |
 | `prim.res_array(dev, segments, interdigitate, dummies, width, length)` | `res_high_po_w1p41_l5p49_s8_i` | a, m (joint of the two halves, when interdigitated), b, sub |
 | `prim.mim_cap(c)` | `mim_cap_w31p47` | top (met4 plate), bottom (met3 plate) |
-| `blocks.ptat_ref(i_out, supply, viref_filter)` | `ptat_ref` | vdd, vss, pwr_on, iout, vbias |
+| `blocks.ptat_ref(i_out, supply, viref_filter, sizes)` | `ptat_ref` | vdd, vss, pwr_on, iout, vbias |
 
-`dev` is `pfet_g5v0d10v5` or `nfet_g5v0d10v5` for the MOS primitives and `res_high_po` or `res_xhigh_po` for `res_array`; sizes are in micrometres. Each primitive names the argument that it refuses. The sizes and schematic figures of ptat_ref are given in doc/ptat_ref_schematic.md.
+`dev` is `pfet_g5v0d10v5` or `nfet_g5v0d10v5` for the MOS primitives and `res_high_po` or `res_xhigh_po` for `res_array`; sizes are in micrometres. Each primitive names the argument that it refuses. `sizes` takes a `blocks.ptat.Sizes` record that replaces the block's device sizes, for studies. The sizes and schematic figures of ptat_ref are given in doc/ptat_ref_schematic.md.
 
 `pattern` is `centroid3x3` (ratio up to 8) or `centroid5x5` (ratio up to 24). The 1x unit sits at the centre, and `dummies=True` adds a ring of dummy units with the emitter tied to the base. Each unit has its own PNP marker region over the shared n-well, because Magic counts one device for each connected marked region.
 
@@ -71,6 +71,7 @@ The targets are listed in the table below. They call the build and `signoff` and
 | `sim` | `signoff sim` for each bench of the configuration at each corner in `CORNERS` (default all) |
 | `mc` | `signoff sim` on the bench of the Monte Carlo row with `--samples $(N)`, or on every bench where the configuration has no such row |
 | `marks` | the layout marks check on every built cell |
+| `study` | the start-up study of ptat_ref over its variants, which writes doc/startup_study.md and its plot (outside CI, about an hour on eight cores) |
 | `figures` | the loop-gain phase margin (at least 60 degrees) and the amplifier's gain against VDD with T16 off (at least 70 dB) of ptat_ref, on the schematic at every corner and at -40 C, 27 C and 125 C |
 | `test` | pytest, the marks check, `signoff run signoff/prim.toml` whole, `make figures`, then `signoff run signoff/ptat.toml` whole |
 
