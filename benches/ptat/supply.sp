@@ -1,30 +1,61 @@
 * supply.sp  supply sensitivity and amplifier offset of ptat_ref
 * ==========================================================================
-* VDD is swept from 3.0 V to 3.6 V with pwr_on tied to it. The sensitivity
-* is the largest |(dI/I) / (dV/V)| over the sweep. The offset is the
-* amplifier's input voltage, top of R1 less the Q1 emitter, and the gain
-* against VDD is the sweep's 0.6 V over the change of that offset.
+* VDD ramps slowly from 3.0 V to 3.6 V with pwr_on tied to it, after the
+* block has settled from its operating point at 3.0 V. The current is read
+* every 10 mV of the ramp, and the sensitivity is the largest
+* |(dI/I) / (dV/V)| over the ramp. The offset is the amplifier's input
+* voltage, top of R1 less the Q1 emitter, and the gain against VDD is the
+* ramp's 0.6 V over the change of that offset.
+*
+* A DC sweep fell back to gmin stepping at most points, and during that
+* stepping the res_xhigh_po model can overflow and void the run, so the
+* sweep is a transient at 0.5 V/ms, far slower than the loop and the
+* filter.
 
-Vdd   vdd 0 3.3
+Vdd   vdd 0 pwl(0 3.0 100u 3.0 1.3m 3.6)
 Vout  iout 0 1.0
 
-* The derivative over 10 mV steps needs the solution far below the
-* default reltol, which otherwise shows as steps of about 2 nA.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15 itl2=200
+* The difference over 10 mV steps needs the solution far below the
+* default reltol.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 Xdut vdd 0 vdd iout vbias ptat_ref
 
 .control
-dc Vdd 3.0 3.6 0.01
-let current  = i(Vout)
-let slope    = deriv(current) / current * v(vdd)
-let worst    = vecmax(abs(slope))
-let offset   = (v(xdut.va) - v(xdut.vb)) * 1000
-let last     = length(offset) - 1
+tran 1u 1.3m 0 1u
+let points  = 61
+let supply  = vector(points)
+let current = vector(points)
+let offset  = vector(points)
+let k = 0
+while k < points
+  let at = 100u + k * 20u
+  meas tran supply_k find v(vdd) at=$&at
+  meas tran current_k find i(Vout) at=$&at
+  meas tran va_k find v(xdut.va) at=$&at
+  meas tran vb_k find v(xdut.vb) at=$&at
+  let supply[k]  = supply_k
+  let current[k] = current_k
+  let offset[k]  = (va_k - vb_k) * 1000
+  let k = k + 1
+end
+
+let worst = 0
+let k = 1
+while k < points - 1
+  let slope = (current[k + 1] - current[k - 1]) / (supply[k + 1] - supply[k - 1])
+  let slope = abs(slope * supply[k] / current[k])
+  if slope > worst
+    let worst = slope
+  end
+  let k = k + 1
+end
+
+let last     = points - 1
 let low_mv   = offset[0]
 let high_mv  = offset[last]
-let drift    = (high_mv - low_mv) / 0.6
-let vdd_gain = 20 * log10(600 / abs(high_mv - low_mv))
+let drift    = (high_mv - low_mv) / (supply[last] - supply[0])
+let vdd_gain = 20 * log10((supply[last] - supply[0]) * 1000 / abs(high_mv - low_mv))
 echo "sensitivity = $&worst"
 echo "offset_mv = $&low_mv"
 echo "offset_mv = $&high_mv"
