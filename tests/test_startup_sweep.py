@@ -28,13 +28,13 @@ def test_choice_takes_the_larger_least_margin(order):
     results = [(slow, fast)[index] for index in order]
     value, label = sweep.choose(results)
     assert label == "fast"
-    assert value == pytest.approx(min((20 - 12) / 20, (0.1 - 0.04) / 0.1, (5 - 3.6) / 5,
-                                      (0.02667 - 0.021) / 0.02667, (15 - 2.7) / 15,
-                                      (1.3 - 0.9) / 1.3, (66 - 60) / 60), rel=1e-3)
+    assert value == pytest.approx(min((20 - 12) / 20, (0.1 - 0.04) / 0.1, (5 - 3.6) / 5),
+                                  rel=1e-9)
 
 
 @pytest.mark.parametrize("changes", [{"t_settle": 20.01}, {"sensitivity": 0.1001},
                                      {"phase_margin": 59.9}, {"overshoot": 15.1},
+                                     {"kick_settle": 1.31}, {"spread": 0.0267},
                                      {"noise": None}])
 def test_a_missed_or_unmeasured_row_is_never_chosen(changes):
     assert sweep.score(entry("missed", **changes)) is None

@@ -1,8 +1,9 @@
 * supply.sp  supply sensitivity and amplifier offset of ptat_ref
 * ==========================================================================
-* VDD ramps slowly from 3.0 V to 3.6 V with pwr_on tied to it, after the
-* block has settled from its operating point at 3.0 V. The current is read
-* every 10 mV of the ramp, and the sensitivity is the largest
+* VDD ramps slowly from 2.95 V to 3.6 V with pwr_on tied to it, after the
+* block has settled from its operating point. The current is read every
+* 10 mV from 3.0 V on, so the lag of vbias behind the ramp has settled by
+* the first reading, and the sensitivity is the largest
 * |(dI/I) / (dV/V)| over the ramp. The offset is the amplifier's input
 * voltage, top of R1 less the Q1 emitter, and the gain against VDD is the
 * ramp's 0.6 V over the change of that offset.
@@ -12,7 +13,7 @@
 * sweep is a transient at 0.5 V/ms, far slower than the loop and the
 * filter.
 
-Vdd   vdd 0 pwl(0 3.0 100u 3.0 1.3m 3.6)
+Vdd   vdd 0 pwl(0 2.95 100u 2.95 1.4m 3.6)
 Vout  iout 0 1.0
 
 * The difference over 10 mV steps needs the solution far below the
@@ -22,14 +23,14 @@ Vout  iout 0 1.0
 Xdut vdd 0 vdd iout vbias ptat_ref
 
 .control
-tran 1u 1.3m 0 1u
+tran 1u 1.4m 0 1u
 let points  = 61
 let supply  = vector(points)
 let current = vector(points)
 let offset  = vector(points)
 let k = 0
 while k < points
-  let at = 100u + k * 20u
+  let at = 200u + k * 20u
   meas tran supply_k find v(vdd) at=$&at
   meas tran current_k find i(Vout) at=$&at
   meas tran va_k find v(xdut.va) at=$&at

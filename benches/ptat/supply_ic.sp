@@ -2,12 +2,13 @@
 * ==========================================================================
 * pwr_on stays at 0 V, so T16 draws only leakage. The core is started by
 * an initial condition on viref and vbias instead, then VDD ramps slowly
-* from 3.0 V to 3.6 V. The current is read every 10 mV of the ramp, and a
+* from 2.95 V to 3.6 V. The current is read every 10 mV from 3.0 V on, so
+* the lag of vbias behind the ramp has settled by the first reading, and a
 * run whose core has fallen into its zero-current state prints no
 * sensitivity. The gain against VDD is the ramp's 0.6 V over the change of
 * the amplifier's input offset.
 
-Vdd   vdd 0 pwl(0 3.0 100u 3.0 1.3m 3.6)
+Vdd   vdd 0 pwl(0 2.95 100u 2.95 1.4m 3.6)
 Von   pwr_on 0 0
 Vout  iout 0 1.0
 
@@ -20,14 +21,14 @@ Vout  iout 0 1.0
 Xdut vdd 0 pwr_on iout vbias ptat_ref
 
 .control
-tran 1u 1.3m 0 1u
+tran 1u 1.4m 0 1u
 let points  = 61
 let supply  = vector(points)
 let current = vector(points)
 let offset  = vector(points)
 let k = 0
 while k < points
-  let at = 100u + k * 20u
+  let at = 200u + k * 20u
   meas tran supply_k find v(vdd) at=$&at
   meas tran current_k find i(Vout) at=$&at
   meas tran va_k find v(xdut.va) at=$&at

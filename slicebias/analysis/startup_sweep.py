@@ -39,11 +39,14 @@ VARIANTS = [
     ("cc_1p5",      Sizes(cc=1.5e-12)),
     ("cc_2p5",      Sizes(cc=2.5e-12)),
     ("cc_3p",       Sizes(cc=3e-12)),
-    ("miller_0p3",  Sizes(cc=0.3e-12, miller_resistor=200e3)),
-    ("miller_0p5",  Sizes(cc=0.5e-12, miller_resistor=200e3)),
+    ("miller_0p3_r100k", Sizes(cc=0.3e-12, miller_resistor=100e3)),
+    ("miller_0p5_r50k",  Sizes(cc=0.5e-12, miller_resistor=50e3)),
     ("miller_0p5_r100k", Sizes(cc=0.5e-12, miller_resistor=100e3)),
+    ("miller_0p5_r150k", Sizes(cc=0.5e-12, miller_resistor=150e3)),
+    ("miller_0p5_r200k", Sizes(cc=0.5e-12, miller_resistor=200e3)),
     ("miller_0p5_r400k", Sizes(cc=0.5e-12, miller_resistor=400e3)),
-    ("miller_1p",   Sizes(cc=1e-12, miller_resistor=100e3)),
+    ("miller_1p_r50k",   Sizes(cc=1e-12, miller_resistor=50e3)),
+    ("miller_1p_r100k",  Sizes(cc=1e-12, miller_resistor=100e3)),
     ("rf_250k",     Sizes(rf=250e3)),
     ("rf_350k",     Sizes(rf=350e3)),
     ("rf_700k",     Sizes(rf=700e3)),
@@ -278,7 +281,7 @@ The budget is {100 * (found['predicted_us'] / found['t_settle'] - 1):.0f}% above
 
 ## 5. Choice
 
-A variant is kept when it meets the startup, supply_sensitivity, noise_100k and mc_spread rows and a phase margin of 60 degrees. Among those, the one whose least share of margin over the five is largest is chosen. That is **{chosen}**, with {100 * value:.0f}% of margin on its tightest figure. The block as built (base) has t_settle {base['t_settle']:.1f} us, supply sensitivity {base['sensitivity']:.3f}, noise {base['noise']:.2f} pA/rtHz, a phase margin of {base['phase_margin']:.1f} degrees and mc_spread {base['spread']:.4f}.
+A variant is kept when it meets the startup, supply_sensitivity, noise_100k, mc_spread and kick rows and a phase margin of 60 degrees. Among those, the one whose least share of margin over the three figures that the levers trade (t_settle, supply sensitivity and noise) is largest is chosen. That is **{chosen}**, with {100 * value:.0f}% of margin on its tightest figure. The block as built (base) has t_settle {base['t_settle']:.1f} us, supply sensitivity {base['sensitivity']:.3f}, noise {base['noise']:.2f} pA/rtHz, a phase margin of {base['phase_margin']:.1f} degrees and mc_spread {base['spread']:.4f}.
 """
     return text
 
@@ -371,15 +374,19 @@ LIMITS = {"t_settle": 20.0, "sensitivity": 0.1, "noise": 5.0, "spread": 0.026666
 PHASE_LIMIT = 60.0
 
 
+# the three figures that the start-up levers trade against each other
+TRADED = ("t_settle", "sensitivity", "noise")
+
+
 def score(result):
-    """Least share of margin over the rows; None where a row is missed or failed."""
+    """Least share of margin over the traded figures, for a variant that meets
+    every row; None where a row is missed or could not be measured."""
     values = {name: result.get(name) for name in LIMITS}
     if result.get("phase_margin") is None or any(value is None for value in values.values()):
         return None
-    shares = [(LIMITS[name] - value) / LIMITS[name] for name, value in values.items()]
-    shares.append((result["phase_margin"] - PHASE_LIMIT) / PHASE_LIMIT)
-    least = min(shares)
-    return least if least > 0.0 else None
+    if result["phase_margin"] < PHASE_LIMIT or any(values[name] > LIMITS[name] for name in LIMITS):
+        return None
+    return min((LIMITS[name] - values[name]) / LIMITS[name] for name in TRADED)
 
 
 def choose(results):
