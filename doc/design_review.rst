@@ -324,3 +324,74 @@ them are listed in the table below.
        settling time at tt, 27 C with the one predicted from the loop-gain
        run.
 
+
+
+6. Review of the Miller compensation
+====================================
+
+The start-up study found that CC placed from the first-stage output through a
+nulling resistor to viref, in place of CC to vss, starts the block in 6.4 to
+8.9 us instead of 18.2 us and meets every row. Because that changes the plan,
+it was given with the specification and the plan only to one reviewer who had
+no part in it. The reviewer built an own schematic sketch from the plan
+(0.5 pF and 100 kOhm) and tried to break it. Every figure in the table below
+is from that sketch, not from the block. The findings, and the test or run
+that covers each, are listed in the table below. The block keeps CC to vss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 22 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - MR-1
+     - A supply step from 3.6 V to 3.0 V dips I_out by up to 18% (ss,
+       -40 C), against 3% with CC to vss, and it settles to 1% in 8.4 us.
+       CC carries the step of viref onto the first-stage output and turns
+       T17 off. psrr_1meg grows four to six times (549 against 109 nA/V at
+       tt, 27 C). The same coupling gives the faster start-up.
+     - high
+     - CC stays to vss. The study holds every variant to a supply step of
+       5% at most.
+     - benches/ptat/supply_step.sp, the supply step column of
+       doc/startup_study.md (1.6% at worst for the block, about 18% for the
+       Miller variants), and its choice rule.
+   * - MR-2
+     - With the Miller path the core starts on a 10 us ramp without T16
+       (7.1 us at ss, -40 C, 3.0 V), so the startup row cannot catch the
+       fault that deletes T16. From a held supply it does not start.
+     - high
+     - CC stays to vss. A Miller design would need a start-up check from a
+       held supply for that fault.
+     - The fault startup_deleted in ``signoff run signoff/ptat.toml``,
+       which reads the 100 us window at all 54 points of the startup row.
+   * - MR-3
+     - With the Miller bridge the loop has three loops that no single break
+       cuts. The Middlebrook run at the drain of T17 reads about 30 degrees
+       more margin than a break at the mirror gates, and each break, and
+       the kick into the first-stage output, misses a ringing case (0.2 pF:
+       57 degrees read while a kick swings back by 28%).
+     - high
+     - CC stays to vss, where the reviewer found the three breaks to agree
+       (71 degrees at tt, 27 C). The loop-gain run is valid only for a loop
+       that one break cuts, which the schematic datasheet of ptat_ref says.
+     - ``make figures`` and the kick rows on the block with CC to vss. The
+       phase margins of the Miller variants in doc/startup_study.md are
+       marked as not comparable.
+   * - MR-4
+     - The recovery of I_out to 1% after a supply step grows from 0 to
+       4.6 us to 2.5 to 8.4 us.
+     - low
+     - As MR-1.
+     - As MR-1.
+
+The reviewer also ran cases outside the rows on the plan's version with CC to
+vss, which the block shares. With a 1 us supply ramp it settled in up to
+23.3 us at ss, 125 C, 3.0 V, with pwr_on rising 30 us after the ramp it took
+up to 24.3 us after pwr_on, and from a held supply it took 26.8 us at ss,
+-40 C and 36.9 us at ss, 125 C. The startup row holds a 10 us ramp with
+pwr_on rising with it, so none of these fails a row, and no bench of the
+block covers them yet.

@@ -8,7 +8,7 @@ import math
 import re
 import subprocess
 import sys
-from dataclasses import asdict, dataclass
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 from slicebias.analysis import hand
@@ -26,38 +26,47 @@ TIMEOUT = 3600
 # ---------------------------------------------------------------------------
 # Variants
 # ---------------------------------------------------------------------------
-# T16 stacks, then compensation, then the filter, each about the block's
-# own sizes. Labels name the change.
+# The study starts from the sizes of the schematic before it (CC of 2 pF to
+# vss), varies the T16 stack, the compensation and the filter one at a
+# time, then the filter about the best Miller points. Labels name the change.
+BASE = Sizes(cc=2e-12, miller_resistor=0.0, rf=500e3, cf=2e-12, start_series=4,
+             start_w=0.42, start_l=20.0, mirror_w=4.0, mirror_l=8.0)
+
 VARIANTS = [
-    ("base",        Sizes()),
-    ("t16_s2",      Sizes(start_series=2)),
-    ("t16_s3",      Sizes(start_series=3)),
-    ("t16_s5",      Sizes(start_series=5)),
-    ("t16_s6",      Sizes(start_series=6)),
-    ("t16_s4_l10",  Sizes(start_l=10.0)),
-    ("t16_s4_w1",   Sizes(start_w=1.0)),
-    ("cc_1p5",      Sizes(cc=1.5e-12)),
-    ("cc_2p5",      Sizes(cc=2.5e-12)),
-    ("cc_3p",       Sizes(cc=3e-12)),
-    ("miller_0p3_r100k", Sizes(cc=0.3e-12, miller_resistor=100e3)),
-    ("miller_0p5_r50k",  Sizes(cc=0.5e-12, miller_resistor=50e3)),
-    ("miller_0p5_r100k", Sizes(cc=0.5e-12, miller_resistor=100e3)),
-    ("miller_0p5_r150k", Sizes(cc=0.5e-12, miller_resistor=150e3)),
-    ("miller_0p5_r200k", Sizes(cc=0.5e-12, miller_resistor=200e3)),
-    ("miller_0p5_r400k", Sizes(cc=0.5e-12, miller_resistor=400e3)),
-    ("miller_1p_r50k",   Sizes(cc=1e-12, miller_resistor=50e3)),
-    ("miller_1p_r100k",  Sizes(cc=1e-12, miller_resistor=100e3)),
-    ("rf_250k",     Sizes(rf=250e3)),
-    ("rf_350k",     Sizes(rf=350e3)),
-    ("rf_700k",     Sizes(rf=700e3)),
-    ("cf_1p",       Sizes(cf=1e-12)),
-    ("cf_3p",       Sizes(cf=3e-12)),
-    ("cf_1p5",      Sizes(cf=1.5e-12)),
-    ("rf_1m",       Sizes(rf=1e6)),
-    ("t16_s3_cf_1p5", Sizes(start_series=3, cf=1.5e-12)),
-    ("mirror_8_16", Sizes(mirror_w=8.0, mirror_l=16.0)),
-    ("pair_60_8",   Sizes(pair_w=60.0)),
-    ("loads_6_8",   Sizes(load_l=8.0)),
+    ("base",        BASE),
+    ("t16_s2",      replace(BASE, start_series=2)),
+    ("t16_s3",      replace(BASE, start_series=3)),
+    ("t16_s5",      replace(BASE, start_series=5)),
+    ("t16_s6",      replace(BASE, start_series=6)),
+    ("t16_s4_l10",  replace(BASE, start_l=10.0)),
+    ("t16_s4_w1",   replace(BASE, start_w=1.0)),
+    ("cc_1p5",      replace(BASE, cc=1.5e-12)),
+    ("cc_2p5",      replace(BASE, cc=2.5e-12)),
+    ("cc_3p",       replace(BASE, cc=3e-12)),
+    ("miller_0p3_r100k", replace(BASE, cc=0.3e-12, miller_resistor=100e3)),
+    ("miller_0p5_r50k",  replace(BASE, cc=0.5e-12, miller_resistor=50e3)),
+    ("miller_0p5_r100k", replace(BASE, cc=0.5e-12, miller_resistor=100e3)),
+    ("miller_0p5_r150k", replace(BASE, cc=0.5e-12, miller_resistor=150e3)),
+    ("miller_0p5_r200k", replace(BASE, cc=0.5e-12, miller_resistor=200e3)),
+    ("miller_0p5_r400k", replace(BASE, cc=0.5e-12, miller_resistor=400e3)),
+    ("miller_1p_r50k",   replace(BASE, cc=1e-12, miller_resistor=50e3)),
+    ("miller_1p_r100k",  replace(BASE, cc=1e-12, miller_resistor=100e3)),
+    ("rf_250k",     replace(BASE, rf=250e3)),
+    ("rf_350k",     replace(BASE, rf=350e3)),
+    ("rf_700k",     replace(BASE, rf=700e3)),
+    ("cf_1p",       replace(BASE, cf=1e-12)),
+    ("cf_3p",       replace(BASE, cf=3e-12)),
+    ("cf_1p5",      replace(BASE, cf=1.5e-12)),
+    ("rf_1m",       replace(BASE, rf=1e6)),
+    ("t16_s3_cf_1p5", replace(BASE, start_series=3, cf=1.5e-12)),
+    ("mirror_8_16", replace(BASE, mirror_w=8.0, mirror_l=16.0)),
+    ("pair_60_8",   replace(BASE, pair_w=60.0)),
+    ("loads_6_8",   replace(BASE, load_l=8.0)),
+    ("miller_0p5_r100k_rf_700k", replace(BASE, cc=0.5e-12, miller_resistor=100e3, rf=700e3)),
+    ("miller_0p5_r100k_rf_1m",   replace(BASE, cc=0.5e-12, miller_resistor=100e3, rf=1e6)),
+    ("miller_1p_r100k_rf_700k",  replace(BASE, cc=1e-12, miller_resistor=100e3, rf=700e3)),
+    ("miller_1p_r100k_rf_1m",    replace(BASE, cc=1e-12, miller_resistor=100e3, rf=1e6)),
+    ("miller_1p_r100k_cf_3p",    replace(BASE, cc=1e-12, miller_resistor=100e3, cf=3e-12)),
 ]
 
 
@@ -80,6 +89,8 @@ class Result:
     kick_settle:  float = None
     k_where:      str = ""
     spread:       float = None
+    step_dip:     float = None
+    d_where:      str = ""
     failure:      str = ""
 
 
@@ -108,8 +119,15 @@ def worst(found, pick):
     return pick(points, key=lambda point: point[0])
 
 
+def change_of(sizes):
+    """Fields that differ from the study's base, as name=value text."""
+    changed = [f"{name}={getattr(sizes, name):g}" for name in asdict(sizes)
+               if getattr(sizes, name) != getattr(BASE, name)]
+    return ", ".join(changed) or "base"
+
+
 def study(label, sizes):
-    result = Result(label, sizes.changed() or "block as built")
+    result = Result(label, change_of(sizes))
     folder = STUDY / label
     ptat.ptat_ref(sizes=sizes).write(folder)
     failures = []
@@ -139,8 +157,30 @@ def study(label, sizes):
         result.kick_settle, result.k_where = attempt("step", lambda: worst(
             parse_run(kick, "step", "settle_us"), max))
     result.spread, _ = attempt("spread", lambda: (spread_of(label), "tt"))
+    result.step_dip, result.d_where = attempt("supply_step", lambda: step_dip_of(label))
     result.failure = "; ".join(failures)
     return result
+
+
+def step_dip_of(label):
+    text = simulate(label, "supply_step", ("--at", "temp=" + ",".join(TEMPS)))
+    return worst(parse_run(text, "supply_step", "di_percent"), max)
+
+
+def add_step_dips(results):
+    """Measure the supply steps of variants already in the results."""
+    known = dict(VARIANTS)
+    for entry in results.values():
+        ptat.ptat_ref(sizes=known[entry["label"]]).write(STUDY / entry["label"])
+        failures = [part for part in entry["failure"].split("; ")
+                    if part and not part.startswith("supply_step:")]
+        try:
+            entry["step_dip"], entry["d_where"] = step_dip_of(entry["label"])
+        except FigureError as error:
+            entry["step_dip"], entry["d_where"] = None, ""
+            failures.append(f"supply_step: {str(error).splitlines()[0]}")
+        entry["failure"] = "; ".join(failures)
+        print(entry["label"], entry["step_dip"], flush=True)
 
 
 def spread_of(label):
@@ -197,20 +237,22 @@ def misses(entry):
             found.append(ROW_NAMES[name])
     if entry.get("phase_margin") is None or entry["phase_margin"] < PHASE_LIMIT:
         found.append("phase margin")
+    if not judged(entry["label"]):
+        found.append("stability not judged")
     return ", ".join(found) or "none"
 
 
 ROW_NAMES = {"t_settle": "startup", "sensitivity": "supply_sensitivity",
              "noise": "noise_100k", "spread": "mc_spread", "overshoot": "step_overshoot",
-             "kick_settle": "step_settle"}
+             "kick_settle": "step_settle", "step_dip": "supply step"}
 
 
 def table(results):
     lines = [
         "| Variant | Change | t_settle (us) | Sensitivity | I_out error from T16 | "
         "Noise (pA/rtHz) | Phase margin (deg) | Kick overshoot (%) | Kick settling (us) | "
-        "mc_spread | Misses |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "Supply step (%) | mc_spread | Misses |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for r in results:
         error = "" if r["start_error"] is None else f"{100 * r['start_error']:.2f}%"
@@ -221,17 +263,55 @@ def table(results):
                      f"{cell(number(r['phase_margin']), r['p_where'])} | "
                      f"{cell(number(r['overshoot']), r['o_where'])} | "
                      f"{cell(number(r['kick_settle']), r['k_where'])} | "
+                     f"{cell(number(r.get('step_dip')), r.get('d_where', ''))} | "
                      f"{number(r.get('spread'), 3) or 'failed'} | {misses(r)} |")
     return "\n".join(lines) + "\n"
 
 
+def budget_table(found):
+    rows = [
+        ("t_core, VDD - viref at 90% of its final value after the ramp", "t_core_us", "{:.2f} us"),
+        ("VSG of T0", "vsg_t0", "{:.3f} V"),
+        ("gm/ID of T0", "gm_id_t0", "{:.2f} /V"),
+        ("RF", "rf", "{:.0f} Ohm"),
+        ("CF", "cf", "{:.3g} F"),
+        ("tau = RF (CF + 2 pF)", "tau_us", "{:.2f} us"),
+        ("ln(VSG / (0.1 / (gm/ID)))", "steps", "{:.2f}"),
+        ("budget", "predicted_us", "{:.1f} us"),
+        ("bench t_settle", "t_settle", "{:.1f} us"),
+    ]
+    lines = ["| Figure | " + " | ".join(entry["label"] for entry in found) + " |",
+             "|---|" + "---|" * len(found)]
+    for title, key, form in rows:
+        lines.append(f"| {title} | " + " | ".join(form.format(entry[key]) for entry in found)
+                     + " |")
+    return "\n".join(lines) + "\n"
+
+
 def report(results, found):
+    known = dict(VARIANTS)
+    for entry in results:
+        if entry["label"] not in known:
+            raise FigureError(f"the results hold {entry['label']}, which is no variant")
+        entry["change"] = change_of(known[entry["label"]])
     value, chosen = choose(results)
     entries = {entry["label"]: entry for entry in results}
     base = entries.get("base")
     if base is None:
         raise FigureError("the sweep holds no base variant")
     failed = [f"{entry['label']} ({entry['failure']})" for entry in results if entry["failure"]]
+    if dict(VARIANTS).get(chosen) == Sizes():
+        adopted = "blocks.ptat_ref is built with these sizes."
+    else:
+        adopted = ("blocks.ptat_ref is not built with these sizes; its own differ as "
+                   f"{change_of(Sizes()) or 'base'} against the base.")
+    if not isinstance(found, list) or not found:
+        raise FigureError("the budget file holds no point")
+    corner, temp, vdd = found[0]["corner"], found[0]["temp"], found[0]["vdd"]
+    budget_point = f"{corner}, {temp} C, {vdd} V"
+    budget_labels = " ".join(entry["label"] for entry in found)
+    over = " and ".join(f"{100 * (entry['predicted_us'] / entry['t_settle'] - 1):.0f}%"
+                        f" ({entry['label']})" for entry in found)
     text = f"""<!-- Generated by `python -m slicebias.analysis.startup_sweep report` from the results
 of `python -m slicebias.analysis.startup_sweep run` and `... budget`; edit the generator. -->
 
@@ -243,12 +323,14 @@ At power-up CF holds vbias, and through RF also viref, at VDD. The weak pull-dow
 
 ## 2. Method
 
-Each variant changes one lever of the block from its own sizes: the T16 stack, the compensation (CC to ground, or a smaller CC from the first-stage output to viref through a nulling resistor), RF and CF, the size of the viref mirror and T0, and the split of the mismatch budget between the pair and the loads. `python -m slicebias.analysis.startup_sweep run` writes the netlist of each variant under build/study and runs the benches of signoff/study.toml on it with `signoff sim --schematic`:
+Each variant changes one lever from the sizes before the study (base: CC of 2 pF to vss, RF of 500 kOhm, CF of 2 pF, T16 as four 0.42/20 in series): the T16 stack, the compensation (CC to ground, or a smaller CC from the first-stage output to viref through a nulling resistor), RF and CF, the size of the viref mirror and T0, and the split of the mismatch budget between the pair and the loads. `python -m slicebias.analysis.startup_sweep run` writes the netlist of each variant under build/study and runs the benches of signoff/study.toml on it with `signoff sim --schematic`:
 
 - the startup, supply_sensitivity and noise_100k rows at all their corners, temperatures and supplies, with 2 pF on vbias in the startup bench;
 - the loop gain at every corner and at -40 C, 27 C and 125 C;
 - the error of dc.i_out at -40 C and 125 C against the same core held up without T16 (the supply_ic bench, which starts the core from an initial condition with pwr_on low);
-- mc_spread over the 40 samples of its row at tt.
+- mc_spread over the 40 samples of its row at tt;
+- the kick rows at every corner and at -40 C, 27 C and 125 C;
+- the deviation of I_out after a 0.6 V supply step at every corner and at -40 C, 27 C and 125 C.
 
 "failed" marks a figure that could not be measured. The reasons are listed under the table.
 
@@ -258,46 +340,51 @@ The worst figure of each variant and the point where it occurred are listed in t
 
 {table(results)}
 """ + ("Figures that could not be measured:\n\n" + "\n".join(f"- {item}" for item in failed) + "\n\n"
-       if failed else "") + f"""The worst start-up time is plotted against the worst supply sensitivity in startup_study.svg. The dashed lines are the limits of the two rows.
+       if failed else "") + f"""The phase margins of the Miller variants (miller_ in the label) come from the break at the drain of T17, which the Miller path bridges. The review of the Miller compensation (design review, section 6) found them about 30 degrees high, so they are not comparable with the others, and the kick rows and the supply step decide for those variants instead. The supply step is the largest deviation of I_out after VDD falls from 3.6 V to 3.0 V and rises back with 1 us edges (benches/ptat/supply_step.sp), held to 5%, because CF is tied to VDD so that the output current stays put when the supply steps.
+
+The worst start-up time is plotted against the worst supply sensitivity in startup_study.svg. The dashed lines are the limits of the two rows.
 
 ![t_settle against supply sensitivity](startup_study.svg)
 
-## 4. Start-up budget at one point
+## 4. Start-up budget
 
-At {found['corner']}, {found['temp']} C, {found['vdd']} V the budget t_core + tau ln(VSG / (0.1 / (gm/ID))) was checked against the bench for the variant {found['label']} (`python -m slicebias.analysis.startup_sweep budget --variant {found['label']}`). The bench benches/ptat/startup_probe.sp gave the figures in the table below, and tau comes from the hand values of RF and CF at high resistors and capacitors.
+At {budget_point} the budget t_core + tau ln(VSG / (0.1 / (gm/ID))) was checked against the bench (`python -m slicebias.analysis.startup_sweep budget --variant {budget_labels}`). The bench benches/ptat/startup_probe.sp gave the figures in the table below, and tau comes from the hand values of RF and CF at high resistors and capacitors, with the 2 pF load.
 
-| Figure | Value |
-|---|---|
-| t_core, VDD - viref at 90% of its final value after the ramp | {found['t_core_us']:.2f} us |
-| VSG of T0 | {found['vsg_t0']:.3f} V |
-| gm/ID of T0 | {found['gm_id_t0']:.2f} /V |
-| RF, CF | {found['rf'] / 1e3:.0f} kOhm, {found['cf'] * 1e12:.2f} pF |
-| tau = RF (CF + 2 pF) | {found['tau_us']:.2f} us |
-| ln(VSG / (0.1 / (gm/ID))) | {found['steps']:.2f} |
-| budget | {found['predicted_us']:.1f} us |
-| bench t_settle | {found['t_settle']:.1f} us |
-
-The budget is {100 * (found['predicted_us'] / found['t_settle'] - 1):.0f}% above the bench, because vbias already follows viref while the core is still coming up, so the filter does not start its settling from a full VSG.
+{budget_table(found)}
+The budget lies {over} above the bench. It assumes that the filter starts its settling from a full VSG once the core runs, while vbias already follows viref as the core comes up, so it is an upper bound.
 
 ## 5. Choice
 
-A variant is kept when it meets the startup, supply_sensitivity, noise_100k, mc_spread and kick rows and a phase margin of 60 degrees. Among those, the one whose least share of margin over the three figures that the levers trade (t_settle, supply sensitivity and noise) is largest is chosen. That is **{chosen}**, with {100 * value:.0f}% of margin on its tightest figure. The block as built (base) has t_settle {base['t_settle']:.1f} us, supply sensitivity {base['sensitivity']:.3f}, noise {base['noise']:.2f} pA/rtHz, a phase margin of {base['phase_margin']:.1f} degrees and mc_spread {base['spread']:.4f}.
+A variant is kept when it meets the startup, supply_sensitivity, noise_100k, mc_spread and kick rows, a phase margin of 60 degrees and a supply step of 5%, and when its stability can be judged, which rules out the Miller variants. Among those, the one whose least share of margin over the three figures that the levers trade (t_settle, supply sensitivity and noise) is largest is chosen. That is **{chosen}** ({entries[chosen]['change']}), with {100 * value:.0f}% of margin on its tightest figure. {adopted} The sizes before the study (base) gave t_settle {base['t_settle']:.1f} us, supply sensitivity {base['sensitivity']:.3f}, noise {base['noise']:.2f} pA/rtHz, a phase margin of {base['phase_margin']:.1f} degrees and mc_spread {base['spread']:.4f}.
 """
     return text
 
 
-def scatter_svg(results, width=520, height=360):
-    """t_settle against supply sensitivity, one labelled dot per variant."""
+FAMILIES = [("t16_", "T16 stack", "firebrick"), ("cc_", "CC to vss", "navy"),
+            ("miller_", "Miller CC", "seagreen"), ("rf_", "RF", "darkorange"),
+            ("cf_", "CF", "purple"), ("", "other", "dimgray")]
+SENSITIVITY_SPAN = 0.2
+
+
+def family(label):
+    return next(entry for entry in FAMILIES if label.startswith(entry[0]))
+
+
+def scatter_svg(results, width=560, height=380):
+    """t_settle against supply sensitivity, one dot per variant, by family.
+
+    Sensitivities beyond the span are drawn at its right edge with their
+    value, and a label is left out where it would fall on another one.
+    """
     points = [(r.sensitivity, r.t_settle, r.label) for r in results
               if r.sensitivity is not None and r.t_settle is not None]
     if not points:
         raise FigureError("no variant to plot")
-    left, right, top, bottom = 60, 20, 20, 50
-    x_high = max(0.1, max(p[0] for p in points)) * 1.1
+    left, right, top, bottom = 60, 150, 20, 50
     y_high = max(25.0, max(p[1] for p in points)) * 1.1
 
     def x(value):
-        return left + value / x_high * (width - left - right)
+        return left + min(value, SENSITIVITY_SPAN) / SENSITIVITY_SPAN * (width - left - right)
 
     def y(value):
         return height - bottom - value / y_high * (height - top - bottom)
@@ -305,24 +392,37 @@ def scatter_svg(results, width=520, height=360):
     parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
              'font-family="sans-serif" font-size="10">',
              f'<rect x="0" y="0" width="{width}" height="{height}" fill="white"/>',
-             f'<line x1="{left}" y1="{y(0)}" x2="{x(x_high)}" y2="{y(0)}" stroke="black"/>',
-             f'<line x1="{left}" y1="{y(0)}" x2="{left}" y2="{y(y_high)}" stroke="black"/>',
-             f'<line x1="{left}" y1="{y(20)}" x2="{x(x_high)}" y2="{y(20)}" stroke="red" '
-             'stroke-dasharray="4 3"/>',
-             f'<line x1="{x(0.1)}" y1="{y(0)}" x2="{x(0.1)}" y2="{y(y_high)}" stroke="red" '
-             'stroke-dasharray="4 3"/>',
-             f'<text x="{(left + width) / 2}" y="{height - 15}" text-anchor="middle">'
+             f'<line x1="{left}" y1="{y(0):.1f}" x2="{x(SENSITIVITY_SPAN):.1f}" y2="{y(0):.1f}" '
+             'stroke="black"/>',
+             f'<line x1="{left}" y1="{y(0):.1f}" x2="{left}" y2="{y(y_high):.1f}" stroke="black"/>',
+             f'<line x1="{left}" y1="{y(20):.1f}" x2="{x(SENSITIVITY_SPAN):.1f}" y2="{y(20):.1f}" '
+             'stroke="red" stroke-dasharray="4 3"/>',
+             f'<line x1="{x(0.1):.1f}" y1="{y(0):.1f}" x2="{x(0.1):.1f}" y2="{y(y_high):.1f}" '
+             'stroke="red" stroke-dasharray="4 3"/>',
+             f'<text x="{(left + width - right) / 2}" y="{height - 15}" text-anchor="middle">'
              'worst supply sensitivity</text>',
              f'<text x="15" y="{(top + height) / 2}" transform="rotate(-90 15 {(top + height) / 2})" '
              'text-anchor="middle">worst t_settle (us)</text>']
     for tick in range(0, int(y_high) + 1, 5):
-        parts.append(f'<text x="{left - 5}" y="{y(tick) + 3}" text-anchor="end">{tick}</text>')
-    for step in range(0, 11):
-        tick = x_high * step / 10
-        parts.append(f'<text x="{x(tick)}" y="{y(0) + 14}" text-anchor="middle">{tick:.2f}</text>')
+        parts.append(f'<text x="{left - 5}" y="{y(tick) + 3:.1f}" text-anchor="end">{tick}</text>')
+    for step in range(0, 5):
+        tick = SENSITIVITY_SPAN * step / 4
+        parts.append(f'<text x="{x(tick):.1f}" y="{y(0) + 14:.1f}" text-anchor="middle">'
+                     f'{tick:.2f}</text>')
+
+    placed = []
     for sensitivity, settle, label in points:
-        parts.append(f'<circle cx="{x(sensitivity):.1f}" cy="{y(settle):.1f}" r="3" fill="navy"/>')
-        parts.append(f'<text x="{x(sensitivity) + 5:.1f}" y="{y(settle) - 4:.1f}">{label}</text>')
+        _, _, colour = family(label)
+        cx, cy = x(sensitivity), y(settle)
+        parts.append(f'<circle cx="{cx:.1f}" cy="{cy:.1f}" r="3" fill="{colour}"/>')
+        text = label if sensitivity <= SENSITIVITY_SPAN else f"{label} ({sensitivity:.2g})"
+        if all(abs(cx - px) > 40 or abs(cy - py) > 9 for px, py in placed):
+            parts.append(f'<text x="{cx + 5:.1f}" y="{cy - 4:.1f}">{text}</text>')
+            placed.append((cx, cy))
+    for index, (_, name, colour) in enumerate(FAMILIES):
+        row = top + 14 * index
+        parts.append(f'<circle cx="{width - right + 20}" cy="{row}" r="3" fill="{colour}"/>')
+        parts.append(f'<text x="{width - right + 28}" y="{row + 3}">{name}</text>')
     parts.append("</svg>")
     return "\n".join(parts) + "\n"
 
@@ -369,8 +469,11 @@ def ptat_rf_length(sizes):
 # Choice
 # ===========================================================================
 
+# The supply step has no row; 5% keeps the output current put on a 0.6 V
+# step, as the filter to VDD intends, with margin over the 0.7% of the
+# study's base.
 LIMITS = {"t_settle": 20.0, "sensitivity": 0.1, "noise": 5.0, "spread": 0.02666666666666667,
-          "overshoot": 15.0, "kick_settle": 1.3}
+          "overshoot": 15.0, "kick_settle": 1.3, "step_dip": 5.0}
 PHASE_LIMIT = 60.0
 
 
@@ -389,8 +492,15 @@ def score(result):
     return min((LIMITS[name] - values[name]) / LIMITS[name] for name in TRADED)
 
 
+def judged(label):
+    """A Miller variant's stability is not judged by one break or the kick
+    into the first-stage output, so it is never chosen."""
+    sizes = dict(VARIANTS).get(label)
+    return sizes is not None and sizes.miller_resistor == 0.0
+
+
 def choose(results):
-    scored = [(score(result), result["label"]) for result in results]
+    scored = [(score(result), result["label"]) for result in results if judged(result["label"])]
     scored = [(value, label) for value, label in scored if value is not None]
     if not scored:
         raise FigureError("no variant meets every row")
@@ -404,8 +514,11 @@ def run(args):
         print("startup_sweep: no variant chosen", file=sys.stderr)
         return 2
     results = {}
-    if args.only and RESULTS.is_file():
+    if (args.only or args.steps_only) and RESULTS.is_file():
         results = {entry["label"]: entry for entry in json.loads(RESULTS.read_text())}
+    if args.steps_only:
+        add_step_dips({label: results[label] for label, _ in chosen if label in results})
+        chosen = []
     for label, sizes in chosen:
         result = study(label, sizes)
         print(json.dumps(asdict(result)), flush=True)
@@ -418,11 +531,12 @@ def run(args):
 
 
 def run_budget(args):
-    sizes = dict(VARIANTS).get(args.variant)
-    if sizes is None:
-        print(f"startup_sweep: no variant {args.variant}", file=sys.stderr)
+    known = dict(VARIANTS)
+    missing = [label for label in args.variant if label not in known]
+    if missing:
+        print(f"startup_sweep: no variant {', '.join(missing)}", file=sys.stderr)
         return 2
-    found = budget(args.variant, sizes)
+    found = [budget(label, known[label]) for label in args.variant]
     BUDGET.write_text(json.dumps(found, indent=1) + "\n")
     print(json.dumps(found))
     return 0
@@ -447,9 +561,11 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     sweep = commands.add_parser("run", help="simulate the variants")
     sweep.add_argument("--only", nargs="*", help="variant labels (default all)")
+    sweep.add_argument("--steps-only", action="store_true",
+                       help="measure only the supply steps of variants already run")
     sweep.set_defaults(action=run)
     point = commands.add_parser("budget", help="start-up budget at one point")
-    point.add_argument("--variant", default="base")
+    point.add_argument("--variant", nargs="+", default=["base"])
     point.set_defaults(action=run_budget)
     write = commands.add_parser("report", help="write the study's report")
     write.add_argument("--doc", default="doc/startup_study.md")

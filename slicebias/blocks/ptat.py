@@ -26,7 +26,7 @@ CC                 = 2e-12
 RF                 = 500e3
 RF_WIDTH           = 0.69
 RF_SEGMENTS        = 8
-CF                 = 2e-12
+CF                 = 1e-12
 
 MILLER_RESISTOR    = 0.0             # nulling resistor; 0 puts CC to vss
 
