@@ -282,7 +282,7 @@ them are listed in the table below.
      - Kick rows held at every corner and at -40 C, 27 C and 125 C, with
        limits that pass a 60 degree loop and fail a 45 degree one.
      - step_overshoot and step_settle in ``signoff run signoff/ptat.toml``,
-       met on the schematic (2.7% and 0.89 us at worst). In
+       met on the schematic (3.1% and 0.87 us at worst). In
        tests/test_settle.py, test_step_rows_split_the_dominant_node_loops
        holds the row limits against two-pole loops of 60 and 45 degrees
        kicked at their dominant node, and the fault cc_quarter shows the
@@ -310,8 +310,9 @@ them are listed in the table below.
      - high
      - Mirror and T0 at 4/8, CC of 2 pF, T16 as four 0.42/20 in series; the
        start-up study settles the choice.
-     - startup row on the schematic at all 54 points (18.2 us at worst, ss,
-       125 C, 3.0 V); the table of doc/startup_study.md.
+     - startup row on the schematic at all 54 points (14.6 us at worst, ss,
+       125 C, 3.0 V, with CF of 1 pF from the study); the table of
+       doc/startup_study.md.
    * - DR-14
      - A small VDD step moves vdd - viref by only about 0.1 mV, so an
        overshoot measured against it means nothing.
@@ -332,10 +333,10 @@ them are listed in the table below.
 The start-up study found that CC placed from the first-stage output through a
 nulling resistor to viref, in place of CC to vss, starts the block in 6.4 to
 8.9 us instead of 18.2 us and meets every row. Because that changes the plan,
-it was given with the specification and the plan only to one reviewer who had
-no part in it. The reviewer built an own schematic sketch from the plan
-(0.5 pF and 100 kOhm) and tried to break it. Every figure in the table below
-is from that sketch, not from the block. The findings, and the test or run
+it was given with the specification and the plan only to a separate review
+that had no part in it. The review built its own schematic sketch from the
+plan (0.5 pF and 100 kOhm) and tried to break it. Every figure in the table
+below is from that sketch, not from the block. The findings, and the test or run
 that covers each, are listed in the table below. The block keeps CC to vss.
 
 .. list-table::
@@ -357,8 +358,9 @@ that covers each, are listed in the table below. The block keeps CC to vss.
      - CC stays to vss. The study holds every variant to a supply step of
        5% at most.
      - benches/ptat/supply_step.sp, the supply step column of
-       doc/startup_study.md (1.6% at worst for the block, about 18% for the
-       Miller variants), and its choice rule.
+       doc/startup_study.md (2.0% at worst for the block, 4.5% to 22% for
+       the Miller variants), and its choice rule, which also sets the Miller
+       variants aside (MR-3).
    * - MR-2
      - With the Miller path the core starts on a 10 us ramp without T16
        (7.1 us at ss, -40 C, 3.0 V), so the startup row cannot catch the
@@ -375,9 +377,10 @@ that covers each, are listed in the table below. The block keeps CC to vss.
        the kick into the first-stage output, misses a ringing case (0.2 pF:
        57 degrees read while a kick swings back by 28%).
      - high
-     - CC stays to vss, where the reviewer found the three breaks to agree
-       (71 degrees at tt, 27 C). The loop-gain run is valid only for a loop
-       that one break cuts, which the schematic datasheet of ptat_ref says.
+     - CC stays to vss, where the review found the three breaks to agree
+       in its sketch (71 degrees at tt, 27 C). The loop-gain run is valid
+       only for a loop that one break cuts, which the schematic datasheet
+       of ptat_ref says.
      - ``make figures`` and the kick rows on the block with CC to vss. The
        phase margins of the Miller variants in doc/startup_study.md are
        marked as not comparable.
@@ -388,8 +391,8 @@ that covers each, are listed in the table below. The block keeps CC to vss.
      - As MR-1.
      - As MR-1.
 
-The reviewer also ran cases outside the rows on the plan's version with CC to
-vss, which the block shares. With a 1 us supply ramp it settled in up to
+The review also ran cases outside the rows on the plan's version with CC to
+vss, which the block shares apart from CF. With a 1 us supply ramp it settled in up to
 23.3 us at ss, 125 C, 3.0 V, with pwr_on rising 30 us after the ramp it took
 up to 24.3 us after pwr_on, and from a held supply it took 26.8 us at ss,
 -40 C and 36.9 us at ss, 125 C. The startup row holds a 10 us ramp with
