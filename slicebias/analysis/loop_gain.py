@@ -15,6 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
+from slicebias.analysis.wrdata import numeric_rows
+
 # ---------------------------------------------------------------------------
 # Sweep and run
 # ---------------------------------------------------------------------------
@@ -387,19 +389,7 @@ def read_wrdata(path, names):
     if [word.lower() for word in header] != [name.lower() for name in expected]:
         raise ValueError(f"{path}: header {header} is not {expected}")
 
-    columns = len(expected)
-    table = []
-    for number, row in enumerate(rows[1:], start=2):
-        fields = row.split()
-        if len(fields) != columns:
-            raise ValueError(f"{path} line {number}: {len(fields)} fields, expected {columns}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"{path} line {number}: not a number in {row.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path} line {number}: non-finite value in {row.strip()!r}")
-        table.append(values)
+    table = numeric_rows(path, rows[1:], len(expected), first_line=2)
     if len(table) < MIN_POINTS:
         raise ValueError(f"{path}: {len(table)} data rows, at least {MIN_POINTS} needed")
 

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from slicebias.analysis.wrdata import numeric_rows
+
 from slicebias.analysis.loop_gain import number_text
 
 # ---------------------------------------------------------------------------
@@ -52,19 +54,8 @@ def read_wrdata(path, columns=2):
     if not rows:
         raise ValueError(f"{path}: empty data file")
 
-    table = []
-    for number, row in enumerate(rows, start=1):
-        fields = row.split()
-        if len(fields) != columns:
-            raise ValueError(f"{path} line {number}: {len(fields)} fields, expected {columns}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            # a header from 'set wr_vecnames' lands here as well
-            raise ValueError(f"{path} line {number}: not a number in {row.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise ValueError(f"{path} line {number}: non-finite value in {row.strip()!r}")
-        table.append(values)
+    # a header from 'set wr_vecnames' fails as text
+    table = numeric_rows(path, rows, columns)
     if len(table) < MIN_ROWS:
         raise ValueError(f"{path}: {len(table)} data rows, at least {MIN_ROWS} needed")
 
