@@ -71,7 +71,7 @@ The targets are listed in the table below. They call the build and `signoff` and
 | `sim` | `signoff sim` for each bench of the configuration at each corner in `CORNERS` (default all) |
 | `mc` | `signoff sim` on the bench of the Monte Carlo row with `--samples $(N)`, or on every bench where the configuration has no such row |
 | `marks` | the layout marks check on every built cell |
-| `study` | the start-up study of ptat_ref over its variants, which writes doc/startup_study.md and its plot (outside CI, about an hour on eight cores) |
+| `study` | the start-up study of ptat_ref over its variants, which writes doc/startup_study.md and its plot (outside CI, about 40 minutes on eight cores) |
 | `figures` | the loop-gain phase margin (at least 60 degrees) and the amplifier's gain against VDD with T16 off (at least 70 dB) of ptat_ref, on the schematic at every corner and at -40 C, 27 C and 125 C |
 | `test` | pytest, the marks check, `signoff run signoff/prim.toml` whole, `make figures`, then `signoff run signoff/ptat.toml` whole |
 
@@ -87,3 +87,4 @@ The time of `.ci/run` on a clean clone under `taskset -c 0,1`, against a budget 
 |---|---|
 | PNP array and guard ring | 27 s, virtual environment created from PyPI in the run |
 | ptat_ref schematic with the two-stage error amplifier | 134 s, with `signoff run signoff/ptat.toml` on the schematic at nine corners, its four faults and `make figures` |
+| start-up of ptat_ref, the kick rows and the start-up fault | 207 s, with the startup and kick rows at every point, five ptat faults and the tests that run the benches at tt |
