@@ -23,4 +23,7 @@ PTAT = {
 }
 
 CONFIGS = {"prim": PRIM, "ptat": PTAT}
+
+# cells that declare no marks, with the reason the marks check prints
+NO_MARKS = {}
 NOT_BUILT = {}

@@ -42,11 +42,12 @@ class Cell:
         walk(self)
         return "\n".join(parts)
 
-    def write(self, folder):
+    def write(self, folder, no_marks=None):
         """Write GDS, schematic netlist and marks under `folder`.
 
         A cell without a layout writes its netlist only, and its GDS and
-        marks paths are None.
+        marks paths are None. `no_marks` gives the reason why a cell declares
+        no marks, for the marks check.
         """
         folder = Path(folder)
         paths = {
@@ -72,6 +73,8 @@ class Cell:
         if paths["marks"] is not None:
             record = {"cell": self.name, "ports": list(self.ports),
                       "marks": self.marks}
+            if no_marks:
+                record["no_marks"] = no_marks
             paths["marks"].write_text(json.dumps(record, indent=1) + "\n")
         return paths
 

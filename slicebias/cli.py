@@ -9,7 +9,7 @@ from pathlib import Path
 
 
 def _build(args):
-    from slicebias.catalogue import CONFIGS, NOT_BUILT
+    from slicebias.catalogue import CONFIGS, NO_MARKS, NOT_BUILT
 
     if args.config in NOT_BUILT:
         print(f"slicebias build {args.config}: not built yet: {NOT_BUILT[args.config]}",
@@ -24,7 +24,7 @@ def _build(args):
             print(f"slicebias build: catalogue entry {name} made cell {cell.name}",
                   file=sys.stderr)
             return 1
-        paths = cell.write(args.out)
+        paths = cell.write(args.out, no_marks=NO_MARKS.get(name))
         if paths["gds"] is None:
             print(f"{name}: {paths['spice']} (layout not built yet)")
         else:

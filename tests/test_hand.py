@@ -305,3 +305,20 @@ def test_xhigh_strip_length_gives_the_resistance():
 def test_mim_against_kit(kit_run):
     measured = records_of(kit_run)[("mim", "27")]
     check_close(hand.mim_capacitance(MIM_SIDE, MIM_SIDE), measured, TOL_PASSIVE, "MIM plate")
+
+
+# ---------------------------------------------------------------------------
+# Base drop without inner base contacts
+# ---------------------------------------------------------------------------
+def test_base_drop_follows_the_sheets():
+    base = hand.pnp_operating_point(SIDE_CURRENT, 27.0).base_current
+    bound, estimate = hand.base_drop(27.0, 2.0)
+    assert bound == pytest.approx(base * 1700.0 * 2.0, rel=1e-12)
+    assert estimate == pytest.approx(base * 120.0 * 2.0 * 1.89 / 0.41 / 4.0, rel=1e-12)
+    assert 0.5e-3 < bound < 2e-3 and estimate < bound
+
+
+def test_base_drop_with_contacts_is_zero_and_steps_are_checked():
+    assert hand.base_drop(27.0, 0.0) == (0.0, 0.0)
+    with pytest.raises(ValueError, match="steps"):
+        hand.base_drop(27.0, -1.0)

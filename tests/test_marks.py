@@ -254,10 +254,59 @@ def test_missing_marks_fails(clean, tmp_path):
     assert len(failures) == 1 and "marks file not found" in failures[0]
 
 
-def test_empty_marks_pass_with_note(clean, tmp_path):
+def test_empty_marks_without_reason_fail(clean, tmp_path):
     gds, path = _record_case(clean["psub"], tmp_path, lambda record: record.update(marks=[]))
+    failures = check(gds, path)
+    assert len(failures) == 1 and "gives no reason" in failures[0]
+
+
+@pytest.mark.parametrize("reason", ["", "   ", 7])
+def test_empty_marks_with_a_blank_reason_fail(clean, tmp_path, reason):
+    gds, path = _record_case(clean["psub"], tmp_path,
+                             lambda record: record.update(marks=[], no_marks=reason))
+    assert len(check(gds, path)) == 1
+
+
+def test_empty_marks_pass_with_the_catalogue_reason(clean, tmp_path):
+    gds, path = _record_case(clean["psub"], tmp_path,
+                             lambda record: record.update(marks=[], no_marks="one plate"))
     assert check(gds, path) == []
     assert [result.status for result in marks.results(gds, path)] == ["NOTE"]
+
+
+# ---------------------------------------------------------------------------
+# Base contacts
+# ---------------------------------------------------------------------------
+def test_base_contacts_pass(clean):
+    results = [result for result in marks.results(clean["psub"]["gds"], clean["psub"]["marks"])
+               if result.kind == "contacts"]
+    assert len(results) == 9 and all(result.status == "PASS" for result in results)
+
+
+def test_missing_base_contact_fails(clean, tmp_path):
+    case = clean["psub"]
+    unit = _mark(case, "base_2_2")
+    segment = unit["boxes"][0]
+
+    def edit(layout, top):
+        _erase(layout.cell(case["array"]), L.LICON, _dbu_box(segment))
+
+    failures = check(*_damaged(case, tmp_path, edit))
+    assert failures and all("base_" in text and "no cut inside box" in text for text in failures)
+    assert any("base_2_2" in text for text in failures)
+
+
+@pytest.mark.parametrize("change", [{"layer": "via"}, {"boxes": []}, {"boxes": [[1, 2, 0, 3]]},
+                                    {"boxes": "box"}])
+def test_garbled_contacts_mark_fails(clean, tmp_path, change):
+    def garble(record):
+        for mark in record["marks"]:
+            if mark["name"] == "base_2_2":
+                mark.update(change)
+
+    gds, path = _record_case(clean["psub"], tmp_path, garble)
+    failures = check(gds, path)
+    assert failures and all("base_2_2" in text for text in failures)
 
 
 # ---------------------------------------------------------------------------
@@ -271,5 +320,5 @@ def test_main_reports(clean, tmp_path, capsys):
     assert main(arguments[:1]) == 2
 
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-1] == "marks check: 3 cells, 36 marks, 1 failures"
+    assert lines[-1] == "marks check: 3 cells, 54 marks, 1 failures"
     assert not any(re.search(r"\d+ passed", line) for line in lines)

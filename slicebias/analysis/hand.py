@@ -509,3 +509,31 @@ def mim_side(capacitance):
     if side <= 0.0:
         raise ValueError(f"{capacitance} F is below what a MIM plate can give")
     return side
+
+
+# ===========================================================================
+# Base drop of a PNP unit without its own base contacts
+# ===========================================================================
+
+# continuous/parameters_res_nom.spice: sw_rnw (n-well) and sw_rdn (n+ diffusion)
+WELL_SHEET = 1700.0                   # ohm/sq
+NTAP_SHEET = 120.0                    # ohm/sq
+UNIT_PITCH = 1.89                     # um, unit to unit in pnp_array
+TAP_WIDTH  = 0.41                     # um, base tap line
+
+
+def base_drop(temp_c, steps, current=5e-6):
+    """(bound, estimate) in volts of the base drop of a unit carrying
+    `current` whose base current must travel `steps` pitches to a contacted
+    tap line.
+
+    The bound sends the current through the n-well alone, as a strip one
+    pitch wide. The estimate sends it along the uncontacted n+ tap lines,
+    four of which leave each unit in parallel.
+    """
+    if steps < 0:
+        raise ValueError(f"steps must not be negative, got {steps}")
+    base = pnp_operating_point(current, temp_c).base_current
+    bound = base * WELL_SHEET * steps
+    estimate = base * NTAP_SHEET * steps * UNIT_PITCH / TAP_WIDTH / 4.0
+    return bound, estimate

@@ -138,6 +138,9 @@ def pnp_array(ratio=8, pattern="centroid3x3", dummies=True):
         rect(top, L.LI, emitter)
         contact_array(top, "licon", emitter, R.DIFF_ENCLOSE_LICON + 0.025)
         rect(top, L.PNP, centred(cx, cy, PITCH - MARKER_GAP))
+        if role != "dummy":
+            marks.append({"name": f"base_{i}_{j}", "kind": "contacts", "layer": "licon",
+                          "boxes": [segment.as_list() for segment in _base_segments(i, j)]})
         if role == "dummy":
             tie = Box(cx - TIE_WIDTH / 2, cy, cx + TIE_WIDTH / 2, cy - PITCH / 2)
             rect(top, L.LI, tie)
@@ -209,6 +212,19 @@ def pnp_array(ratio=8, pattern="centroid3x3", dummies=True):
     ports = ["e0", "e1", "b", "vss"]
     netlist = subckt(name, ports, devices)
     return Cell(name, ports, netlist, layout, top, marks)
+
+
+def _base_segments(i, j):
+    """The four base tap segments that bound unit (i, j), between crossings."""
+    left, right = (i - 0.5) * PITCH, (i + 0.5) * PITCH
+    bottom, top = (j - 0.5) * PITCH, (j + 0.5) * PITCH
+    half = BASE_TAP / 2
+    return [
+        Box(left - half, bottom + half, left + half, top - half),
+        Box(right - half, bottom + half, right + half, top - half),
+        Box(left + half, bottom - half, right - half, bottom + half),
+        Box(left + half, top - half, right - half, top + half),
+    ]
 
 
 def _runs(indices, skip=None):

@@ -53,10 +53,14 @@ DUMMIES = {
     "pnp": (("diff", "psdm", "li", "pnp", "nwell"), "licon"),
 }
 
+# cut layers that a contacts mark may ask for in each of its boxes
+CUTS = {"licon", "mcon"}
+
 FIELDS = {
     "guard_ring": ("name", "kind", "ring", "net", "target", "outer", "inner"),
     "dummy":      ("name", "kind", "device", "box"),
     "collector":  ("name", "kind", "box"),
+    "contacts":   ("name", "kind", "layer", "boxes"),
 }
 INFORMATIONAL = {"collector"}
 RECORD_KEYS   = ("cell", "ports", "marks")
@@ -200,6 +204,24 @@ def _check_dummy(flat, mark, result):
     return result
 
 
+def _check_contacts(flat, mark, result):
+    layer = mark["layer"]
+    if layer not in CUTS:
+        return result.fail(f"unknown cut layer {layer!r}; known: {', '.join(sorted(CUTS))}")
+    boxes = mark["boxes"]
+    if not isinstance(boxes, list) or not boxes:
+        return result.fail("field boxes is not a non-empty list of boxes")
+    cuts = flat.region(layer)
+    for index, _ in enumerate(boxes):
+        values = _box_field({"box": boxes[index]}, "box")
+        if values is None:
+            result.fail(f"box {index} is not a box [x1, y1, x2, y2]")
+            continue
+        if cuts.inside(db.Region(flat.box(values))).is_empty():
+            result.fail(f"layer {layer}: no cut inside box {index} {values}")
+    return result
+
+
 def _check_mark(flat, cell, mark, index):
     if not isinstance(mark, dict):
         return Result(cell, f"#{index}", "").fail("mark is not an object")
@@ -222,6 +244,8 @@ def _check_mark(flat, cell, mark, index):
         return result
     if kind == "guard_ring":
         return _check_guard_ring(flat, mark, result)
+    if kind == "contacts":
+        return _check_contacts(flat, mark, result)
     return _check_dummy(flat, mark, result)
 
 
@@ -284,10 +308,15 @@ def results(gds_path, marks_path):
         names = ", ".join(layout.cell(index).name for index in layout.each_top_cell())
         return [file_result.fail(f"cell {cell} is not in {gds_path} (top cells: {names})")]
 
+    # A cell that declares nothing passes only where its catalogue entry
+    # says why it has no ring, dummy or contact to declare.
     marks = record["marks"]
     if not marks:
+        reason = record.get("no_marks")
+        if not isinstance(reason, str) or not reason.strip():
+            return [file_result.fail("marks list is empty and the catalogue gives no reason")]
         file_result.status = "NOTE"
-        file_result.reasons.append("marks list is empty, nothing to check")
+        file_result.reasons.append(f"marks list is empty: {reason.strip()}")
         return [file_result]
 
     flat = Flat(layout, top)
