@@ -138,3 +138,32 @@ def test_configuration_reader_adds_included_lists(tmp_path):
     assert [row["name"] for row in merged["spec"]] == ["x", "y"]
     assert merged["kind"] == "analog" and merged["bench"][0]["name"] == "dc"
     assert "include" not in merged
+
+
+# ---------------------------------------------------------------------------
+# Argument checks
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments, error, word", [
+    ({"ratio": "8"}, TypeError, "ratio"),
+    ({"ratio": True}, TypeError, "ratio"),
+    ({"ratio": 5}, ValueError, "ratios that can: 4, 8"),
+    ({"ratio": 12, "pattern": "centroid5x5"}, ValueError, "4, 8, 20, 24"),
+    ({"dummies": "yes"}, TypeError, "dummies"),
+    ({"pattern": 3}, ValueError, "pattern"),
+])
+def test_pnp_array_names_the_bad_argument(arguments, error, word):
+    with pytest.raises(error, match=word):
+        prim.pnp_array(**arguments)
+
+
+@pytest.mark.parametrize("around", [None, "pnp_array_r8_c3x3",
+                                    prim.mos("nfet_g5v0d10v5", w=2.0, l=4.0)])
+def test_guard_ring_needs_a_drawn_cell(around):
+    with pytest.raises(TypeError, match="around"):
+        prim.guard_ring(around=around)
+
+
+def test_guard_ring_names_an_unknown_kind():
+    with pytest.raises(ValueError, match="kind"):
+        prim.guard_ring(around=prim.pnp_array(), kind="nokit")

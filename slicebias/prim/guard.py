@@ -27,7 +27,9 @@ def guard_ring(around, kind="psub"):
     to vdd. The returned cell holds `around` as an instance and keeps its
     ports, adding the ring's net if `around` lacks it.
     """
-    if kind not in KINDS:
+    if not isinstance(around, Cell) or around.top is None:
+        raise TypeError(f"around must be a Cell with a layout, got {around!r}")
+    if not isinstance(kind, str) or kind not in KINDS:
         raise ValueError(f"unknown guard ring kind {kind!r}; known: {', '.join(KINDS)}")
     implant, net, with_well = KINDS[kind]
     name = f"{around.name}_{kind}"

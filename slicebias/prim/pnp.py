@@ -43,13 +43,33 @@ def _order(size):
     return sorted(units, key=key)
 
 
+def centred_ratios(pattern):
+    """Ratios whose units share the centroid of the 1x unit."""
+    size = PATTERNS[pattern]
+    centre = size // 2
+    order = _order(size)
+    found = []
+    for ratio in range(1, size * size):
+        units = order[:ratio]
+        if sum(i - centre for i, _ in units) == 0 and sum(j - centre for _, j in units) == 0:
+            found.append(ratio)
+    return found
+
+
 def assign(ratio, pattern):
     """Map each core unit (column, row) to 'e1', 'e0' or 'dummy'."""
-    if pattern not in PATTERNS:
+    if not isinstance(pattern, str) or pattern not in PATTERNS:
         raise ValueError(f"unknown pattern {pattern!r}; known: {', '.join(PATTERNS)}")
+    if isinstance(ratio, bool) or not isinstance(ratio, (int, float)):
+        raise TypeError(f"ratio must be a whole number of units, got {ratio!r}")
     size = PATTERNS[pattern]
     if not 1 <= ratio <= size * size - 1 or int(ratio) != ratio:
         raise ValueError(f"ratio {ratio} does not fit pattern {pattern}")
+    ratio = int(ratio)
+    allowed = centred_ratios(pattern)
+    if ratio not in allowed:
+        raise ValueError(f"ratio {ratio} cannot share the 1x unit's centroid in {pattern}; "
+                         f"ratios that can: {', '.join(map(str, allowed))}")
     centre = size // 2
     roles = {(i, j): "dummy" for i in range(size) for j in range(size)}
     roles[(centre, centre)] = "e1"
@@ -64,7 +84,10 @@ def pnp_array(ratio=8, pattern="centroid3x3", dummies=True):
     Ports are e0 (the ratio side), e1 (the 1x unit), b (the shared n-well
     base) and vss (the substrate collector).
     """
+    if not isinstance(dummies, bool):
+        raise TypeError(f"dummies must be True or False, got {dummies!r}")
     roles = assign(ratio, pattern)
+    ratio = int(ratio)
     core = PATTERNS[pattern]
     border = 1 if dummies else 0
     size = core + 2 * border
