@@ -322,3 +322,13 @@ def test_base_drop_with_contacts_is_zero_and_steps_are_checked():
     assert hand.base_drop(27.0, 0.0) == (0.0, 0.0)
     with pytest.raises(ValueError, match="steps"):
         hand.base_drop(27.0, -1.0)
+
+
+def test_r24_row_brackets_the_hand_value():
+    from slicebias.cli import read_config
+
+    rows = {row["name"]: row for row in read_config("signoff/prim.toml")["spec"]}
+    value = hand.delta_vbe(27.0, SIDE_CURRENT, 24) * 1e3
+    row = rows["pnp_dvbe_r24"]
+    assert row["min"] == pytest.approx(value - 3.0, abs=0.2)
+    assert row["max"] == pytest.approx(value + 3.0, abs=0.2)
