@@ -332,3 +332,15 @@ def test_r24_row_brackets_the_hand_value():
     row = rows["pnp_dvbe_r24"]
     assert row["min"] == pytest.approx(value - 3.0, abs=0.2)
     assert row["max"] == pytest.approx(value + 3.0, abs=0.2)
+
+
+def test_half_mismatch_sigma_follows_the_model_terms():
+    head = hand.res_high_po_head(1.41)
+    body = hand.res_high_po_body(1.41, 5.49, 27.0)
+    strip = head + body
+    per_strip = math.hypot(0.0206 / math.sqrt(1.41 * 5.49) * body / strip,
+                           0.063 / math.sqrt(1.41) * head / strip)
+    expected = math.sqrt(2.0) * per_strip / math.sqrt(4)
+    assert hand.half_mismatch_sigma(1.41, 5.49, 8) == pytest.approx(expected, rel=1e-12)
+    with pytest.raises(ValueError, match="even"):
+        hand.half_mismatch_sigma(1.41, 5.49, 7)

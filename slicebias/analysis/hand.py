@@ -299,11 +299,24 @@ def delta_vbe_slope(temp_c, current=5e-6, ratio=DESIGN_RATIO):
 # R1 in res_high_po strips
 # ===========================================================================
 
-def corner_parameters(corner):
-    """(body sheet ohm/sq, head factor, width shift um) for a kit lib section."""
+def fet_and_res(corner):
+    """(fet corner, resistor corner) of a kit lib section such as 'hh', or of
+    a (process, res) pair as the specification's corners give them, with res
+    'nom', 'high' or 'low'."""
+    if isinstance(corner, tuple):
+        if (len(corner) != 2 or corner[0] not in POLY_CD or corner[1] not in RES_CORNERS):
+            raise ValueError(f"corner {corner!r} is not (process, res) with process in "
+                             f"{sorted(POLY_CD)} and res in {sorted(RES_CORNERS)}")
+        return corner
     if corner not in KIT_CORNERS:
         raise ValueError(f"unknown corner {corner!r}, expected one of {sorted(KIT_CORNERS)}")
-    fet, res = KIT_CORNERS[corner]
+    return KIT_CORNERS[corner]
+
+
+def corner_parameters(corner):
+    """(body sheet ohm/sq, head factor, width shift um) for a kit lib section
+    or a (process, res) pair."""
+    fet, res = fet_and_res(corner)
     sheet, head_factor = RES_CORNERS[res]
     return sheet, head_factor, 2e6 * POLY_CD[fet]
 
@@ -451,9 +464,7 @@ def res_xhigh_po(width, length, temp_c=27.0, corner="tt"):
     check_positive("strip width", width)
     check_positive("strip length", length)
     kelvin(temp_c)
-    if corner not in KIT_CORNERS:
-        raise ValueError(f"unknown corner {corner!r}, expected one of {sorted(KIT_CORNERS)}")
-    res = KIT_CORNERS[corner][1]
+    res = fet_and_res(corner)[1]
     sheet = XHIGH_SHEET[res]
     head_factor = RES_CORNERS[res][1]
 
@@ -495,9 +506,13 @@ def mim_capacitance(width, length, corner="tt"):
     """sky130_fd_pr__cap_mim_m3_1 of width x length um, farads."""
     check_positive("plate width", width)
     check_positive("plate length", length)
-    if corner not in CAP_CORNERS:
-        raise ValueError(f"unknown corner {corner!r}, expected one of {sorted(CAP_CORNERS)}")
-    cap = CAP_CORNERS[corner]
+    if corner in MIM_AREA_CAP:
+        cap = corner
+    elif corner in CAP_CORNERS:
+        cap = CAP_CORNERS[corner]
+    else:
+        raise ValueError(f"unknown corner {corner!r}, expected one of "
+                         f"{sorted(CAP_CORNERS) + sorted(MIM_AREA_CAP)}")
     grow = MIM_WIDTH_ADD[cap]
     return MIM_AREA_CAP[cap] * (width + grow) * (length + grow)
 
@@ -537,3 +552,34 @@ def base_drop(temp_c, steps, current=5e-6):
     bound = base * WELL_SHEET * steps
     estimate = base * NTAP_SHEET * steps * UNIT_PITCH / TAP_WIDTH / 4.0
     return bound, estimate
+
+
+# ===========================================================================
+# Mismatch of the two halves of an interdigitated res_high_po array
+# ===========================================================================
+
+# continuous/models_global.spice: sw_mm_sky130_fd_pr__res_high_po and
+# sw_mm_sky130_fd_pr__res_generic_po_head, per sqrt(w l) and per sqrt(w)
+MM_HIGH_PO_BODY = 2.060e-2
+MM_PO_HEAD      = 6.300e-2
+
+
+def half_mismatch_sigma(width, length, strips):
+    """Sigma of (R(first half) - R(second half)) / R(half) for an array of
+    `strips` equal res_high_po strips split into two halves, at tt, 27 C.
+
+    The model gives each strip one head element of width weff + 0.1558 and
+    one body element, each with its own draw, over sqrt(w) for the head and
+    sqrt(w l) for the body.
+    """
+    check_positive("strip count", strips)
+    if strips % 2:
+        raise ValueError(f"strips must be even to form two halves, got {strips}")
+    head = res_high_po_head(width)
+    body = res_high_po_body(width, length, 27.0)
+    strip = head + body
+    body_sigma = MM_HIGH_PO_BODY / math.sqrt(width * length) * body / strip
+    head_sigma = MM_PO_HEAD / math.sqrt(width) * head / strip
+    per_strip = math.hypot(body_sigma, head_sigma)
+    half = per_strip / math.sqrt(strips / 2)
+    return math.sqrt(2.0) * half
