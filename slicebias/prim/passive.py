@@ -5,7 +5,9 @@
 from slicebias.analysis import hand
 from slicebias.cell import Cell
 from slicebias.netlist.spice import Device, subckt
+from slicebias.prim.mim_layout import mim_plate
 from slicebias.prim.mos import check_count, check_size, size_tag
+from slicebias.tech import rules as R
 
 RESISTORS = {
     "res_high_po":  "sky130_fd_pr__res_high_po",
@@ -21,7 +23,7 @@ RES_MAX_WIDTH  = 5.73
 RES_MIN_LENGTH = 0.5
 RES_MAX_LENGTH = 500.0
 MIM_MIN_SIDE   = 2.0
-MIM_MAX_SIDE   = 50.0
+MIM_MAX_SIDE   = R.CAPM_MAX_SIDE
 GRID           = 0.01
 
 
@@ -102,4 +104,5 @@ def mim_cap(c=2e-12):
     name = f"mim_cap_w{size_tag(side)}"
     ports = ["top", "bottom"]
     device = Device("XC", ["top", "bottom"], MIM_MODEL, {"w": side, "l": side})
-    return Cell(name, ports, subckt(name, ports, [device]), None, None)
+    layout, top, marks = mim_plate(name, side)
+    return Cell(name, ports, subckt(name, ports, [device]), layout, top, marks)

@@ -64,6 +64,27 @@ MET3_SPACE             = 0.30    # m3.2
 MET3_ENCLOSE_VIA2      = 0.065   # m3.4
 MET3_AREA              = 0.24    # m3.6
 
+# ---------------------------------------------------------------------------
+# via3, met4 and the MIM capacitor (capm between met3 and met4)
+# ---------------------------------------------------------------------------
+VIA3_SIZE              = 0.20    # via3.1a
+VIA3_SPACE             = 0.20    # via3.2
+MET3_ENCLOSE_VIA3      = 0.06    # via3.4
+MET3_ENCLOSE_VIA3_ADJ  = 0.09    # via3.5, two adjacent sides
+MET4_ENCLOSE_VIA3      = 0.065   # m4.3
+MET4_WIDTH             = 0.30    # m4.1
+MET4_SPACE             = 0.30    # m4.2
+MET4_AREA              = 0.24    # m4.4a
+CAPM_WIDTH             = 1.0     # capm.1
+CAPM_SPACE             = 0.84    # capm.2a
+MIM_BOTTOM_SPACE       = 1.2     # capm.2b, bottom plate to bottom plate
+MET3_ENCLOSE_CAPM      = 0.14    # capm.3
+CAPM_ENCLOSE_VIA3      = 0.14    # capm.4
+CAPM_VIA3_SPACE        = 0.14    # capm.5
+CAPM_MAX_SIDE          = 40.0    # capm.6 as sky130A.lydrc codes it; none in sky130A_mr.drc or Magic
+CAPM_VIA2_SPACE        = 0.14    # capm.8
+CAPM_MET3_SPACE        = 1.34    # capm.11, Magic's value; the KLayout deck has 0.5
+
 
 def snap(value):
     """Round a coordinate to the manufacturing grid."""
