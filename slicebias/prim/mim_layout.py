@@ -13,8 +13,11 @@ from slicebias.tech.rules import snap
 # ---------------------------------------------------------------------------
 # Plate geometry (um)
 # ---------------------------------------------------------------------------
-STRAP    = 1.00    # met3 strip left of the plate that carries the bottom pin
-PIN_SIDE = 1.00
+STRAP       = 1.00    # met3 strip left of the plate that carries the bottom pin
+PIN_SIDE    = 1.00
+RAIL        = 0.40    # met4 rail over one via3 row
+RAIL_PITCH  = 16.0    # rail to rail
+SPINE       = 1.00    # met4 spine along the right edge that joins the rails
 
 
 def mim_plate(name, side):
@@ -31,13 +34,20 @@ def mim_plate(name, side):
     # plates
     capm = Box(0.0, 0.0, side, side)
     rect(top, L.CAPM, capm)
-    rect(top, L.MET4, capm)
     bottom = capm.grow(R.MET3_ENCLOSE_CAPM)
     bottom = Box(bottom.x1 - STRAP, bottom.y1, bottom.x2, bottom.y2)
     rect(top, L.MET3, bottom)
 
-    # top plate contacts
-    _via3_array(top, capm.grow(-R.CAPM_ENCLOSE_VIA3))
+    # Magic counts met4 over met3 as wiring capacitance even where the capm
+    # plate lies between them: a full met4 plate added 4.3% to the extracted
+    # value. Rails and a spine leave 0.6% on 2 pF and 1.5% on 0.2 pF.
+    usable = capm.grow(-R.CAPM_ENCLOSE_VIA3)
+    spine = Box(capm.x2 - SPINE, capm.y1, capm.x2, capm.y2)
+    rect(top, L.MET4, spine)
+    for y in _rail_centres(usable):
+        rail = Box(capm.x1, y - RAIL / 2, capm.x2, y + RAIL / 2)
+        rect(top, L.MET4, rail)
+        _via3_array(top, Box(usable.x1, y - R.VIA3_SIZE / 2, usable.x2, y + R.VIA3_SIZE / 2))
 
     # pins
     pin(top, "met3", "bottom", Box(bottom.x1, capm.cy - PIN_SIDE / 2,
@@ -49,6 +59,15 @@ def mim_plate(name, side):
     # a lone plate has no guard ring or dummy to mark
     marks = []
     return layout, top, marks
+
+
+def _rail_centres(usable):
+    """Rail centres spread evenly over the plate, at least one."""
+    count = max(1, int(math.floor((usable.height - RAIL) / RAIL_PITCH)) + 1)
+    if count == 1:
+        return [snap(usable.cy)]
+    step = (usable.height - RAIL) / (count - 1)
+    return [snap(usable.y1 + RAIL / 2 + index * step) for index in range(count)]
 
 
 def _via3_array(cell, usable):
