@@ -15,6 +15,10 @@ XR_2 m b sub sky130_fd_pr__res_high_po w=1.41 l=5.49
 XRD_1 sub sub sub sky130_fd_pr__res_high_po w=1.41 l=5.49
 .ends res_high_po_w1p41_l5p49_s2_i
 
+.subckt mim_cap_0p2pf top bottom
+XC top bottom sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+.ends mim_cap_0p2pf
+
 .subckt mim_cap_w10 top bottom
 XC top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends mim_cap_w10
@@ -24,6 +28,7 @@ XC top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 @pytest.fixture()
 def folder(tmp_path):
     (tmp_path / "res_high_po_w1p41_l5p49_s2_i.spice").write_text(NETLIST)
+    (tmp_path / "mim_cap_0p2pf.spice").write_text(NETLIST)
     (tmp_path / "mim_cap_w10.spice").write_text(NETLIST)
     return tmp_path
 
@@ -38,10 +43,11 @@ def test_dummies_are_left_out():
 def test_exact_values_give_no_error(folder, corner):
     process, res, cap = corner
     strip = hand.res_high_po(1.41, 5.49, 27.0, (process, res))
-    plate = hand.mim_capacitance(10.0, 10.0, cap)
-    records = [("res", "res_high_po_w1p41_l5p49_s2_i", 2 * strip), ("cap", "mim_cap_w10", plate)]
+    plate = hand.mim_capacitance(9.85, 9.85, cap)
+    records = [("res", "res_high_po_w1p41_l5p49_s2_i", 2 * strip), ("cap", "mim_cap_0p2pf", plate)]
     found = passives.errors(records, folder, process, res, cap, 27.0)
-    assert [round(percent, 9) for _, _, percent in found] == [0.0, 0.0]
+    assert found[0][2] == pytest.approx(0.0, abs=1e-9)
+    assert found[1][2] == pytest.approx(0.0, abs=0.01)
 
 
 @pytest.mark.parametrize("scale", [1.021, 0.979])
@@ -78,3 +84,15 @@ def test_unknown_corner_fails():
     with pytest.raises(PassiveError, match="no corner"):
         passives.corner_of("signoff/prim.toml", "nokit")
     assert passives.corner_of("signoff/prim.toml", "ss") == ("ss", "high", "high")
+
+
+def test_half_area_in_both_views_shows_against_the_requested_value(folder):
+    half = hand.mim_capacitance(9.85 / 2 ** 0.5, 9.85 / 2 ** 0.5)
+    (_, _, percent), = passives.errors([("cap", "mim_cap_0p2pf", half)], folder,
+                                       "tt", "nom", "nom", 27.0)
+    assert percent > 40.0
+
+
+def test_a_mim_cell_must_name_its_capacitance(folder):
+    with pytest.raises(PassiveError, match="does not name"):
+        passives.errors([("cap", "mim_cap_w10", 2e-13)], folder, "tt", "nom", "nom", 27.0)

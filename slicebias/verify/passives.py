@@ -15,6 +15,7 @@ from slicebias.cli import read_config
 RECORD   = re.compile(r"^PASSIVE (res|cap) (\S+) (\S+)\s*$")
 DEVICE   = re.compile(r"^X\S+ .*\b(sky130_fd_pr__(?:res_high_po|res_xhigh_po|cap_mim_m3_1))\b"
                       r".*\bw=([0-9.eE+-]+) l=([0-9.eE+-]+)")
+MIM_NAME = re.compile(r"^mim_cap_(\d+(?:p\d+)?)pf$")
 STRIPS   = {"sky130_fd_pr__res_high_po": hand.res_high_po,
             "sky130_fd_pr__res_xhigh_po": hand.res_xhigh_po}
 
@@ -85,8 +86,17 @@ def corner_of(config, name):
 # Hand values
 # ===========================================================================
 
-def hand_value(kind, parts, process, res, cap, temp_c):
-    """Series resistance (ohm) or parallel capacitance (F) of the devices."""
+def requested(cell):
+    """Capacitance (F) that a MIM cell's name asks for, as in mim_cap_0p2pf."""
+    match = MIM_NAME.match(cell)
+    if not match:
+        raise PassiveError(f"{cell} does not name its capacitance as mim_cap_<c>pf")
+    return float(match.group(1).replace("p", ".")) * 1e-12
+
+
+def hand_value(kind, cell, parts, process, res, cap, temp_c):
+    """Series resistance (ohm) of the devices, or the capacitance (F) that the
+    cell asks for, moved to the corner as the drawn plates move."""
     models = {model for model, _, _ in parts}
     if kind == "res":
         if not models <= set(STRIPS):
@@ -94,7 +104,9 @@ def hand_value(kind, parts, process, res, cap, temp_c):
         return sum(STRIPS[model](w, l, temp_c, (process, res)) for model, w, l in parts)
     if models != {"sky130_fd_pr__cap_mim_m3_1"}:
         raise PassiveError(f"capacitance asked of {', '.join(sorted(models))}")
-    return sum(hand.mim_capacitance(w, l, cap) for _, w, l in parts)
+    at_corner = sum(hand.mim_capacitance(w, l, cap) for _, w, l in parts)
+    nominal = sum(hand.mim_capacitance(w, l, "nom") for _, w, l in parts)
+    return requested(cell) * at_corner / nominal
 
 
 def errors(records, netlist_folder, process, res, cap, temp_c):
@@ -104,7 +116,8 @@ def errors(records, netlist_folder, process, res, cap, temp_c):
         path = Path(netlist_folder) / f"{cell}.spice"
         if not path.is_file():
             raise PassiveError(f"no netlist {path}")
-        expected = hand_value(kind, devices(path.read_text(), cell), process, res, cap, temp_c)
+        expected = hand_value(kind, cell, devices(path.read_text(), cell), process, res, cap,
+                              temp_c)
         found.append((kind, cell, 100.0 * abs(value / expected - 1.0)))
     return found
 
