@@ -7,6 +7,7 @@ from slicebias.cell import Cell
 from slicebias.netlist.spice import Device, subckt
 from slicebias.prim.mim_layout import mim_plate
 from slicebias.prim.mos import check_count, check_size, size_tag
+from slicebias.prim.res_layout import draw
 from slicebias.tech import rules as R
 
 RESISTORS = {
@@ -15,12 +16,17 @@ RESISTORS = {
 }
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
+# Magic extracts a strip within RES_FIXED_MATCH of one of these widths as the
+# kit's fixed-width device, as wide as the name says.
+RES_FIXED_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+RES_FIXED_MATCH  = 0.01
+
 # ---------------------------------------------------------------------------
 # Size ranges (um)
 # ---------------------------------------------------------------------------
 RES_MIN_WIDTH  = 0.35
 RES_MAX_WIDTH  = 5.73
-RES_MIN_LENGTH = 0.5
+RES_MIN_LENGTH = 0.51     # Magic takes 0.16 off l for the body, which must be 0.35 long
 RES_MAX_LENGTH = 500.0
 MIM_MIN_SIDE   = 2.0
 MIM_MAX_SIDE   = R.CAPM_MAX_SIDE
@@ -42,7 +48,7 @@ def res_array(dev="res_high_po", segments=8, interdigitate=True, dummies=True,
     With `interdigitate` the two halves alternate in the layout and the
     joint between them is brought out as port m. Ports: a, m (when
     interdigitated), b, sub. A dummy strip sits at each end with both
-    terminals on sub.
+    terminals on sub, and a p-tap ring on sub closes the array.
     """
     if not isinstance(dev, str) or dev not in RESISTORS:
         raise ValueError(f"dev must be one of {', '.join(RESISTORS)}, got {dev!r}")
@@ -52,6 +58,7 @@ def res_array(dev="res_high_po", segments=8, interdigitate=True, dummies=True,
     length = check_size("length", length, RES_MIN_LENGTH, RES_MAX_LENGTH)
     if interdigitate and segments % 2:
         raise ValueError(f"segments must be even to interdigitate two halves, got {segments}")
+    _check_fixed_width(width)
 
     # series chain
     nodes = ["a"] + [f"n{index}" for index in range(1, segments)] + ["b"]
@@ -68,7 +75,15 @@ def res_array(dev="res_high_po", segments=8, interdigitate=True, dummies=True,
     name = (f"{dev}_w{size_tag(width)}_l{size_tag(length)}_s{segments}"
             + ("_i" if interdigitate else "") + ("" if dummies else "_nd"))
     ports = ["a", "m", "b", "sub"] if interdigitate else ["a", "b", "sub"]
-    return Cell(name, ports, subckt(name, ports, devices), None, None)
+    layout, top, marks = draw(name, dev, width, length, segments, interdigitate, dummies)
+    return Cell(name, ports, subckt(name, ports, devices), layout, top, marks)
+
+
+def _check_fixed_width(width):
+    for fixed in RES_FIXED_WIDTHS:
+        if 1e-6 < abs(width - fixed) < RES_FIXED_MATCH:
+            raise ValueError(f"width {width} would extract as the kit's fixed width {fixed}; "
+                             f"draw {fixed} or keep {RES_FIXED_MATCH} um off it")
 
 
 def res_array_for(dev, resistance, segments, width, interdigitate=False, dummies=True):

@@ -37,6 +37,18 @@ LI_ENCLOSE_LICON       = 0.08    # li.5
 LI_AREA                = 0.0561  # li.6
 
 # ---------------------------------------------------------------------------
+# Precision poly resistors (rpm and urpm)
+# ---------------------------------------------------------------------------
+RES_POLY_SPACE         = 0.48    # poly.9, to other poly and to tap
+RES_LICON_WIDTH        = 0.19    # licon.1b
+RES_LICON_LENGTH       = 2.0     # licon.1c
+RES_LICON_SPACE        = 0.35    # licon.2b
+POLY_ENCLOSE_RES_LICON = 0.08    # licon.8a
+NPC_ENCLOSE_RES        = 0.10    # licon.15; rpm.5 asks 0.095
+RPM_ENCLOSE_RES        = 0.20    # rpm.3
+RPM_WIDTH              = 1.27    # rpm.1a, urpm.1a
+
+# ---------------------------------------------------------------------------
 # mcon and met1
 # ---------------------------------------------------------------------------
 MCON_SIZE              = 0.17    # ct.1
