@@ -2,6 +2,8 @@
 # test_res_array.py  poly resistor array netlist, drawing and marks
 # ==========================================================================
 
+import json
+
 import klayout.db as db
 import pytest
 
@@ -158,11 +160,26 @@ def test_ring_and_head_contacts_pass_the_marks_check(r1, tmp_path):
     assert all(result.status == "PASS" for result in judged)
 
 
-@pytest.mark.xfail(strict=True, reason="marks.py DUMMIES knows only pnp dummies, so a "
-                                       "res_high_po dummy mark fails as an unknown device")
 def test_built_cell_passes_the_marks_check(r1, tmp_path):
     paths = r1.write(tmp_path)
     assert marks.check(paths["gds"], paths["marks"]) == []
+
+
+def test_missing_resistor_dummy_fails_the_marks_check(r1, tmp_path):
+    paths = r1.write(tmp_path)
+    record = json.loads(paths["marks"].read_text())
+    dummy = next(mark for mark in record["marks"] if mark["name"] == "dummy_left")
+    layout = db.Layout()
+    layout.read(str(paths["gds"]))
+    top = layout.cell(record["cell"])
+    index = layout.find_layer(*L.POLY)
+    window = db.Region(db.Box(*(round(value * 1000) for value in dummy["box"])))
+    kept = db.Region(top.shapes(index)) - window
+    top.shapes(index).clear()
+    top.shapes(index).insert(kept)
+    layout.write(str(paths["gds"]))
+    failures = marks.check(paths["gds"], paths["marks"])
+    assert any("dummy_left" in text and "layer poly" in text for text in failures)
 
 
 # ---------------------------------------------------------------------------

@@ -25,6 +25,10 @@ LAYERS = {
     "nsdm":  L.NSDM,
     "nwell": L.NWELL,
     "pnp":   L.PNP,
+    "poly":  L.POLY,
+    "npc":   L.NPC,
+    "rpm":   L.RPM,
+    "urpm":  L.URPM,
 }
 
 # Widest gap in um that may be bridged before a ring layer must form a loop.
@@ -49,8 +53,10 @@ RINGS = {
 }
 
 DUMMIES = {
-    # device: (layers covering the emitter, cut layer needed inside it)
-    "pnp": (("diff", "psdm", "li", "pnp", "nwell"), "licon"),
+    # device: (layers covering the dummy's box, cut layer needed inside it)
+    "pnp":          (("diff", "psdm", "li", "pnp", "nwell"), "licon"),
+    "res_high_po":  (("poly", "rpm", "npc"), "licon"),
+    "res_xhigh_po": (("poly", "urpm", "npc"), "licon"),
 }
 
 # cut layers that a contacts mark may ask for in each of its boxes
