@@ -38,7 +38,7 @@ def _size(netlist, key):
 def test_ports_and_device_line(c, side):
     cap = prim.mim_cap(c)
     assert cap.ports == ["top", "bottom"]
-    assert cap.name == f"mim_cap_w{str(side).replace('.', 'p')}"
+    assert cap.name == f"mim_cap_{format(c * 1e12, 'g').replace('.', 'p')}pf"
     assert re.search(r"^XC top bottom sky130_fd_pr__cap_mim_m3_1 w=\S+ l=\S+$", cap.netlist, re.M)
     width, length = _size(cap.netlist, "w"), _size(cap.netlist, "l")
     assert (width, length) == (side, side)
@@ -100,6 +100,7 @@ def test_bad_capacitance_names_c(c, error):
 
 
 def test_largest_plate_is_the_deck_limit():
-    assert prim.mim_cap(hand.mim_capacitance(R.CAPM_MAX_SIDE, R.CAPM_MAX_SIDE)).name == "mim_cap_w40"
+    largest = prim.mim_cap(hand.mim_capacitance(R.CAPM_MAX_SIDE, R.CAPM_MAX_SIDE))
+    assert f"w={R.CAPM_MAX_SIDE:g} " in largest.netlist
     with pytest.raises(ValueError, match="side"):
         mim_plate("mim_cap_w40p5", 40.5)

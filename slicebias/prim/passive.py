@@ -1,5 +1,5 @@
 # ==========================================================================
-# passive.py  poly resistor array and MIM capacitor netlists
+# passive.py  poly resistor array and MIM capacitor
 # ==========================================================================
 
 from slicebias.analysis import hand
@@ -116,7 +116,8 @@ def mim_cap(c=2e-12):
         raise ValueError(f"c must lie from {low:.3g} to {high:.3g} F for one plate, got {c}")
     side = snap(hand.mim_side(c))
 
-    name = f"mim_cap_w{size_tag(side)}"
+    # named by the capacitance asked for, which the passive check holds
+    name = f"mim_cap_{size_tag(round(c * 1e12, 3))}pf"
     ports = ["top", "bottom"]
     device = Device("XC", ["top", "bottom"], MIM_MODEL, {"w": side, "l": side})
     layout, top, marks = mim_plate(name, side)

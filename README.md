@@ -24,7 +24,7 @@ make sim CORNERS='tt ss ff'
 make mc N=200
 ```
 
-`prim.pnp_array` and `prim.guard_ring` return a netlist and a layout. The other primitives and `blocks.ptat_ref` return their schematic netlist only, and their layouts are listed in `signoff/pending` until they are drawn. `slicebias build ptat` writes build/spice/ptat_ref.spice and reports the layout as not built yet.
+`prim.pnp_array`, `prim.guard_ring`, `prim.res_array` and `prim.mim_cap` return a netlist and a layout. `prim.mirror`, `prim.pair`, `prim.mos` and `blocks.ptat_ref` return their schematic netlist only, and their layouts are listed in `signoff/pending` until they are drawn. `slicebias build ptat` writes build/spice/ptat_ref.spice and reports the layout as not built yet.
 
 The calls are listed in the table below.
 
@@ -36,7 +36,7 @@ The calls are listed in the table below.
 | `prim.pair(dev, w, l, units, dummies, names)` | `pair_p_w100_l8_u4` | da, db, ga, gb, s, b |
 | `prim.mos(dev, w, l, series)` | `mos_n_w0p42_l20_s4` | d, g, s, b |
 | `prim.res_array(dev, segments, interdigitate, dummies, width, length)` | `res_high_po_w1p41_l5p49_s8_i` | a, m (joint of the two halves, when interdigitated), b, sub |
-| `prim.mim_cap(c)` | `mim_cap_w31p47` | top (met4 plate), bottom (met3 plate) |
+| `prim.mim_cap(c)` | `mim_cap_2pf` | top (met4 plate), bottom (met3 plate) |
 | `blocks.ptat_ref(i_out, supply, viref_filter, sizes)` | `ptat_ref` | vdd, vss, pwr_on, iout, vbias |
 
 `dev` is `pfet_g5v0d10v5` or `nfet_g5v0d10v5` for the MOS primitives and `res_high_po` or `res_xhigh_po` for `res_array`; sizes are in micrometres. Each primitive names the argument that it refuses. `sizes` takes a `blocks.ptat.Sizes` record that replaces the block's device sizes, for studies. The sizes and schematic figures of ptat_ref are given in doc/ptat_ref_schematic.md.
