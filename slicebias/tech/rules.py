@@ -98,6 +98,33 @@ CAPM_VIA2_SPACE        = 0.14    # capm.8
 CAPM_MET3_SPACE        = 1.34    # capm.11, Magic's value; the KLayout deck has 0.5
 
 
+# ---------------------------------------------------------------------------
+# 5 V devices under the thick-oxide marker (hvi)
+# ---------------------------------------------------------------------------
+POLY_WIDTH             = 0.15    # poly.1a
+POLY_SPACE             = 0.21    # poly.2
+POLY_DIFF_SPACE        = 0.075   # poly.4
+POLY_TAP_SPACE         = 0.055   # poly.5
+DIFF_EXTEND_GATE       = 0.25    # poly.7
+POLY_EXTEND_GATE       = 0.13    # poly.8
+MV_GATE_LENGTH         = 0.50    # poly.13
+MV_DIFF_WIDTH          = 0.29    # difftap.14
+MV_DIFF_SPACE          = 0.30    # difftap.15a
+MV_NDIFF_PTAP_SPACE    = 0.37    # difftap.15b
+NWELL_ENCLOSE_MV_PDIFF = 0.33    # difftap.17
+NWELL_ENCLOSE_MV_NTAP  = 0.33    # difftap.19
+HVI_WIDTH              = 0.60    # hvi.1
+HVI_SPACE              = 0.70    # hvi.2a
+HVI_ENCLOSE_DIFF       = 0.185   # the margin Magic grows hvi by around MV diffusion
+LICON_GATE_SPACE       = 0.055   # licon.11
+POLY_ENCLOSE_LICON     = 0.08    # licon.8a
+POLY_LICON_DIFF_SPACE  = 0.235   # licon.14 with psd.5a, as Magic codes it
+NPC_ENCLOSE_LICON      = 0.10    # licon.15
+NPC_WIDTH              = 0.27    # npc.1
+NPC_DIFF_LICON_SPACE   = 0.09    # licon.4
+VIA1_LANDING           = 0.32    # via1 with via.5a and m2.5 on every side
+
+
 def snap(value):
     """Round a coordinate to the manufacturing grid."""
     return round(round(value / GRID) * GRID, 6)
