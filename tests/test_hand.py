@@ -344,3 +344,30 @@ def test_half_mismatch_sigma_follows_the_model_terms():
     assert hand.half_mismatch_sigma(1.41, 5.49, 8) == pytest.approx(expected, rel=1e-12)
     with pytest.raises(ValueError, match="even"):
         hand.half_mismatch_sigma(1.41, 5.49, 7)
+
+
+# ---------------------------------------------------------------------------
+# Threshold mismatch
+# ---------------------------------------------------------------------------
+def test_threshold_sigma_is_pelgrom_of_the_kit_figures():
+    assert hand.threshold_sigma("pfet_g5v0d10v5", 100.0, 8.0) == pytest.approx(
+        math.sqrt(2.0) * 12e-3 / math.sqrt(800.0), rel=1e-12)
+    assert hand.threshold_sigma("nfet_g5v0d10v5", 6.0, 16.0) == pytest.approx(
+        math.sqrt(2.0) * 8.2e-3 / math.sqrt(96.0), rel=1e-12)
+    assert hand.mirror_sigma("pfet_g5v0d10v5", 4.0, 8.0, 2.0) == pytest.approx(
+        2.0 * math.sqrt(2.0) * 12e-3 / math.sqrt(32.0), rel=1e-12)
+
+
+@pytest.mark.parametrize("call", [lambda: hand.threshold_sigma("nokit_pfet", 1.0, 1.0),
+                                  lambda: hand.threshold_sigma("pfet_g5v0d10v5", 0.0, 1.0),
+                                  lambda: hand.mirror_sigma("pfet_g5v0d10v5", 4.0, 8.0, -1.0)])
+def test_threshold_sigma_refuses_bad_input(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+def test_kit_mismatch_figures_match_the_model_file():
+    text = (kit_root() / "continuous" / "models_global.spice").read_text()
+    for dev, value in hand.VTH_MISMATCH.items():
+        match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{dev}\s*=\s*([0-9.eE+-]+)", text)
+        assert match and float(match.group(1)) == pytest.approx(value, rel=1e-9), dev

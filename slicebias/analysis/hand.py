@@ -583,3 +583,30 @@ def half_mismatch_sigma(width, length, strips):
     per_strip = math.hypot(body_sigma, head_sigma)
     half = per_strip / math.sqrt(strips / 2)
     return math.sqrt(2.0) * half
+
+
+# ===========================================================================
+# Threshold mismatch of the 5 V devices
+# ===========================================================================
+
+# continuous/models_global.spice: sw_mm_vth0 of each device, V um, one
+# device's sigma over sqrt(w l); the PMOS figure is marked estimated there
+VTH_MISMATCH = {
+    "pfet_g5v0d10v5": 12.0e-3,
+    "nfet_g5v0d10v5": 8.2e-3,
+}
+
+
+def threshold_sigma(dev, w, l):
+    """Sigma (V) of the threshold difference of two devices of w x l um."""
+    if dev not in VTH_MISMATCH:
+        raise ValueError(f"dev must be one of {', '.join(VTH_MISMATCH)}, got {dev!r}")
+    check_positive("w", w)
+    check_positive("l", l)
+    return math.sqrt(2.0) * VTH_MISMATCH[dev] / math.sqrt(w * l)
+
+
+def mirror_sigma(dev, w, l, gm_id):
+    """Sigma of the current ratio of two mirror devices, as a fraction."""
+    check_positive("gm/ID", gm_id)
+    return gm_id * threshold_sigma(dev, w, l)
