@@ -125,7 +125,9 @@ def mirror(dev="pfet_g5v0d10v5", ratios=(1, 1, 1, 1), dummies=True, gates=None,
                  f"_g{len(groups)}" + ("" if dummies else "_nd")
                  + ("_" + "_".join(names).lower() if named else ""))
     ports = drains + groups + ["s", "b"]
-    return Cell(cell_name, ports, subckt(cell_name, ports, devices), None, None)
+    from slicebias.prim.mirror_layout import draw
+    layout, top, marks = draw(cell_name, dev, w, l, ratios, gates, dummies)
+    return Cell(cell_name, ports, subckt(cell_name, ports, devices), layout, top, marks)
 
 
 # ===========================================================================

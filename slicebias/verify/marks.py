@@ -29,6 +29,7 @@ LAYERS = {
     "npc":   L.NPC,
     "rpm":   L.RPM,
     "urpm":  L.URPM,
+    "hvi":   L.HVI,
 }
 
 # Widest gap in um that may be bridged before a ring layer must form a loop.
@@ -57,6 +58,8 @@ DUMMIES = {
     "pnp":          (("diff", "psdm", "li", "pnp", "nwell"), "licon"),
     "res_high_po":  (("poly", "rpm", "npc"), "licon"),
     "res_xhigh_po": (("poly", "urpm", "npc"), "licon"),
+    "pfet_g5v0d10v5": (("diff", "psdm", "nwell", "hvi"), "licon"),
+    "nfet_g5v0d10v5": (("diff", "nsdm", "hvi"), "licon"),
 }
 
 # cut layers that a contacts mark may ask for in each of its boxes
