@@ -7,7 +7,7 @@ import re
 import klayout.db as db
 import pytest
 
-from slicebias import prim
+from slicebias import blocks, prim
 from slicebias.catalogue import PRIM
 from slicebias.cli import read_config
 from slicebias.netlist.spice import Device, subckt
@@ -158,7 +158,7 @@ def test_pnp_array_names_the_bad_argument(arguments, error, word):
 
 
 @pytest.mark.parametrize("around", [None, "pnp_array_r8_c3x3",
-                                    prim.mos("nfet_g5v0d10v5", w=2.0, l=4.0)])
+                                    blocks.ptat_ref(viref_filter=False)])
 def test_guard_ring_needs_a_drawn_cell(around):
     with pytest.raises(TypeError, match="around"):
         prim.guard_ring(around=around)
