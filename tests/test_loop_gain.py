@@ -13,6 +13,7 @@ import numpy as np
 import pytest
 
 from slicebias.analysis import loop_gain
+from spice_cases import deck_parameters
 
 ROOT    = Path(__file__).resolve().parents[1]
 CASES   = ROOT / "tests" / "cases" / "loop"
@@ -29,15 +30,6 @@ OUTPUT = re.compile(r"^(loop_pm|loop_gain_db|loop_fc_khz) = (-?\d+\.?\d*)$")
 # ---------------------------------------------------------------------------
 # Helpers
 # ---------------------------------------------------------------------------
-def deck_parameters(deck):
-    values = {}
-    for line in deck.read_text().splitlines():
-        if line.lower().startswith(".param"):
-            values.update((key, float(value)) for key, value
-                          in re.findall(r"(\w+)=([-+0-9.eE]+)", line))
-    return values
-
-
 def hand_loop(deck):
     """(dc gain dB, crossover Hz, phase margin deg) of the deck's two poles."""
     p = deck_parameters(deck)

@@ -15,6 +15,7 @@ import pytest
 
 from slicebias.analysis import loop_gain, settle
 from slicebias.cli import read_config
+from spice_cases import deck_parameters
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "settle"
@@ -369,15 +370,6 @@ def test_garbled_kick_data_fails(tmp_path, case):
 # ===========================================================================
 # Kick on two-pole loops in ngspice
 # ===========================================================================
-
-def deck_parameters(deck):
-    values = {}
-    for line in deck.read_text().splitlines():
-        if line.lower().startswith(".param"):
-            values.update((key, float(value)) for key, value
-                          in re.findall(r"(\w+)=([-+0-9.eE]+)", line))
-    return values
-
 
 def open_loop(p):
     """(dc gain, pole 1, pole 2 in rad/s, crossover Hz, phase margin deg) of a deck."""
