@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from slicebias.draw.shapes import Box, contact_array, pin, rect, ring, ring_cuts
+from slicebias.draw.shapes import Box, contact_array, pin, rect, ring
 from slicebias.prim.guard import RING_WIDTH
 from slicebias.tech import layers as L
 from slicebias.tech import rules as R
@@ -33,6 +33,7 @@ STRAP       = 0.32     # met1 over a contact column, wide enough for via1
 HEAD_GAP    = 0.30     # diffusion edge to the gate's poly licon row
 HEAD        = HEAD_GAP + R.LICON_SIZE + R.POLY_ENCLOSE_LICON
 RING_GAP    = 0.50     # anything inside the ring to the ring's inner edge
+SIDE_END    = 0.05     # cut rows of the ring's left and right sides stop short of the corners
 
 TOP, BOTTOM = "top", "bottom"
 
@@ -165,13 +166,13 @@ def _gate(cell, gate, side):
     return poly, li
 
 
-
 # ===========================================================================
 # Vias and wires
 # ===========================================================================
 
 def via1(cell, cx, cy, met1=True, met2=True):
-    """One via1 at (cx, cy) with square met1 and met2 landings."""
+    """One via1 at (cx, cy), moved onto the grid, with square met1 and met2 landings."""
+    cx, cy = snap(cx), snap(cy)
     cut = Box(cx - R.VIA1_SIZE / 2, cy - R.VIA1_SIZE / 2, cx + R.VIA1_SIZE / 2, cy + R.VIA1_SIZE / 2)
     rect(cell, L.VIA1, cut)
     landing = Box(cx - R.VIA1_LANDING / 2, cy - R.VIA1_LANDING / 2,
@@ -200,9 +201,9 @@ class Frame:
 def frame(cell, dev, core, net="b", gap=RING_GAP):
     """Tap ring to `net` around `core`, with implants, well and hvi.
 
-    The source and drain implant fills the ring's inside and meets the tap
-    implant halfway across the ring's inner margin, so neither leaves a
-    gap to the other. The pfet ring is n-tap in the n-well that holds the
+    The source and drain implant fills the ring's inside and abuts the tap
+    implant one implant margin inside the ring, so the two leave no gap
+    and never overlap. The pfet ring is n-tap in the n-well that holds the
     devices, the nfet ring is p-tap on the substrate. Thick oxide covers
     the whole frame, so no hvi edge crosses a device.
     """
@@ -215,7 +216,7 @@ def frame(cell, dev, core, net="b", gap=RING_GAP):
 
     for spec in (L.TAP, L.LI, L.MET1):
         ring(cell, spec, outer, RING_WIDTH)
-    ring_cuts(cell, outer, RING_WIDTH)
+    _ring_cuts(cell, outer)
 
     meet = inner.grow(-R.IMPLANT_ENCLOSE_TAP)
     rect(cell, kind.implant, meet)
@@ -236,3 +237,19 @@ def frame(cell, dev, core, net="b", gap=RING_GAP):
             "target": core.as_list(), "outer": outer.as_list(), "inner": inner.as_list()}
     return Frame(core, inner, outer, well, hvi, mark)
 
+
+def _ring_cuts(cell, outer):
+    """licon and mcon rows along the four sides of the tap ring.
+
+    The rows of the left and right sides end short of the corners: ending
+    them at the inner corner can leave their last mcon 0.18 um from the
+    first of the top or bottom row.
+    """
+    inner = outer.grow(-RING_WIDTH)
+    sides = [Box(outer.x1, inner.y1 + SIDE_END, inner.x1, inner.y2 - SIDE_END),
+             Box(inner.x2, inner.y1 + SIDE_END, outer.x2, inner.y2 - SIDE_END),
+             Box(outer.x1, outer.y1, outer.x2, inner.y1),
+             Box(outer.x1, inner.y2, outer.x2, outer.y2)]
+    for side in sides:
+        contact_array(cell, "licon", side, R.TAP_ENCLOSE_LICON)
+        contact_array(cell, "mcon", side, R.MET1_ENCLOSE_MCON)
