@@ -8,6 +8,7 @@ from slicebias.prim.guard import RING_WIDTH
 from slicebias.prim.mos_layout import TOP, finger, finger_width, frame, via1
 from slicebias.tech import layers as L
 from slicebias.tech import rules as R
+from slicebias.tech.rules import snap
 
 # ---------------------------------------------------------------------------
 # Row and bus geometry (um)
@@ -136,5 +137,6 @@ def draw(name, dev, w, l, ratios, gates, dummies):
 
 
 def _riser(cell, cx, y1, y2):
-    """Vertical met1 wire as wide as a via1 landing."""
+    """Vertical met1 wire as wide as a via1 landing, centred on the grid."""
+    cx = snap(cx)
     rect(cell, L.MET1, Box(cx - R.VIA1_LANDING / 2, y1, cx + R.VIA1_LANDING / 2, y2))
