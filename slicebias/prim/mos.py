@@ -169,7 +169,9 @@ def pair(dev="pfet_g5v0d10v5", w=100.0, l=8.0, units=4, dummies=True, names=None
                  + ("" if dummies else "_nd")
                  + ("_" + "_".join(names).lower() if named else ""))
     ports = ["da", "db", "ga", "gb", "s", "b"]
-    return Cell(cell_name, ports, subckt(cell_name, ports, devices), None, None)
+    from slicebias.prim.pair_layout import draw_pair
+    layout, top, marks = draw_pair(cell_name, dev, unit_width, l, units, dummies)
+    return Cell(cell_name, ports, subckt(cell_name, ports, devices), layout, top, marks)
 
 
 # ===========================================================================
@@ -195,4 +197,6 @@ def mos(dev="nfet_g5v0d10v5", w=1.0, l=1.0, series=1):
 
     cell_name = f"mos_{dev[0]}_w{size_tag(w)}_l{size_tag(l)}" + (f"_s{series}" if series > 1 else "")
     ports = ["d", "g", "s", "b"]
-    return Cell(cell_name, ports, subckt(cell_name, ports, devices), None, None)
+    from slicebias.prim.pair_layout import draw_mos
+    layout, top, marks = draw_mos(cell_name, dev, w, l, series)
+    return Cell(cell_name, ports, subckt(cell_name, ports, devices), layout, top, marks)

@@ -123,6 +123,7 @@ NPC_ENCLOSE_LICON      = 0.10    # licon.15
 NPC_WIDTH              = 0.27    # npc.1
 NPC_DIFF_LICON_SPACE   = 0.09    # licon.4
 VIA1_LANDING           = 0.32    # via1 with via.5a and m2.5 on every side
+TAP_REACH              = 15.0    # LU.2, LU.3: diffusion to the nearest tap of its well
 
 
 def snap(value):
