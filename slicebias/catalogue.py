@@ -26,6 +26,24 @@ PRIM = {
     "mim_cap_2pf":   lambda: prim.mim_cap(2e-12),
     "mim_cap_1pf":   lambda: prim.mim_cap(1e-12),
     "mim_cap_0p2pf": lambda: prim.mim_cap(0.2e-12),
+    "mirror_p_w4_l8_r1_1_1_1_1_g2_t18_t9_t10_t5_t0":
+        lambda: prim.mirror("pfet_g5v0d10v5", ratios=(1, 1, 1, 1, 1), dummies=True,
+                            gates=("viref", "viref", "viref", "viref", "vbias"), w=4.0, l=8.0,
+                            names=("T18", "T9", "T10", "T5", "T0")),
+    "mirror_n_w6_l16_r1_1_g1_t12_t13":
+        lambda: prim.mirror("nfet_g5v0d10v5", ratios=(1, 1), dummies=True, w=6.0, l=16.0,
+                            names=("T12", "T13")),
+    "mirror_p_w2_l4_r1_2_4_g1":
+        lambda: prim.mirror("pfet_g5v0d10v5", ratios=(1, 2, 4), w=2.0, l=4.0),
+    "mirror_n_w4_l8_r1_1_g1":
+        lambda: prim.mirror("nfet_g5v0d10v5", ratios=(1, 1), w=4.0, l=8.0),
+    "pair_p_w100_l8_u4_t1_t4":
+        lambda: prim.pair("pfet_g5v0d10v5", w=100.0, l=8.0, units=4, names=("T1", "T4")),
+    "pair_n_w8_l2_u4":
+        lambda: prim.pair("nfet_g5v0d10v5", w=8.0, l=2.0, units=4),
+    "mos_n_w3_l4":        lambda: prim.mos("nfet_g5v0d10v5", w=3.0, l=4.0),
+    "mos_n_w0p42_l20_s4": lambda: prim.mos("nfet_g5v0d10v5", w=0.42, l=20.0, series=4),
+    "mos_p_w2_l1":        lambda: prim.mos("pfet_g5v0d10v5", w=2.0, l=1.0),
 }
 
 # ptat configuration

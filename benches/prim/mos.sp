@@ -1,0 +1,69 @@
+* mos.sp  mirror ratio errors and pair offset at the block's currents
+* ==========================================================================
+* The PMOS mirror takes 4.87 uA in its diode T18, with viref and vbias
+* joined, and every output is held at the diode's voltage. The NMOS load
+* takes half of it in T12, its output held the same way. The pair shares a
+* 4.87 uA tail with both gates at 0.8 V and both drains at 0.5 V; its input
+* offset is the difference of the drain currents over the differential
+* transconductance, which a 1 mV step on ga measures.
+
+Vdd   vdd 0 3.3
+
+Xp    pd0 po1 po2 po3 po4 pd0 pd0 vdd vdd mirror_p_w4_l8_r1_1_1_1_1_g2_t18_t9_t10_t5_t0
+Ip    pd0 0 4.87u
+Ep    ph 0 pd0 0 1
+Vp1   ph po1 0
+Vp2   ph po2 0
+Vp3   ph po3 0
+Vp4   ph po4 0
+
+Xn    nd0 no1 nd0 0 0 mirror_n_w6_l16_r1_1_g1_t12_t13
+In    vdd nd0 2.435u
+En    nh 0 nd0 0 1
+Vn1   no1 nh 0
+
+Xa    pda pdb pga pgb ptail vdd pair_p_w100_l8_u4_t1_t4
+It    vdd ptail 4.87u
+Vga   pga 0 0.8
+Vgb   pgb 0 0.8
+Vda   pda 0 0.5
+Vdb   pdb 0 0.5
+
+.control
+op
+let t18   = 4.87u
+let t9    = -i(Vp1)
+let t10   = -i(Vp2)
+let t5    = -i(Vp3)
+let t0    = -i(Vp4)
+let t13   = -i(Vn1)
+let e9    = 100 * (t9 / t18 - 1)
+let e10   = 100 * (t10 / t18 - 1)
+let e5    = 100 * (t5 / t18 - 1)
+let e0    = 100 * (t0 / t18 - 1)
+let e13   = 100 * (t13 / 2.435u - 1)
+let m9_10 = 100 * (t9 - t10) / ((t9 + t10) / 2)
+let ia    = i(Vda)
+let ib    = i(Vdb)
+let a9    = abs(e9)
+let a10   = abs(e10)
+let a5    = abs(e5)
+let a0    = abs(e0)
+let a13   = abs(e13)
+echo "mirror_error = $&a9"
+echo "mirror_error = $&a10"
+echo "mirror_error = $&a5"
+echo "mirror_error = $&a0"
+echo "mirror_error = $&a13"
+echo "t9_t10_mismatch = $&m9_10"
+echo "t0_mismatch = $&e0"
+echo "t13_mismatch = $&e13"
+alter Vga dc = 0.801
+op
+let gm       = ((i(Vda) - i(Vdb)) - (op1.ia - op1.ib)) / 1m
+let offset   = (op1.ia - op1.ib) / gm * 1000
+let drawn    = abs(offset)
+echo "pair_offset_mv = $&offset"
+echo "pair_systematic_mv = $&drawn"
+.endc
+.end
