@@ -24,7 +24,7 @@ make sim CORNERS='tt ss ff'
 make mc N=200
 ```
 
-`prim.pnp_array`, `prim.guard_ring`, `prim.res_array` and `prim.mim_cap` return a netlist and a layout. `prim.mirror`, `prim.pair`, `prim.mos` and `blocks.ptat_ref` return their schematic netlist only, and their layouts are listed in `signoff/pending` until they are drawn. `slicebias build ptat` writes build/spice/ptat_ref.spice and reports the layout as not built yet.
+Every primitive returns a netlist and a layout, signed off in signoff/prim.toml (datasheets in doc/pnp_array.md, doc/passives.md and doc/mos_cells.md). `blocks.ptat_ref` returns its schematic netlist only, and its layout is listed in `signoff/pending` until it is drawn. `slicebias build ptat` writes build/spice/ptat_ref.spice and reports the layout as not built yet.
 
 The calls are listed in the table below.
 
