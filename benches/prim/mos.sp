@@ -5,7 +5,10 @@
 * takes half of it in T12, its output held the same way. The pair shares a
 * 4.87 uA tail with both gates at 0.8 V and both drains at 0.5 V; its input
 * offset is the difference of the drain currents over the differential
-* transconductance, which a 1 mV step on ga measures.
+* transconductance, which a 1 mV step on ga measures. The other sizes of
+* each cell run beside them at their own currents: the 1:2:4 PMOS mirror
+* and the NMOS mirror at 2 uA in the diode, the NMOS pair on a 4 uA tail
+* with its drains at VDD.
 
 Vdd   vdd 0 3.3
 
@@ -21,6 +24,24 @@ Xn    nd0 no1 nd0 0 0 mirror_n_w6_l16_r1_1_g1_t12_t13
 In    vdd nd0 2.435u
 En    nh 0 nd0 0 1
 Vn1   no1 nh 0
+
+Xq    qd0 qo1 qo2 qd0 vdd vdd mirror_p_w2_l4_r1_2_4_g1
+Iq    qd0 0 2u
+Eq    qh 0 qd0 0 1
+Vq1   qh qo1 0
+Vq2   qh qo2 0
+
+Xm    md0 mo1 md0 0 0 mirror_n_w4_l8_r1_1_g1
+Im    vdd md0 2u
+Em    mh 0 md0 0 1
+Vm1   mo1 mh 0
+
+Xc    nda ndb nga ngb ntail 0 pair_n_w8_l2_u4
+Ic    ntail 0 4u
+Vnga  nga 0 1.5
+Vngb  ngb 0 1.5
+Vnda  vdd nda 0
+Vndb  vdd ndb 0
 
 Xa    pda pdb pga pgb ptail vdd pair_p_w100_l8_u4_t1_t4
 It    vdd ptail 4.87u
@@ -50,20 +71,32 @@ let a10   = abs(e10)
 let a5    = abs(e5)
 let a0    = abs(e0)
 let a13   = abs(e13)
+let a21   = abs(100 * (-i(Vq1) / 4u - 1))
+let a41   = abs(100 * (-i(Vq2) / 8u - 1))
+let am    = abs(100 * (-i(Vm1) / 2u - 1))
+let na    = i(Vnda)
+let nb    = i(Vndb)
 echo "mirror_error = $&a9"
 echo "mirror_error = $&a10"
 echo "mirror_error = $&a5"
 echo "mirror_error = $&a0"
 echo "mirror_error = $&a13"
+echo "mirror_error = $&a21"
+echo "mirror_error = $&a41"
+echo "mirror_error = $&am"
 echo "t9_t10_mismatch = $&m9_10"
 echo "t0_mismatch = $&e0"
 echo "t13_mismatch = $&e13"
 alter Vga dc = 0.801
+alter Vnga dc = 1.501
 op
 let gm       = ((i(Vda) - i(Vdb)) - (op1.ia - op1.ib)) / 1m
 let offset   = (op1.ia - op1.ib) / gm * 1000
 let drawn    = abs(offset)
+let ngm      = ((i(Vnda) - i(Vndb)) - (op1.na - op1.nb)) / 1m
+let noffset  = abs((op1.na - op1.nb) / ngm * 1000)
 echo "pair_offset_mv = $&offset"
 echo "pair_systematic_mv = $&drawn"
+echo "pair_systematic_mv = $&noffset"
 .endc
 .end
