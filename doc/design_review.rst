@@ -144,9 +144,10 @@ that does not exist yet is marked as not built yet.
      - ``mirror`` takes gate groups. The four-output mirror holds T18, T9, T10
        and T5, and T0 has a gate group of its own (section 3).
      - tests/test_block.py: test_mirror_with_two_gate_nets_keeps_two_nets
-       and test_viref_and_vbias_stay_apart_in_the_mirror hold the netlists.
-       LVS on ptat_ref and the test on the extracted layout are not built
-       yet.
+       and test_viref_and_vbias_stay_apart_in_the_mirror hold the netlists,
+       and tests/test_mirror.py extracts the block's PMOS mirror cell with
+       ``signoff extract`` and finds T0 on vbias apart from the four units on
+       viref. LVS on ptat_ref waits for the block's layout.
    * - DR-9
      - CI holds about 350 ngspice starts at 3 to 5 s of model loading each,
        plus 108 start-up transients on RC-extracted netlists and the fault
@@ -302,9 +303,9 @@ them are listed in the table below.
        first sketch's sizes the spread was 9.5% at 3 sigma.
      - high
      - Pair 100/8 and loads 6/16.
-     - mc_spread on the schematic, sigma/mean 0.0208 over 40 samples. The
-       test of the pair's offset sigma against 12 mV um / sqrt(WL) comes with
-       the drawn pair.
+     - mc_spread on the schematic, sigma/mean 0.0208 over 40 samples.
+       tests/test_mos_mismatch.py holds the drawn pair's offset sigma after
+       extraction (0.56 mV) against 12 mV um sqrt(2) / sqrt(WL) (0.60 mV).
    * - DR-13
      - The matched sizes with CC of 2 to 3 pF slow the start-up past 20 us.
      - high
