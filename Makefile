@@ -7,6 +7,7 @@ CORNERS ?=
 N       ?= 40
 PYTHON  ?= python3
 VENV    ?= .venv
+HDL21   ?= .venv-hdl21
 SIGNOFF ?= signoff
 
 # The package always runs from this tree, so a patched copy runs its own code.
@@ -15,7 +16,7 @@ PLAN = $(RUN) -m slicebias.cli plan
 TOML = signoff/$(CONFIG).toml
 HOLD = $(RUN) -m slicebias.verify.figures signoff/ptat.toml
 
-.PHONY: venv gds drc lvs pex sim mc marks figures study test clean
+.PHONY: venv venv-hdl21 gds drc lvs pex sim mc marks figures study test clean
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -27,10 +28,18 @@ $(VENV)/.ready: pyproject.toml
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check 'klayout>=0.28' numpy pytest
 	touch $@
 
+# Hdl21 generators of the schematic netlists, kept apart from the main package
+venv-hdl21: $(HDL21)/.ready
+
+$(HDL21)/.ready: slicebias/hdl21/requirements.txt
+	$(PYTHON) -m venv $(HDL21)
+	$(HDL21)/bin/pip install --quiet --disable-pip-version-check -r slicebias/hdl21/requirements.txt
+	touch $@
+
 # ---------------------------------------------------------------------------
 # Views
 # ---------------------------------------------------------------------------
-gds: venv
+gds: venv venv-hdl21
 	$(RUN) -m slicebias.cli build $(CONFIG)
 
 marks: gds

@@ -42,12 +42,13 @@ class Cell:
         walk(self)
         return "\n".join(parts)
 
-    def write(self, folder, no_marks=None):
+    def write(self, folder, no_marks=None, netlist=None):
         """Write GDS, schematic netlist and marks under `folder`.
 
         A cell without a layout writes its netlist only, and its GDS and
         marks paths are None. `no_marks` gives the reason why a cell declares
-        no marks, for the marks check.
+        no marks, for the marks check. `netlist` replaces the plain writer's
+        full netlist, as the Hdl21 netlister gives it.
         """
         folder = Path(folder)
         paths = {
@@ -68,7 +69,7 @@ class Cell:
             self.layout.write(str(paths["gds"]), options)
 
         header = f"* {self.name}  schematic written by slicebias\n"
-        paths["spice"].write_text(header + self.full_netlist())
+        paths["spice"].write_text(header + (self.full_netlist() if netlist is None else netlist))
 
         if paths["marks"] is not None:
             record = {"cell": self.name, "ports": list(self.ports),

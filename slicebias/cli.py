@@ -18,13 +18,28 @@ def _build(args):
     if args.config not in CONFIGS:
         print(f"slicebias build: unknown configuration {args.config!r}", file=sys.stderr)
         return 2
+    cells = {}
     for name, make in CONFIGS[args.config].items():
         cell = make()
         if cell.name != name:
             print(f"slicebias build: catalogue entry {name} made cell {cell.name}",
                   file=sys.stderr)
             return 1
-        paths = cell.write(args.out, no_marks=NO_MARKS.get(name))
+        cells[name] = cell
+
+    netlists = {name: None for name in cells}
+    if args.netlister == "hdl21":
+        from slicebias.netlist import hdl21
+
+        try:
+            texts = hdl21.netlists(list(cells.values()))
+        except hdl21.Hdl21Error as error:
+            print(f"slicebias build: {error}", file=sys.stderr)
+            return 1
+        netlists = {name: hdl21.full_netlist(cell, texts) for name, cell in cells.items()}
+
+    for name, cell in cells.items():
+        paths = cell.write(args.out, no_marks=NO_MARKS.get(name), netlist=netlists[name])
         if paths["gds"] is None:
             print(f"{name}: {paths['spice']} (layout not built yet)")
         else:
@@ -89,6 +104,9 @@ def main(argv=None):
     build = commands.add_parser("build", help="write GDS, netlists and marks of a configuration")
     build.add_argument("config", help="prim or ptat")
     build.add_argument("--out", default="build", help="output folder (default build)")
+    build.add_argument("--netlister", choices=["hdl21", "spice"], default="hdl21",
+                       help="schematic netlists from the Hdl21 generators (default) "
+                            "or the plain writer")
     build.set_defaults(run=_build)
 
     plan = commands.add_parser("plan", help="corners, benches or Monte Carlo benches of a configuration")
