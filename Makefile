@@ -84,7 +84,7 @@ mc: gds
 # ---------------------------------------------------------------------------
 # Tests
 # ---------------------------------------------------------------------------
-test: venv
+test: venv venv-hdl21
 	$(RUN) -m pytest -q
 	$(MAKE) marks CONFIG=prim
 	$(SIGNOFF) run signoff/prim.toml

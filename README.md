@@ -24,7 +24,7 @@ make sim CORNERS='tt ss ff'
 make mc N=200
 ```
 
-Every primitive returns a netlist and a layout, signed off in signoff/prim.toml (datasheets in doc/pnp_array.md, doc/passives.md and doc/mos_cells.md). `blocks.ptat_ref` returns its schematic netlist only, and its layout is listed in `signoff/pending` until it is drawn. `slicebias build ptat` writes build/spice/ptat_ref.spice and reports the layout as not built yet.
+Every primitive returns a netlist and a layout, signed off in signoff/prim.toml (datasheets in doc/pnp_array.md, doc/passives.md and doc/mos_cells.md). `blocks.ptat_ref` returns its schematic netlist only, and its layout is listed in `signoff/pending` until it is drawn. `slicebias build ptat` writes build/spice/ptat_ref.spice and reports the layout as not built yet. The netlists that `slicebias build` writes come from Hdl21 generators (slicebias/hdl21), run through sky130-hdl21 in `.venv-hdl21`; `--netlister spice` selects the plain writer instead, and tests/test_equivalence.py holds the two to the same devices, connections and sizes for every cell. A missing Hdl21 environment is an error that names `make venv-hdl21`.
 
 The calls are listed in the table below.
 
@@ -52,7 +52,7 @@ Two commands set up a fresh machine of the `chip` kind, from the root of a clone
 | run the main job (build, sign-off) | `make gds CONFIG=prim && make gds CONFIG=ptat && signoff run signoff/prim.toml && signoff run signoff/ptat.toml` |
 | pass the tests | `make test` |
 
-`make` creates the project's virtual environment `.venv` itself (klayout, numpy and pytest from PyPI). The package can also be installed with `pip install -e .`, which gives the `slicebias` command.
+`make` creates the project's virtual environment `.venv` itself (klayout, numpy and pytest from PyPI), and `.venv-hdl21` with hdl21 and sky130-hdl21 7.0.0 from PyPI, pinned in slicebias/hdl21/requirements.txt (`make venv-hdl21`). The package can also be installed with `pip install -e .`, which gives the `slicebias` command.
 
 ## 3. Tools
 
@@ -67,6 +67,7 @@ The targets are listed in the table below. They call the build and `signoff` and
 | Target | Action |
 |---|---|
 | `gds` | `slicebias build $(CONFIG)`: GDS, schematic netlist and marks into `build/` |
+| `venv-hdl21` | the Hdl21 environment that writes the netlists |
 | `drc`, `lvs`, `pex` | `signoff run signoff/$(CONFIG).toml --only` the matching check |
 | `sim` | `signoff sim` for each bench of the configuration at each corner in `CORNERS` (default all) |
 | `mc` | `signoff sim` on the bench of the Monte Carlo row with `--samples $(N)`, or on every bench where the configuration has no such row |
