@@ -91,3 +91,4 @@ The time of `.ci/run` on a clean clone under `taskset -c 0,1`, against a budget 
 | start-up of ptat_ref, the kick rows and the start-up fault | 207 s, with the startup and kick rows at every point, five ptat faults and the tests that run the benches at tt |
 | resistor arrays and MIM plates | 214 s, with ten cells in `signoff run signoff/prim.toml`, its five faults and the 40-sample mismatch row |
 | mirrors, pairs and single devices | 255 s, with nineteen cells in `signoff run signoff/prim.toml`, its seven faults and five 40-sample mismatch rows |
+| Hdl21 netlists by default | 340 s, with `.venv-hdl21` created from PyPI in the run and every fault copy built through Hdl21 |
