@@ -128,8 +128,14 @@ def ring_cuts(cell, outer, width):
              Box(inner.x2, inner.y1, outer.x2, inner.y2),
              Box(outer.x1, outer.y1, outer.x2, inner.y1),
              Box(outer.x1, inner.y2, outer.x2, outer.y2)]
-    for side in sides:
+    # The side rows end where the corner rows begin, and the met1 enclosure
+    # alone leaves less than ct.2 between them, so the side mcon rows stop
+    # short of the corners by the rest.
+    clear = max(0.0, R.MCON_SPACE - 2 * R.MET1_ENCLOSE_MCON)
+    for index, side in enumerate(sides):
         contact_array(cell, "licon", side, R.TAP_ENCLOSE_LICON)
+        if index < 2:
+            side = Box(side.x1, side.y1 + clear, side.x2, side.y2 - clear)
         contact_array(cell, "mcon", side, R.MET1_ENCLOSE_MCON)
 
 
