@@ -8,7 +8,8 @@
 * transconductance, which a 1 mV step on ga measures. The other sizes of
 * each cell run beside them at their own currents: the 1:2:4 PMOS mirror
 * and the NMOS mirror at 2 uA in the diode, the NMOS pair on a 4 uA tail
-* with its drains at VDD.
+* with its drains at VDD. T17, the T16 stack and the PMOS device run beside
+* the kit's own devices of the same sizes at the same bias.
 
 Vdd   vdd 0 3.3
 
@@ -43,6 +44,25 @@ Vngb  ngb 0 1.5
 Vnda  vdd nda 0
 Vndb  vdd ndb 0
 
+* single devices against the kit's own devices of the same sizes
+Xs17  s17 s17g 0 0 mos_n_w3_l4
+Vs17  s17 0 1.0
+Vs17g s17g 0 1.0
+Xk17  k17 s17g 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 nf=1
+Vk17  k17 0 1.0
+Xs16  s16 vdd 0 0 mos_n_w0p42_l20_s4
+Vs16  s16 0 1.5
+Xk16a k16 vdd k1 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1
+Xk16b k1 vdd k2 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1
+Xk16c k2 vdd k3 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1
+Xk16d k3 vdd 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 nf=1
+Vk16  k16 0 1.5
+Xsp   sp spg vdd vdd mos_p_w2_l1
+Vsp   sp 0 1.8
+Vspg  spg 0 2.0
+Xkp   kp spg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1
+Vkp   kp 0 1.8
+
 Xa    pda pdb pga pgb ptail vdd pair_p_w100_l8_u4_t1_t4
 It    vdd ptail 4.87u
 Vga   pga 0 0.8
@@ -74,6 +94,9 @@ let a13   = abs(e13)
 let a21   = abs(100 * (-i(Vq1) / 4u - 1))
 let a41   = abs(100 * (-i(Vq2) / 8u - 1))
 let am    = abs(100 * (-i(Vm1) / 2u - 1))
+let d17   = abs(100 * (i(Vs17) / i(Vk17) - 1))
+let d16   = abs(100 * (i(Vs16) / i(Vk16) - 1))
+let dp    = abs(100 * (i(Vsp) / i(Vkp) - 1))
 let na    = i(Vnda)
 let nb    = i(Vndb)
 echo "mirror_error = $&a9"
@@ -84,6 +107,9 @@ echo "mirror_error = $&a13"
 echo "mirror_error = $&a21"
 echo "mirror_error = $&a41"
 echo "mirror_error = $&am"
+echo "single_error = $&d17"
+echo "single_error = $&d16"
+echo "single_error = $&dp"
 echo "t9_t10_mismatch = $&m9_10"
 echo "t0_mismatch = $&e0"
 echo "t13_mismatch = $&e13"

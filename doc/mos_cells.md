@@ -22,7 +22,7 @@ Magic extracts one device per unit at the netlist's w and l, and the dummies wit
 
 ## 2. Matching
 
-benches/prim/mos.sp runs the mirrors and the pair of the block at the block's currents (4.87 uA into the PMOS diode, half of it into the NMOS diode, a 4.87 uA tail under the pair), with every mirror output held at its diode's voltage. The other mirror and pair sizes run beside them, and their ratio errors and systematic offsets join the same rows. The single devices and the T16 stack have no bench of their own. The hand sigma of a current ratio is gm/ID sqrt(2) A / sqrt(W L) with the kit's A of 12 mV um for the 5 V PMOS and 8.2 mV um for the 5 V NMOS, and gm/ID of the kit device at tt (2.29 /V for the 4/8 PMOS at 4.87 uA, 5.16 /V for the 6/16 NMOS at 2.44 uA). The results of `signoff run signoff/prim.toml` on the extracted cells, 40 fixed-seed samples at tt for the sigmas, are listed in the table below.
+benches/prim/mos.sp runs the mirrors and the pair of the block at the block's currents (4.87 uA into the PMOS diode, half of it into the NMOS diode, a 4.87 uA tail under the pair), with every mirror output held at its diode's voltage. The other mirror and pair sizes run beside them, and their ratio errors and systematic offsets join the same rows. T17, the T16 stack and the single PMOS run beside the kit's own devices of their netlist's sizes at the same bias, and the row single_error holds their currents within 1% of those (0.57% at worst, at ff, from `signoff sim signoff/prim.toml mos`). The hand sigma of a current ratio is gm/ID sqrt(2) A / sqrt(W L) with the kit's A of 12 mV um for the 5 V PMOS and 8.2 mV um for the 5 V NMOS, and gm/ID of the kit device at tt (2.29 /V for the 4/8 PMOS at 4.87 uA, 5.16 /V for the 6/16 NMOS at 2.44 uA). The results of `signoff run signoff/prim.toml` on the extracted cells, 40 fixed-seed samples at tt for the sigmas, are listed in the table below.
 
 | Row | Hand | After extraction | Limit |
 |---|---|---|---|
