@@ -97,44 +97,36 @@ def guard_ring(params: Description) -> h.Module:
     return _build(cell)
 
 
+def _kit_cell(params, models, sizes, devices=None):
+    cell = json.loads(params.text)
+    _expect(cell, models=models, devices=devices)
+    _sizes(cell, sizes)
+    return _build(cell)
+
+
 @h.generator
 def res_array(params: Description) -> h.Module:
-    cell = json.loads(params.text)
-    _expect(cell, models=kit.POLY)
-    _sizes(cell, ("w", "l"))
-    return _build(cell)
+    return _kit_cell(params, kit.POLY, ("w", "l"))
 
 
 @h.generator
 def mim_cap(params: Description) -> h.Module:
-    cell = json.loads(params.text)
-    _expect(cell, models=(kit.MIM,), devices=1)
-    _sizes(cell, ("w", "l"))
-    return _build(cell)
+    return _kit_cell(params, (kit.MIM,), ("w", "l"), devices=1)
 
 
 @h.generator
 def mirror(params: Description) -> h.Module:
-    cell = json.loads(params.text)
-    _expect(cell, models=kit.MOS)
-    _sizes(cell, ("w", "l", "nf"))
-    return _build(cell)
+    return _kit_cell(params, kit.MOS, ("w", "l", "nf"))
 
 
 @h.generator
 def pair(params: Description) -> h.Module:
-    cell = json.loads(params.text)
-    _expect(cell, models=kit.MOS)
-    _sizes(cell, ("w", "l", "nf"))
-    return _build(cell)
+    return _kit_cell(params, kit.MOS, ("w", "l", "nf"))
 
 
 @h.generator
 def mos(params: Description) -> h.Module:
-    cell = json.loads(params.text)
-    _expect(cell, models=kit.MOS)
-    _sizes(cell, ("w", "l", "nf"))
-    return _build(cell)
+    return _kit_cell(params, kit.MOS, ("w", "l", "nf"))
 
 
 @h.generator
