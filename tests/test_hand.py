@@ -325,7 +325,7 @@ def test_base_drop_with_contacts_is_zero_and_steps_are_checked():
 
 
 def test_r24_row_brackets_the_hand_value():
-    from slicebias.cli import read_config
+    from slicebias.config import read_config
 
     rows = {row["name"]: row for row in read_config("signoff/prim.toml")["spec"]}
     value = hand.delta_vbe(27.0, SIDE_CURRENT, 24) * 1e3

@@ -9,7 +9,7 @@ import pytest
 
 from slicebias import blocks, prim
 from slicebias.catalogue import PRIM
-from slicebias.cli import read_config
+from slicebias.config import read_config
 from slicebias.netlist.spice import Device, subckt
 from slicebias.prim.pnp import assign
 from slicebias.tech import layers as L

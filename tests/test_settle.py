@@ -14,7 +14,7 @@ import numpy as np
 import pytest
 
 from slicebias.analysis import loop_gain, settle
-from slicebias.cli import read_config
+from slicebias.config import read_config
 from spice_cases import deck_parameters
 
 ROOT  = Path(__file__).resolve().parents[1]

@@ -9,7 +9,7 @@ import subprocess
 import sys
 from dataclasses import dataclass
 
-from slicebias.cli import read_config
+from slicebias.config import read_config
 
 RESULT = re.compile(r"^(?P<bench>[\w.-]+) (?P<corner>[\w.-]+)(?P<conditions>(?: [\w.-]+=[^\s:]+)*): "
                     r"(?P<rest>.*)$")

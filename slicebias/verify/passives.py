@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from slicebias.analysis import hand
-from slicebias.cli import read_config
+from slicebias.config import read_config
 
 RECORD   = re.compile(r"^PASSIVE (res|cap) (\S+) (\S+)\s*$")
 DEVICE   = re.compile(r"^X\S+ .*\b(sky130_fd_pr__(?:res_high_po|res_xhigh_po|cap_mim_m3_1))\b"
