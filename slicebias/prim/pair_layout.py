@@ -29,7 +29,7 @@ PAD_INSET   = 0.09    # head met1 pad inside the gate's length
 LI_INSET    = 0.085   # head li inside the gate's length
 TRACK_GAP   = 0.20
 TAP_GAP     = 0.30    # last shape of a zone to the tap's edge
-COLUMN_GAP  = 0.30
+COLUMN_GAP  = 0.68    # pin columns on a 1 um pitch, so a via stack and a met3 wire fit over each
 PIN_LENGTH  = 0.50
 
 
