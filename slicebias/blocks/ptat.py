@@ -6,6 +6,7 @@ from dataclasses import dataclass, fields
 
 from slicebias import prim
 from slicebias.analysis import hand
+from slicebias.blocks import ptat_layout
 from slicebias.cell import Cell
 from slicebias.netlist.spice import Device, subckt
 
@@ -135,4 +136,13 @@ def ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True, sizes=None):
 
     name = "ptat_ref" if viref_filter else "ptat_ref_nofilter"
     unique = list({part.name: part for part in parts}.values())
-    return Cell(name, list(PORTS), subckt(name, PORTS, devices), None, None, subcells=unique)
+    netlist = subckt(name, PORTS, devices)
+
+    # layout, where the floorplan places every instance
+    by_name = {part.name: part for part in unique}
+    drawn = ptat_layout.draw(name, {device.name: by_name[device.model] for device in devices},
+                             devices)
+    if drawn is None:
+        return Cell(name, list(PORTS), netlist, None, None, subcells=unique)
+    layout, top, marks = drawn
+    return Cell(name, list(PORTS), netlist, layout, top, marks, subcells=unique)
