@@ -68,7 +68,8 @@ def _plan(args):
 def _marks(args):
     from slicebias.verify import marks
 
-    return marks.main(args.files)
+    required = [word for path in args.required for word in ("--required", path)]
+    return marks.main(required + args.files)
 
 
 def main(argv=None):
@@ -90,6 +91,8 @@ def main(argv=None):
 
     check = commands.add_parser("check-marks", help="guard rings and dummies against the GDS")
     check.add_argument("files", nargs="+", help="GDS and marks file pairs")
+    check.add_argument("--required", action="append", default=[], metavar="FILE",
+                       help="rings and dummies that the cell named in FILE must declare")
     check.set_defaults(run=_marks)
 
     args = parser.parse_args(argv)

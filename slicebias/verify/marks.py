@@ -345,19 +345,134 @@ def check(gds_path, marks_path):
 
 
 # ===========================================================================
+# Required marks
+# ===========================================================================
+REQUIRED_KINDS = ("guard_ring", "dummy")
+
+
+def _read_required(required_path):
+    """(cell, [(name, kind), ...]) of a required list, or (None, reason)."""
+    path = Path(required_path)
+    if not path.is_file():
+        return None, f"required file not found: {path}"
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        return None, f"required file unreadable: {path}: {error}"
+
+    cell, wanted = None, {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        where = f"{path}:{number}"
+        if len(words) != 2:
+            return None, f"{where}: line does not hold exactly two fields"
+        if cell is None:
+            if words[0] != "cell":
+                return None, f"{where}: first line must be 'cell NAME'"
+            cell = words[1]
+            continue
+        name, kind = words
+        if kind not in REQUIRED_KINDS:
+            return None, (f"{where}: unknown kind {kind!r}; "
+                          f"known: {', '.join(REQUIRED_KINDS)}")
+        if name in wanted:
+            return None, f"{where}: {name} is listed twice"
+        wanted[name] = kind
+
+    if cell is None:
+        return None, f"required file is empty: {path}"
+    if not wanted:
+        return None, f"required file lists no marks for {cell}: {path}"
+    return (cell, list(wanted.items())), None
+
+
+def required_results(required_path, marks_paths):
+    """One Result per required mark, held against the declared marks of the
+    cell that the required file names, or file-level failures."""
+    required, error = _read_required(required_path)
+    if error:
+        return [Result(Path(required_path).name, "-", "required").fail(error)]
+    cell, wanted = required
+
+    checked = {}
+    for marks_path in marks_paths:
+        record, _ = _read_marks(marks_path)
+        name = record["cell"] if record else Path(marks_path).stem
+        checked.setdefault(name, []).append(record)
+    if cell not in checked:
+        names = ", ".join(sorted(checked)) or "none"
+        return [Result(cell, "-", "required").fail(
+            f"cell {cell} of {required_path} is not among the checked cells ({names})")]
+
+    held = []
+    for record in checked[cell]:
+        if record is None:
+            held.append(Result(cell, "-", "required").fail(
+                f"marks file unreadable, so {len(wanted)} required marks are not held"))
+            continue
+
+        # the drawn check fails duplicates, so the first declaration stands
+        declared = {}
+        for mark in record["marks"]:
+            if isinstance(mark, dict) and isinstance(mark.get("name"), str):
+                declared.setdefault(mark["name"], mark.get("kind"))
+
+        for name, kind in wanted:
+            result = Result(cell, name, f"required {kind}")
+            if name not in declared:
+                result.fail("required, not declared")
+            elif declared[name] != kind:
+                result.fail(f"declared as {declared[name]!r}, required as {kind}")
+            held.append(result)
+    return held
+
+
+def check_required(required_path, marks_paths):
+    """Failure strings of one required list; empty when all are declared."""
+    return [text for result in required_results(required_path, marks_paths)
+            for text in result.failures()]
+
+
+# ===========================================================================
 # Command line
 # ===========================================================================
-USAGE = "usage: python -m slicebias.verify.marks GDS MARKS_JSON [GDS MARKS_JSON ...]"
+USAGE = ("usage: python -m slicebias.verify.marks [--required FILE ...] "
+         "GDS MARKS_JSON [GDS MARKS_JSON ...]")
+
+
+def _arguments(argv):
+    """(GDS and marks pairs, required files), or None on a usage error."""
+    files, required = [], []
+    items = iter(argv)
+    for arg in items:
+        if arg == "--required":
+            path = next(items, None)
+            if path is None:
+                return None
+            required.append(path)
+        elif arg.startswith("--required="):
+            required.append(arg.split("=", 1)[1])
+        elif arg in ("-h", "--help") or arg.startswith("--"):
+            return None
+        else:
+            files.append(arg)
+    if not files or len(files) % 2:
+        return None
+    return list(zip(files[0::2], files[1::2])), required
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    if not argv or len(argv) % 2 or any(arg in ("-h", "--help") for arg in argv):
+    arguments = _arguments(argv)
+    if arguments is None:
         print(USAGE, file=sys.stderr)
         return 2
+    pairs, required = arguments
 
     cells = marks = failures = 0
-    for gds_path, marks_path in zip(argv[0::2], argv[1::2]):
+    for gds_path, marks_path in pairs:
         cells += 1
         for result in results(gds_path, marks_path):
             print(result.line())
@@ -366,7 +481,19 @@ def main(argv=None):
             if result.status == "FAIL":
                 failures += 1
 
-    print(f"marks check: {cells} cells, {marks} marks, {failures} failures")
+    held = 0
+    for required_path in required:
+        for result in required_results(required_path, [marks for _, marks in pairs]):
+            print(result.line())
+            if result.mark != "-":
+                held += 1
+            if result.status == "FAIL":
+                failures += 1
+
+    summary = f"marks check: {cells} cells, {marks} marks"
+    if required:
+        summary += f", {held} required"
+    print(f"{summary}, {failures} failures")
     return 1 if failures else 0
 
 
