@@ -8,6 +8,7 @@ import klayout.db as db
 import pytest
 
 from slicebias import blocks, prim
+from slicebias.blocks.ptat import Sizes
 from slicebias.catalogue import PRIM
 from slicebias.config import read_config
 from slicebias.netlist.spice import Device, subckt
@@ -158,7 +159,7 @@ def test_pnp_array_names_the_bad_argument(arguments, error, word):
 
 
 @pytest.mark.parametrize("around", [None, "pnp_array_r8_c3x3",
-                                    blocks.ptat_ref(viref_filter=False)])
+                                    blocks.ptat_ref(sizes=Sizes(miller_resistor=100e3))])
 def test_guard_ring_needs_a_drawn_cell(around):
     with pytest.raises(TypeError, match="around"):
         prim.guard_ring(around=around)

@@ -8,6 +8,7 @@ from slicebias.cell import new_layout
 from slicebias.draw.route import LANE_STEP, WIDTH, Channel, Router
 from slicebias.draw.shapes import PIN_LAYERS, Box, dbu_box, label, pin, rect
 from slicebias.prim.mim_layout import RAIL
+from slicebias.prim.pnp import COLLECTOR_TAP
 from slicebias.tech import layers as L
 from slicebias.tech import rules as R
 from slicebias.tech.rules import snap
@@ -89,9 +90,16 @@ class Placed:
         return self.pins(name)[0]
 
     def ring(self):
+        """Outer and inner edge of the part's outermost tap ring; a PNP array
+        without its guard ring falls back to its collector ring."""
+        rings = [mark for mark in self.part.marks if mark["kind"] == "guard_ring"]
+        if rings:
+            mark = max(rings, key=lambda m: (m["outer"][2] - m["outer"][0]))
+            return self.box(mark["outer"]), self.box(mark["inner"])
         for mark in self.part.marks:
-            if mark["kind"] == "guard_ring":
-                return self.box(mark["outer"]), self.box(mark["inner"])
+            if mark["kind"] == "collector":
+                outer = self.box(mark["box"])
+                return outer, outer.grow(-COLLECTOR_TAP)
         raise LayoutError(f"{self.instance}: {self.part.name} has no tap ring")
 
     def metal(self, spec):
@@ -152,7 +160,6 @@ def draw(name, parts, devices):
     nets = {device.name: device.pins for device in devices}
     layout = new_layout()
     top = layout.create_cell(name)
-    router = Router(top)
     placed = {}
 
     def place(instance, x, y):
@@ -162,8 +169,14 @@ def draw(name, parts, devices):
         return placed[instance]
 
     # left column, right-aligned on the channel
-    width = max(parts[i].bbox()[2] - parts[i].bbox()[0] for i in LEFT if i in nets)
-    right_edge = snap(width)
+    def width(instance):
+        x1, _, x2, _ = parts[instance].bbox()
+        return x2 - x1
+
+    widths = [width(i) for i in LEFT if i in nets]
+    if CORNER in nets and "XTP" in nets:
+        widths.append(width(CORNER) + GAP + width("XTP"))
+    right_edge = snap(max(widths))
     y = 0.0
     for instance in LEFT:
         if instance not in nets:
@@ -182,7 +195,16 @@ def draw(name, parts, devices):
         place(CORNER, 0.0, left_top - (y2 - y1))
 
     # channel
-    signals = [net for net in TRUNKS if any(net in pins for pins in nets.values())]
+    uses = {}
+    for instance, pins in nets.items():
+        for net in set(pins):
+            uses[net] = uses.get(net, 0) + 1
+    local = {"ve0"}
+    signals = [net for net in TRUNKS if uses.get(net, 0) > 1 or net in PORT_END]
+    signals += sorted(net for net, count in uses.items()
+                      if count > 1 and net not in signals + SUPPLIES and net not in local)
+    loose = {net for net, count in uses.items() if count == 1 and net not in PORT_END}
+    router = Router(top, loose)
     channel_x = right_edge + CHANNEL_GAP
     channel = Channel(router, channel_x, signals, SUPPLIES)
     right_x = snap(channel.x2 + CHANNEL_GAP)
@@ -197,24 +219,30 @@ def draw(name, parts, devices):
         placed_part = place(instance, right_x, y)
         y = placed_part.bbox.y2 + GAP
 
-    # wiring
+    # wiring: lanes fixed by their pins first, then those that find a clear height
     for instance in ("XTP", "XTN"):
         if instance in placed:
             _bus_lanes(placed[instance], channel)
-    if "XTA" in placed:
-        _column_lanes(placed["XTA"], channel)
     for instance in ("XT17", "XT16"):
         if instance in placed:
             _staircase(placed[instance], channel, router)
+    if "XQ" in placed:
+        e1 = placed["XQ"].pin("e1")
+        channel.reach(placed["XQ"].nets["e1"], e1.cy, e1.x1 + WIDTH / 2)
+    for instance in ("XCC", "XCF"):
+        if instance in placed:
+            _mim_lanes(placed[instance], channel, router)
+    for instance in ("XTP", "XTN"):
+        if instance in placed:
+            _ring_lane(placed[instance], channel)
+    if "XTA" in placed:
+        _column_lanes(placed["XTA"], channel)
     if CORNER in placed:
         _filter_lanes(placed[CORNER], channel, router)
     if "XQ" in placed:
         _pnp_lanes(placed["XQ"], channel, router, placed.get("XR1"))
     if "XR1" in placed:
         _r1_lanes(placed["XR1"], channel, router)
-    for instance in ("XCC", "XCF"):
-        if instance in placed:
-            _mim_lanes(placed[instance], channel, router)
 
     # trunks, straps, pins and labels
     boxes = [p.bbox for p in placed.values()]
@@ -262,7 +290,6 @@ def _bus_lanes(placed, channel):
             x = snap(bus.x2 - WIDTH / 2 - 0.1)
             channel.router.stack(net, x, bus.cy, "met2", "met3")
             channel.reach(net, bus.cy, x)
-    _ring_lane(placed, channel)
 
 
 def _buses(placed, port):
@@ -366,20 +393,19 @@ def _first(test, candidates):
 
 
 def _pnp_lanes(placed, channel, router, r1):
-    """e1 leaves left on met3; the guard ring and the n-well base join vss in
-    met1 at the bottom; e0 runs on met2 round R1 to its b port."""
+    """The guard ring and the n-well base join vss in met1 at the bottom,
+    and e0 runs on met2 round R1 to its b port; e1's lane is drawn with the
+    fixed ones."""
     e1 = placed.pin("e1")
-    channel.reach(placed.nets["e1"], e1.cy, e1.x1 + WIDTH / 2)
-
     outer, inner = placed.ring()
     x = snap((outer.x1 + inner.x1) / 2)
     away = [y for y in steps(snap(outer.cy - 2.0), inner.y1 + WIDTH)
             if abs(y - e1.cy) >= LANE_STEP + 0.1]
-    y = free_y(placed, L.MET2, x, away)
-    router.stack(placed.nets["vss"], x, y, "met1", "met3")
-    channel.reach(placed.nets["vss"], y, x)
+    net = placed.nets["vss"]
+    y = free_y(placed, L.MET2, x, away, lane=(channel, net))
+    router.stack(net, x, y, "met1", "met3")
+    channel.reach(net, y, x)
 
-    base = placed.pin("b")
     bridge_x = snap((outer.x1 + outer.x2) / 2)
     router.add(placed.nets["b"], "met1",
                Box(bridge_x - 0.25, outer.y1, bridge_x + 0.25, _base_ring_bottom(placed)))
@@ -406,24 +432,29 @@ def _base_ring_bottom(placed):
 
 
 def _r1_lanes(placed, channel, router):
-    """R1's a port drops below the array to its lane; b is reached from e0."""
+    """R1's a port drops below the array to its first clear lane; b is
+    reached from e0."""
     stub = placed.pin("a")
     net = placed.nets["a"]
-    y = snap(stub.y1 - LANE_STEP)
+    y = _first(lambda y: channel.lane_clear(net, y, stub.cx),
+               steps(snap(stub.y1 - LANE_STEP), stub.y1 - 10.0))
     router.vertical(net, "met2", stub.cx, y, stub.y1, width=stub.width)
     router.stack(net, stub.cx, y, "met2", "met3")
     channel.reach(net, y, stub.cx)
 
     outer, inner = placed.ring()
     x = snap((outer.x1 + inner.x1) / 2)
-    y = free_y(placed, L.MET2, x, steps(snap(outer.cy), inner.y2 - WIDTH))
-    router.stack(placed.nets["sub"], x, y, "met1", "met3")
-    channel.reach(placed.nets["sub"], y, x)
+    net = placed.nets["sub"]
+    y = free_y(placed, L.MET2, x, steps(snap(outer.cy), inner.y2 - WIDTH)
+               + steps(snap(outer.cy), inner.y1 + WIDTH), lane=(channel, net))
+    router.stack(net, x, y, "met1", "met3")
+    channel.reach(net, y, x)
 
 
 def _mim_lanes(placed, channel, router):
-    """Bottom plate: a lane straight off its met3 strap. Top plate: the middle
-    rail carried left over the strap, down to met3 clear of the plate."""
+    """Top plate: the first clear rail, nearest the middle, carried left over
+    the bottom plate's strap and down to met3 clear of the plate. Bottom
+    plate: a lane straight off its strap at the first clear height."""
     bottom = placed.pin("bottom")
     top_pin = placed.pin("top")
     strap_x1 = bottom.x1
@@ -431,20 +462,22 @@ def _mim_lanes(placed, channel, router):
     plate_y1, plate_y2 = plate.bottom * 0.001, plate.top * 0.001
 
     index = placed.part.layout.find_layer(*L.MET4)
-    centres = sorted(shape.dbbox().center().y + placed.dy
-                     for shape in placed.part.top.shapes(index).each()
-                     if shape.dbbox().height() < 1.0)
-    rail_y = min(centres, key=lambda value: abs(value - top_pin.cy)) if centres else top_pin.cy
-    rail_y = snap(rail_y)
+    rails = sorted((snap(shape.dbbox().center().y + placed.dy)
+                    for shape in placed.part.top.shapes(index).each()
+                    if shape.dbbox().height() < 1.0),
+                   key=lambda value: abs(value - top_pin.cy))
     via_x = snap(strap_x1 - PLATE_GAP - WIDTH / 2)
-    router.add(placed.nets["top"], "met4",
+    net = placed.nets["top"]
+    rail_y = _first(lambda y: channel.lane_clear(net, y, via_x), rails)
+    router.add(net, "met4",
                Box(via_x - WIDTH / 2, rail_y - RAIL / 2, strap_x1 + 2.0, rail_y + RAIL / 2))
-    router.stack(placed.nets["top"], via_x, rail_y, "met3", "met4")
-    channel.reach(placed.nets["top"], rail_y, via_x)
+    router.stack(net, via_x, rail_y, "met3", "met4")
+    channel.reach(net, rail_y, via_x)
 
-    y = snap(rail_y - 3 * LANE_STEP)
-    if y - WIDTH / 2 < plate_y1 + 0.5:
-        y = snap(rail_y + 3 * LANE_STEP)
-    router.add(placed.nets["bottom"], "met3",
-               Box(strap_x1 - 0.2, y - WIDTH / 2, strap_x1 + 0.5, y + WIDTH / 2))
-    channel.reach(placed.nets["bottom"], y, strap_x1)
+    net = placed.nets["bottom"]
+    middle = snap((plate_y1 + plate_y2) / 2)
+    heights = [y for y in steps(middle, plate_y1 + 1.0) + steps(middle, plate_y2 - 1.0)
+               if abs(y - rail_y) >= LANE_STEP]
+    y = _first(lambda y: channel.lane_clear(net, y, strap_x1), heights)
+    router.add(net, "met3", Box(strap_x1 - 0.2, y - WIDTH / 2, strap_x1 + 0.5, y + WIDTH / 2))
+    channel.reach(net, y, strap_x1)

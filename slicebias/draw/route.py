@@ -23,16 +23,21 @@ SPACE  = {"met1": R.MET1_SPACE, "met2": R.MET2_SPACE, "met3": R.MET3_SPACE,
 WIDTH     = 0.40     # lanes, trunks and stack pads; holds every via with its enclosures
 MET1_PAD  = R.VIA1_LANDING
 LANE_STEP = 0.80     # centre to centre of two lanes that run side by side
+CUT_APART = 0.40     # lanes of one net closer than this share their cuts
 
 
 class Router:
     """Wires of the top cell, kept per net so that two nets can be held apart."""
 
-    def __init__(self, cell):
+    def __init__(self, cell, loose=()):
         self.cell = cell
+        self.loose = set(loose)
         self.shapes = {}
 
     def add(self, net, metal, box):
+        """Draw `box` on `metal` for `net`; a net that joins nothing is left bare."""
+        if net in self.loose:
+            return box
         rect(self.cell, LAYERS[metal], box)
         self.shapes.setdefault(metal, {}).setdefault(net, []).append(box)
         return box
@@ -45,6 +50,8 @@ class Router:
 
         `cuts` cuts side by side along x, for a wide strap above.
         """
+        if net in self.loose:
+            return
         x, y = snap(x), snap(y)
         start, stop = METALS.index(bottom), METALS.index(top)
         if start >= stop:
@@ -110,6 +117,7 @@ class Channel:
 
     def __init__(self, router, x, signals, straps, pitch=1.0, strap_width=2.4):
         self.router = router
+        self.loose = router.loose
         self.x = {}
         self.supplies = {}
         cursor = x
@@ -134,7 +142,9 @@ class Channel:
         A lane that meets its net beside another of the same net shares that
         one's cuts, since two cut rows a little apart break the cut spacing.
         """
-        near = [other for other in self.taps.get(net, []) if abs(other - y) < LANE_STEP]
+        if net in self.loose:
+            return
+        near = [other for other in self.taps.get(net, []) if abs(other - y) < CUT_APART]
         if near:
             x = self.x[net] if net in self.x else self.supplies[net].cx
             self.router.horizontal(net, metal, y, x_from, x)
@@ -156,8 +166,13 @@ class Channel:
 
     def lane_clear(self, net, y, x_from, metal="met3"):
         """Whether a lane at height y from x_from keeps clear of other nets' wires."""
-        x = self.x[net] if net in self.x else self.supplies[net].cx
-        x1, x2 = sorted((x_from, x))
+        if net in self.loose:
+            return True
+        if net in self.x:
+            x1, x2 = sorted((x_from, self.x[net]))
+        else:
+            strap = self.supplies[net]
+            x1, x2 = min(x_from, strap.x1), max(x_from, strap.x2)
         lane = Box(x1 - WIDTH / 2, y - WIDTH / 2, x2 + WIDTH / 2, y + WIDTH / 2)
         return self.router.clear(net, metal, lane)
 
