@@ -16,7 +16,7 @@ PLAN = $(RUN) -m slicebias.cli plan
 TOML = signoff/$(CONFIG).toml
 HOLD = $(RUN) -m slicebias.verify.figures signoff/ptat.toml
 
-.PHONY: venv venv-hdl21 gds drc lvs pex sim mc marks figures study test clean
+.PHONY: venv venv-hdl21 gds drc lvs pex sim mc marks order figures study test clean
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -44,6 +44,12 @@ gds: venv venv-hdl21
 
 marks: gds
 	$(RUN) -m slicebias.cli check-marks \
+	  $$(for marks in build/marks/*.json; do \
+	       echo build/gds/$$(basename $$marks .json).gds $$marks; done)
+
+# Unit order of the matched groups that each cell's call promises
+order: gds
+	$(RUN) -m slicebias.cli check-order \
 	  $$(for marks in build/marks/*.json; do \
 	       echo build/gds/$$(basename $$marks .json).gds $$marks; done)
 
@@ -87,6 +93,7 @@ mc: gds
 test: venv venv-hdl21
 	$(RUN) -m pytest -q
 	$(MAKE) marks CONFIG=prim
+	$(MAKE) order CONFIG=prim
 	$(SIGNOFF) run signoff/prim.toml
 	$(MAKE) figures
 	$(SIGNOFF) run signoff/ptat.toml

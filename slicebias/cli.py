@@ -72,6 +72,12 @@ def _marks(args):
     return marks.main(required + args.files)
 
 
+def _order(args):
+    from slicebias.verify import order
+
+    return order.main(args.files)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="slicebias")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -94,6 +100,10 @@ def main(argv=None):
     check.add_argument("--required", action="append", default=[], metavar="FILE",
                        help="rings and dummies that the cell named in FILE must declare")
     check.set_defaults(run=_marks)
+
+    order = commands.add_parser("check-order", help="unit order of matched groups against the GDS")
+    order.add_argument("files", nargs="+", help="GDS and marks file pairs")
+    order.set_defaults(run=_order)
 
     args = parser.parse_args(argv)
     return args.run(args)

@@ -320,5 +320,5 @@ def test_main_reports(clean, tmp_path, capsys):
     assert main(arguments[:1]) == 2
 
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-1] == "marks check: 3 cells, 54 marks, 1 failures"
+    assert lines[-1] == "marks check: 3 cells, 56 marks, 1 failures"
     assert not any(re.search(r"\d+ passed", line) for line in lines)

@@ -127,6 +127,8 @@ def mirror(dev="pfet_g5v0d10v5", ratios=(1, 1, 1, 1), dummies=True, gates=None,
     ports = drains + groups + ["s", "b"]
     from slicebias.prim.mirror_layout import draw
     layout, top, marks = draw(cell_name, dev, w, l, ratios, gates, dummies)
+    marks.append({"name": "unit_order", "kind": "order", "primitive": "mirror",
+                  "cell": cell_name, "ratios": list(ratios)})
     return Cell(cell_name, ports, subckt(cell_name, ports, devices), layout, top, marks)
 
 
@@ -171,6 +173,8 @@ def pair(dev="pfet_g5v0d10v5", w=100.0, l=8.0, units=4, dummies=True, names=None
     ports = ["da", "db", "ga", "gb", "s", "b"]
     from slicebias.prim.pair_layout import draw_pair
     layout, top, marks = draw_pair(cell_name, dev, unit_width, l, units, dummies)
+    marks.append({"name": "unit_order", "kind": "order", "primitive": "pair",
+                  "cell": cell_name, "units": units})
     return Cell(cell_name, ports, subckt(cell_name, ports, devices), layout, top, marks)
 
 

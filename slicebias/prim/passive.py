@@ -76,6 +76,9 @@ def res_array(dev="res_high_po", segments=8, interdigitate=True, dummies=True,
             + ("_i" if interdigitate else "") + ("" if dummies else "_nd"))
     ports = ["a", "m", "b", "sub"] if interdigitate else ["a", "b", "sub"]
     layout, top, marks = draw(name, dev, width, length, segments, interdigitate, dummies)
+    if interdigitate:
+        marks.append({"name": "unit_order", "kind": "order", "primitive": "res_array",
+                      "cell": name, "segments": segments})
     return Cell(name, ports, subckt(name, ports, devices), layout, top, marks)
 
 

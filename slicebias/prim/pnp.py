@@ -201,6 +201,8 @@ def pnp_array(ratio=8, pattern="centroid3x3", dummies=True):
     top.shapes(layout.layer(*L.PSDM)).insert(psdm)
     ring_cuts(top, collector, COLLECTOR_TAP)
     marks.append({"name": "collector_taps", "kind": "collector", "box": collector.as_list()})
+    marks.append({"name": "unit_order", "kind": "order", "primitive": "pnp_array",
+                  "cell": name, "ratio": ratio, "pattern": pattern})
 
     # ports: e1 escapes left on met3, e0 right on met2
     cx, cy = centre_of(centre, centre)

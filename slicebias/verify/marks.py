@@ -70,8 +70,10 @@ FIELDS = {
     "dummy":      ("name", "kind", "device", "box"),
     "collector":  ("name", "kind", "box"),
     "contacts":   ("name", "kind", "layer", "boxes"),
+    "order":      ("name", "kind", "primitive", "cell"),
 }
-INFORMATIONAL = {"collector"}
+# judged by slicebias.verify.order
+INFORMATIONAL = {"collector", "order"}
 RECORD_KEYS   = ("cell", "ports", "marks")
 
 TOLERANCE = 0.01    # um added around the declared annulus

@@ -72,9 +72,10 @@ The targets are listed in the table below. They call the build and `signoff` and
 | `sim` | `signoff sim` for each bench of the configuration at each corner in `CORNERS` (default all) |
 | `mc` | `signoff sim` on the bench of the Monte Carlo row with `--samples $(N)`, or on every bench where the configuration has no such row |
 | `marks` | the layout marks check on every built cell |
+| `order` | the unit-order check on every built cell, which holds the centroid of each matched group, read from the GDS, within 0.01 um of the place that the cell's call promises |
 | `study` | the start-up study of ptat_ref over its variants, which writes doc/startup_study.md and its plot (outside CI, about 40 minutes on eight cores) |
 | `figures` | the loop-gain phase margin (at least 60 degrees) and the amplifier's gain against VDD with T16 off (at least 70 dB) of ptat_ref, on the schematic at every corner and at -40 C, 27 C and 125 C |
-| `test` | pytest, the marks check, `signoff run signoff/prim.toml` whole, `make figures`, then `signoff run signoff/ptat.toml` whole |
+| `test` | pytest, the marks and order checks, `signoff run signoff/prim.toml` whole, `make figures`, then `signoff run signoff/ptat.toml` whole |
 
 `CONFIG` defaults to `prim`.
 
