@@ -1,0 +1,171 @@
+# ==========================================================================
+# test_ptat_layout.py  floorplan, labels and routes of ptat_ref
+# ==========================================================================
+
+import klayout.db as db
+import pytest
+
+from slicebias import blocks
+from slicebias.blocks import ptat_layout
+from slicebias.blocks.ptat import Sizes
+from slicebias.cell import new_layout
+from slicebias.draw.route import LANE_STEP, WIDTH, Channel, Router
+from slicebias.draw.shapes import Box
+from slicebias.tech import layers as L
+
+PORT_METALS = {"met2": (L.MET2, L.MET2_PIN), "met4": (L.MET4, L.MET4_PIN)}
+LABEL_METALS = {"met2": (L.MET2, L.MET2_LABEL)}
+
+
+@pytest.fixture(scope="module")
+def block():
+    return blocks.ptat_ref()
+
+
+def _texts(cell, spec):
+    index = cell.layout().find_layer(*spec)
+    if index is None:
+        return {}
+    return {shape.text_string: shape.text_dpos for shape in cell.shapes(index).each()
+            if shape.is_text()}
+
+
+def _on_metal(cell, spec, position):
+    """Whether `position` lies on drawn metal of `spec` anywhere in the hierarchy."""
+    index = cell.layout().find_layer(*spec)
+    region = db.Region(cell.begin_shapes_rec(index))
+    point = db.Box(round(position.x / 0.001) - 1, round(position.y / 0.001) - 1,
+                   round(position.x / 0.001) + 1, round(position.y / 0.001) + 1)
+    return not (region & db.Region(point)).is_empty()
+
+
+# ---------------------------------------------------------------------------
+# Ports and labels in the top cell
+# ---------------------------------------------------------------------------
+
+def test_every_port_is_a_pin_on_metal_in_the_top_cell(block):
+    found = {}
+    for metal, (drawing, pin) in PORT_METALS.items():
+        for name, position in _texts(block.top, pin).items():
+            assert _on_metal(block.top, drawing, position), f"pin {name} is not on {metal}"
+            found[name] = metal
+    assert set(found) == set(block.ports)
+
+
+@pytest.mark.parametrize("net", ["viref", "o1", "va", "vb"])
+def test_benched_inner_nets_carry_a_plain_label_on_metal(block, net):
+    texts = _texts(block.top, L.MET2_LABEL)
+    assert net in texts, f"no label {net} in the top cell"
+    assert _on_metal(block.top, L.MET2, texts[net])
+
+
+def test_block_declares_the_marks_of_its_parts_by_instance(block):
+    names = {mark["name"] for mark in block.marks}
+    assert "XQ/guard_psub" in names
+    assert {"XTP/dummy_left", "XTP/dummy_right"} <= names
+    assert all("/" in name for name in names)
+
+
+def test_block_fits_the_area_of_the_specification(block):
+    x1, y1, x2, y2 = block.bbox()
+    assert (x2 - x1) * (y2 - y1) < 20000
+
+
+def test_pnp_array_lies_in_the_passive_column_away_from_t16(block):
+    centres = {}
+    for instance in block.top.each_inst():
+        name = instance.cell.name
+        b = instance.dbbox()
+        centres[name] = ((b.left + b.right) / 2, (b.bottom + b.top) / 2)
+    pnp = centres["pnp_array_r8_c3x3_psub"]
+    t16 = centres["mos_n_w0p42_l20_s4"]
+    mirror = centres["mirror_p_w4_l8_r1_1_1_1_1_g2_t18_t9_t10_t5_t0"]
+    assert pnp[0] > mirror[0] and pnp[0] > t16[0]
+
+
+def test_a_part_the_floorplan_does_not_place_leaves_the_block_undrawn():
+    assert blocks.ptat_ref(sizes=Sizes(miller_resistor=100e3)).top is None
+
+
+# ---------------------------------------------------------------------------
+# Router
+# ---------------------------------------------------------------------------
+
+LAYOUTS = []
+
+
+def _router():
+    LAYOUTS.append(new_layout())
+    return Router(LAYOUTS[-1].create_cell("top"))
+
+
+def test_router_reports_two_nets_closer_than_the_space():
+    router = _router()
+    router.horizontal("a", "met3", 0.0, 0.0, 5.0)
+    router.horizontal("b", "met3", 0.69, 0.0, 5.0)
+    assert router.clashes() and "a and b" in router.clashes()[0]
+
+
+def test_router_passes_two_nets_at_the_space():
+    router = _router()
+    router.horizontal("a", "met3", 0.0, 0.0, 5.0)
+    router.horizontal("b", "met3", 0.70, 0.0, 5.0)
+    assert router.clashes() == []
+
+
+def test_router_keeps_wires_of_one_net_together():
+    router = _router()
+    router.horizontal("a", "met2", 0.0, 0.0, 5.0)
+    router.horizontal("a", "met2", 0.3, 0.0, 5.0)
+    assert router.clashes() == []
+
+
+def test_router_leaves_a_lone_net_bare():
+    LAYOUTS.append(new_layout())
+    router = Router(LAYOUTS[-1].create_cell("top"), loose={"lone"})
+    router.stack("lone", 0.0, 0.0, "met1", "met3")
+    assert router.shapes == {}
+
+
+def test_lane_is_clear_only_away_from_another_net():
+    channel = Channel(_router(), 10.0, ["a", "b"], ["vss"])
+    channel.reach("a", 0.0, 0.0)
+    assert not channel.lane_clear("b", 0.5, 0.0)
+    assert channel.lane_clear("b", LANE_STEP, 0.0)
+    assert channel.lane_clear("a", 0.5, 0.0)
+
+
+def test_lanes_of_one_net_a_little_apart_share_their_cuts():
+    channel = Channel(_router(), 10.0, ["a"], ["vss"])
+    channel.reach("vss", 0.0, 0.0)
+    channel.reach("vss", 0.2, 0.0)
+    layout = channel.router.cell.layout()
+    cuts = db.Region(channel.router.cell.shapes(layout.layer(*L.VIA3)))
+    assert cuts.count() == len(list(cuts.merged().each()))
+    assert channel.taps["vss"] == [0.0]
+
+
+def test_lane_to_a_net_without_trunk_fails():
+    channel = Channel(_router(), 10.0, ["a"], ["vss"])
+    with pytest.raises(ValueError, match="no trunk"):
+        channel.reach("nokit", 0.0, 0.0)
+
+
+def test_staircase_of_a_single_device_keeps_its_lanes_apart(block):
+    router = _router()
+    channel = Channel(router, 100.0, ["d", "g"], ["vss"])
+    part = blocks.ptat_ref().subcells[5]
+    placed = ptat_layout.Placed(router.cell, "XT17", part, ["d", "g", "vss", "vss"], 0.0, 10.0)
+    ptat_layout._staircase(placed, channel, router)
+    assert router.clashes() == []
+    lanes = sorted(channel.taps["d"] + channel.taps["g"] + channel.taps["vss"])
+    assert all(b - a >= LANE_STEP - 1e-6 for a, b in zip(lanes, lanes[1:]))
+    assert max(lanes) + WIDTH / 2 < placed.bbox.y1
+
+
+def test_box_moves_into_block_units():
+    router = _router()
+    part = blocks.ptat_ref().subcells[5]
+    placed = ptat_layout.Placed(router.cell, "XT17", part, ["d", "g", "vss", "vss"], 5.0, 7.0)
+    assert placed.bbox.x1 == pytest.approx(5.0) and placed.bbox.y1 == pytest.approx(7.0)
+    assert isinstance(placed.box(Box(0, 0, 1, 1)), Box)
