@@ -16,7 +16,14 @@ PLAN = $(RUN) -m slicebias.cli plan
 TOML = signoff/$(CONFIG).toml
 HOLD = $(RUN) -m slicebias.verify.figures signoff/ptat.toml
 
-.PHONY: venv venv-hdl21 gds drc lvs pex sim mc marks order figures study test clean
+# GDS and marks of every cell of the configuration, and the fixed list of
+# rings and dummies that a block must hold
+PAIRS = $$(for cell in $$($(PLAN) $(TOML) cells); do \
+	     echo build/gds/$$cell.gds build/marks/$$cell.json; done)
+REQUIRED_ptat = tests/cases/ptat_ref_required_marks.txt
+REQUIRED = $(if $(REQUIRED_$(CONFIG)),--required $(REQUIRED_$(CONFIG)))
+
+.PHONY: venv venv-hdl21 gds drc lvs pex sim mc marks order picture figures study test clean
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -43,15 +50,16 @@ gds: venv venv-hdl21
 	$(RUN) -m slicebias.cli build $(CONFIG)
 
 marks: gds
-	$(RUN) -m slicebias.cli check-marks \
-	  $$(for marks in build/marks/*.json; do \
-	       echo build/gds/$$(basename $$marks .json).gds $$marks; done)
+	$(RUN) -m slicebias.cli check-marks $(REQUIRED) $(PAIRS)
 
 # Unit order of the matched groups that each cell's call promises
 order: gds
-	$(RUN) -m slicebias.cli check-order \
-	  $$(for marks in build/marks/*.json; do \
-	       echo build/gds/$$(basename $$marks .json).gds $$marks; done)
+	$(RUN) -m slicebias.cli check-order $(PAIRS)
+
+# Picture of the block's layout for its datasheet
+picture:
+	$(MAKE) gds CONFIG=ptat
+	cp build/png/ptat_ref.png doc/ptat_ref_layout.png
 
 # Loop phase margin and the amplifier's gain against VDD on the schematic
 figures:
@@ -96,6 +104,8 @@ test: venv venv-hdl21
 	$(MAKE) order CONFIG=prim
 	$(SIGNOFF) run signoff/prim.toml
 	$(MAKE) figures
+	$(MAKE) marks CONFIG=ptat
+	$(MAKE) order CONFIG=ptat
 	$(SIGNOFF) run signoff/ptat.toml
 
 clean:

@@ -60,3 +60,6 @@ NO_MARKS = {
     "mim_cap_0p2pf": "a lone MIM plate has no guard ring, dummy or contact row to declare",
 }
 NOT_BUILT = {}
+
+# blocks whose build also draws a picture of the layout, for the datasheet
+PICTURES = {"ptat_ref"}

@@ -4,12 +4,13 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from slicebias.config import read_config
 
 
 def _build(args):
-    from slicebias.catalogue import CONFIGS, NO_MARKS, NOT_BUILT
+    from slicebias.catalogue import CONFIGS, NO_MARKS, NOT_BUILT, PICTURES
 
     if args.config in NOT_BUILT:
         print(f"slicebias build {args.config}: not built yet: {NOT_BUILT[args.config]}",
@@ -42,15 +43,21 @@ def _build(args):
         paths = cell.write(args.out, no_marks=NO_MARKS.get(name), netlist=netlists[name])
         if paths["gds"] is None:
             print(f"{name}: {paths['spice']} (layout not built yet)")
-        else:
-            print(f"{name}: {paths['gds']} {paths['spice']} {paths['marks']}")
+            continue
+        print(f"{name}: {paths['gds']} {paths['spice']} {paths['marks']}")
+        if name in PICTURES:
+            from slicebias.views import picture
+
+            print(f"{name}: {picture.write(paths['gds'], Path(args.out) / 'png' / f'{name}.png')}")
     return 0
 
 
 def _plan(args):
     config = read_config(args.config)
     benches = [bench["name"] for bench in config.get("bench", [])]
-    if args.what == "corners":
+    if args.what == "cells":
+        print(" ".join(config.get("library", {}).get("cells", [])))
+    elif args.what == "corners":
         print(" ".join(corner["name"] for corner in config.get("corner", [])))
     elif args.what == "benches":
         print(" ".join(benches))
@@ -90,9 +97,10 @@ def main(argv=None):
                             "or the plain writer")
     build.set_defaults(run=_build)
 
-    plan = commands.add_parser("plan", help="corners, benches or Monte Carlo benches of a configuration")
+    plan = commands.add_parser("plan", help="cells, corners, benches or Monte Carlo benches "
+                                            "of a configuration")
     plan.add_argument("config", help="path of the configuration, such as signoff/prim.toml")
-    plan.add_argument("what", choices=["corners", "benches", "mc"])
+    plan.add_argument("what", choices=["cells", "corners", "benches", "mc"])
     plan.set_defaults(run=_plan)
 
     check = commands.add_parser("check-marks", help="guard rings and dummies against the GDS")
