@@ -399,3 +399,87 @@ up to 24.3 us after pwr_on, and from a held supply it took 26.8 us at ss,
 -40 C and 36.9 us at ss, 125 C. The startup row holds a 10 us ramp with
 pwr_on rising with it, so none of these fails a row, and no bench of the
 block covers them yet.
+
+
+7. Review of the floorplan, extraction and unit order
+=====================================================
+
+A later review of the floorplan and extraction sections of the plan, by one
+reviewer who had no part in it, found the cases DR-15 to DR-18. A random draw
+of five layout mutations of the MOS and passive primitives, run on the landed
+cells with a fresh seed, left the two survivors DR-19 and DR-20, which ended
+in SIGNOFF PASS with a clean marks check. The fixes, and the test or run that
+now covers each, are listed in the table below. The figures of the runs come
+from ``signoff run signoff/ptat.toml`` and ``signoff run signoff/prim.toml``
+on the extracted cells, with the layout of ptat_ref of this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-15
+     - The step rows cannot run after extraction, because viref is no port
+       and, unlabelled, is named by position. The configurations were also
+       said to add no rows.
+     - medium
+     - viref, o1, va and vb carry plain labels on their met2 trunks in the
+       top cell; the project's configuration adds its own rows.
+     - step_overshoot and step_settle on the extracted block at all 27
+       points of each row (6.4% and 0.86 us at worst). In
+       tests/test_ptat_layout.py,
+       test_benched_inner_nets_carry_a_plain_label_on_metal finds each of
+       the four labels on metal, and
+       test_every_port_is_a_pin_on_metal_in_the_top_cell the five ports.
+   * - DR-16
+     - A patch that deletes the PNP guard ring's call drops the ring from
+       the declared marks as well, and every gate passes.
+     - medium
+     - A fixed list of the rings and dummies that ptat_ref must hold,
+       tests/cases/ptat_ref_required_marks.txt, held against the declared
+       marks, which are held against the GDS.
+     - ``make marks CONFIG=ptat`` in ``make test``. The faults
+       guard_ring_drawing_skipped and guard_ring_call_deleted in
+       signoff/ptat.toml, and tests/test_required_marks.py.
+   * - DR-17
+     - Resistor arrays, capacitors and guard rings have no MOS, yet only the
+       PNP cells kept "c".
+     - low
+     - Every primitive cell without MOS keeps "c".
+     - signoff/prim.toml, where only the MOS cells carry ``parasitics =
+       "rc"``. The block is extracted with "rc", which passed pex.
+   * - DR-18
+     - T5 placed both in the amplifier and in the mirror row makes netgen
+       merge two tail devices into one of twice the width.
+     - low
+     - T5 stays in the mirror row; the tail node runs from its drain bus on
+       its own trunk to the pair's source column.
+     - lvs on ptat_ref in ``signoff run signoff/ptat.toml``.
+   * - DR-19
+     - The mirror's units drawn in output order, not about the centre, pass
+       every gate, since a gradient is not simulated and no check read the
+       drawn order.
+     - medium
+     - The unit-order check reads each unit's output from the GDS by its
+       connectivity to the labelled pins and holds each output's centroid
+       to the slots that the placement promises.
+     - The fault mirror_output_order in signoff/prim.toml, through
+       ``make order CONFIG=prim``; tests/test_order.py.
+   * - DR-20
+     - The pair's quad drawn as all A units over all B units passes every
+       gate, and a vertical gradient lands wholly on the offset.
+     - medium
+     - The same check holds A and B to the array's centre in both axes.
+     - The fault pair_rows_split in signoff/prim.toml, through
+       ``make order CONFIG=prim``; tests/test_order.py.
+
+The unit-order check holds centroids only. A pair drawn ABBA over ABBA, or a
+mirror whose symmetric pairs are exchanged with each other, keeps its
+centroids and passes. R1's halves are drawn strip by strip (ABAB), so each
+half's centroid lies half a strip pitch (0.945 um) from the array's centre;
+the check holds them there, and the stricter case, both halves at the centre,
+stays in tests/test_order.py as an expected failure.

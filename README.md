@@ -24,7 +24,7 @@ make sim CORNERS='tt ss ff'
 make mc N=200
 ```
 
-Every primitive returns a netlist and a layout, signed off in signoff/prim.toml (datasheets in doc/pnp_array.md, doc/passives.md and doc/mos_cells.md). `blocks.ptat_ref` returns its schematic netlist only, and its layout is listed in `signoff/pending` until it is drawn. `slicebias build ptat` writes build/spice/ptat_ref.spice and reports the layout as not built yet. The netlists that `slicebias build` writes come from Hdl21 generators (slicebias/hdl21), run through sky130-hdl21 in `.venv-hdl21`; `--netlister spice` selects the plain writer instead, and tests/test_equivalence.py holds the two to the same devices, connections and sizes for every cell. A missing Hdl21 environment is an error that names `make venv-hdl21`.
+Every primitive returns a netlist and a layout, signed off in signoff/prim.toml (datasheets in doc/pnp_array.md, doc/passives.md and doc/mos_cells.md). `blocks.ptat_ref` returns its schematic netlist and its layout, with the primitives placed as instances and routed in the top cell, signed off in signoff/ptat.toml on the RC-extracted netlist (doc/ptat_ref.md). `slicebias build ptat` writes build/gds/ptat_ref.gds, build/spice/ptat_ref.spice, build/marks/ptat_ref.json and a picture of the layout, build/png/ptat_ref.png. A study that asks for a part the floorplan does not place, such as the Miller resistor, gets the netlist only. The netlists that `slicebias build` writes come from Hdl21 generators (slicebias/hdl21), run through sky130-hdl21 in `.venv-hdl21`; `--netlister spice` selects the plain writer instead, and tests/test_equivalence.py holds the two to the same devices, connections and sizes for every cell. A missing Hdl21 environment is an error that names `make venv-hdl21`.
 
 The calls are listed in the table below.
 
@@ -71,11 +71,12 @@ The targets are listed in the table below. They call the build and `signoff` and
 | `drc`, `lvs`, `pex` | `signoff run signoff/$(CONFIG).toml --only` the matching check |
 | `sim` | `signoff sim` for each bench of the configuration at each corner in `CORNERS` (default all) |
 | `mc` | `signoff sim` on the bench of the Monte Carlo row with `--samples $(N)`, or on every bench where the configuration has no such row |
-| `marks` | the layout marks check on every built cell |
-| `order` | the unit-order check on every built cell, which holds the centroid of each matched group, read from the GDS, within 0.01 um of the place that the cell's call promises |
+| `marks` | the layout marks check on every cell of the configuration; for ptat, also against the fixed list of rings and dummies in tests/cases/ptat_ref_required_marks.txt |
+| `order` | the unit-order check on every cell of the configuration, which holds the centroid of each matched group, read from the GDS, within 0.01 um of the place that the cell's call promises |
 | `study` | the start-up study of ptat_ref over its variants, which writes doc/startup_study.md and its plot (outside CI, about 40 minutes on eight cores) |
 | `figures` | the loop-gain phase margin (at least 60 degrees) and the amplifier's gain against VDD with T16 off (at least 70 dB) of ptat_ref, on the schematic at every corner and at -40 C, 27 C and 125 C |
-| `test` | pytest, the marks and order checks, `signoff run signoff/prim.toml` whole, `make figures`, then `signoff run signoff/ptat.toml` whole |
+| `picture` | copies the picture of ptat_ref's layout that the build draws to doc/ptat_ref_layout.png |
+| `test` | pytest, the marks and order checks on prim, `signoff run signoff/prim.toml` whole, `make figures`, the marks and order checks on ptat, then `signoff run signoff/ptat.toml` whole |
 
 `CONFIG` defaults to `prim`.
 
