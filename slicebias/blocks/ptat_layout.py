@@ -320,20 +320,17 @@ def _column_lanes(placed, channel):
     body = steps(snap(outer.cy + 4.0), inner.y2 - 2.0)
     for port in ("da", "db", "ga", "s", "gb", "b"):
         net = placed.nets[port]
-        if port == "b":
-            x = snap((outer.x2 + inner.x2) / 2)
-            pad_bottom = "met1"
-        else:
-            column = placed.pin(port)
-            x = snap(column.cx)
-            pad_bottom = "met1"
         if port == "gb":
             x, y = _column_via(placed, port)
         else:
+            if port == "b":
+                x = snap((outer.x2 + inner.x2) / 2)
+            else:
+                x = snap(placed.pin(port).cx)
             candidates = [y for y in body if all(abs(y - other) >= LANE_STEP for other in used)]
             y = free_y(placed, L.MET2, x, candidates, lane=(channel, net))
         used.append(y)
-        channel.router.stack(net, x, y, pad_bottom, "met3")
+        channel.router.stack(net, x, y, "met1", "met3")
         channel.reach(net, y, x)
 
 

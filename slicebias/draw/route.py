@@ -121,12 +121,10 @@ class Channel:
         self.x = {}
         self.supplies = {}
         cursor = x
-        self.order = []
         for net in signals:
             cursor += pitch / 2
             self.x[net] = snap(cursor)
             cursor += pitch / 2
-            self.order.append(net)
         self.x2 = cursor
         # straps lie over the trunks, so they add no width
         step = (cursor - x) / max(1, len(straps))
