@@ -95,3 +95,4 @@ The time of `.ci/run` on a clean clone under `taskset -c 0,1`, against a budget 
 | mirrors, pairs and single devices | 255 s, with nineteen cells in `signoff run signoff/prim.toml`, its seven faults and five 40-sample mismatch rows |
 | Hdl21 netlists by default | 340 s, with `.venv-hdl21` created from PyPI in the run and every fault copy built through Hdl21 |
 | ring contacts mended, single devices held against the kit | 472 s, with 538 tests and the single_error row |
+| ptat_ref laid out whole | 822 s (run of commit 75c6106), with 632 tests, `signoff run signoff/prim.toml` and `signoff run signoff/ptat.toml` on the extracted layout (spec 349 s, nine faults 231 s) |
