@@ -483,3 +483,85 @@ centroids and passes. R1's halves are drawn strip by strip (ABAB), so each
 half's centroid lies half a strip pitch (0.945 um) from the array's centre;
 the check holds them there, and the stricter case, both halves at the centre,
 stays in tests/test_order.py as an expected failure.
+
+
+8. Review of the supply rejection
+=================================
+
+A random draw of six netlist mutations of ptat_ref from ten candidates (seed
+20261227), run on the schematic of commit 9accfa6 with ``signoff run
+signoff/ptat.toml`` and ``make figures``, left the three survivors DR-21 to
+DR-23. Each ended with only the locked rows of ptat open, and ``make figures``
+passed. The specification's rejection row at 1 MHz is a stretch row without a
+limit, so nothing held what the returns of CF and CC are for. The project now
+holds the rejection of I_out in two rows of its own, psrr_300k and psrr_3meg,
+on the extracted block at every corner, at -40 C, 27 C and 125 C and at 3.0 V
+and 3.6 V. Their limits and hand figures are given in the datasheet of
+ptat_ref (section 6). The figures of the block in the table below are the
+worst over those 54 points after extraction, from ``signoff run
+signoff/ptat.toml`` on the layout of this landing, and those of each survivor
+come from the fault runs of the same command. The other figures of the
+survivors come from ``signoff sim`` of the psrr bench on copies built with
+each fault's patch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 34
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-21
+     - CF returned to vss instead of vdd. vbias is held to ground above the
+       filter's corner and T0 takes most of the supply ripple (11,182 nA/V
+       at 1 MHz on the schematic at review).
+     - high
+     - psrr_300k, at most 2,000 nA/V at 300 kHz. The hand figure of the
+       fault is gm0 |1 - H(f)|, 7,649 nA/V at tt.
+     - The fault cf_return_vss in signoff/ptat.toml fails psrr_300k (6,594
+       nA/V at least, 9,289 at most). tests/test_rejection.py holds the hand
+       figure against the bench on a copy of the schematic with CF returned
+       to vss (7,698 nA/V at tt, 0.6% from the hand figure).
+   * - DR-22
+     - CC returned to vdd instead of vss. o1 follows the supply and T17
+       carries it onto viref (8,593 nA/V at 1 MHz on the schematic at
+       review).
+     - high
+     - psrr_300k. The hand figure is gm0 |H(f)| gm17 / (gm18 |1 + fc/jf|),
+       7,519 nA/V at tt with the loop's crossover of 563 kHz.
+     - The fault cc_return_vdd fails psrr_300k (5,757 nA/V at least).
+   * - DR-23
+     - T0's gate on viref, the filter bypassed. The supply ripple on viref
+       reaches T0 unfiltered (1,047 against 392 nA/V at 1 MHz on the
+       schematic at review), and the noise row at 100 kHz barely sees the
+       filter, whose corner is near 318 kHz.
+     - medium
+     - psrr_3meg, at most 1,000 nA/V at 3 MHz, where the filter divides
+       viref's share of the ripple by 9.5. The hand figure with T0 on viref
+       is 1,586 nA/V at least, and 756 nA/V at most with the filter.
+     - The fault filter_bypassed fails psrr_3meg (1,588 nA/V at least,
+       2,366 at most). The block reads 602 nA/V at worst (fs, -40 C, 3.0 V).
+
+The rejection at 300 kHz does not tell the bypassed filter from the block (730
+against 633 nA/V at worst), and the rejection at 3 MHz fails CC returned to
+vdd at only 30 of its 54 points (573 to 2,335 nA/V), so each survivor is held
+by the row where it stands clear. The output noise at 1 MHz was also weighed
+as the filter's row (``signoff sim signoff/ptat.toml noise``, which prints
+i_1meg beside the row's figure). It separates the bypassed filter from the
+block by 2.7 to 4.0 times at each point, but spreads by more than three times
+over the corners, from 0.36 to 1.33 pA/rtHz for the block and from 1.11 to
+3.78 pA/rtHz for the bypassed filter. The block's worst lies above the fault's
+least, so no limit holds the block at every point and fails the fault at every
+point, while the rejection at 3 MHz leaves a band from 602 to 1,588 nA/V.
+
+Moving RF from the top left corner to the top of the right column, beside the
+trunks of viref and vbias, was tried on a copy of the layout. It cut the
+capacitance of vbias to viref from 14.9 fF to 7.5 fF and to vss from 12.7 fF
+to 9.6 fF, and the worst rejection at 3.16 MHz over the 54 points from 582 to
+479 nA/V (``signoff sim`` of a sweep bench on the extracted copy), at a cost
+of 1,031 um2 of area. Of the 9.6 fF that remain to vss, about 2.5 fF lie on
+the trunk, and by subtraction 5 to 6 fF in the mirror's gate bus, which no
+floorplan change reaches (an estimate, not extracted alone). The move was not
+taken.

@@ -1,4 +1,4 @@
-* noise.sp  output current noise of ptat_ref at 100 kHz
+* noise.sp  output current noise of ptat_ref at 100 kHz and 1 MHz
 * ==========================================================================
 * The output current flows through Vsense into the 1.0 V hold source, and
 * Hsense turns it into a voltage at 1 V/A, so onoise reads in A/rtHz.
@@ -20,6 +20,12 @@ if abs(frequency[point] - 100k) < 1
   echo "i_100k = $&i_100k_pa"
 else
   echo "noise point 10 is not at 100 kHz"
+end
+if abs(frequency[20] - 1meg) < 1
+  let i_1meg_pa = onoise_spectrum[20] * 1e12
+  echo "i_1meg = $&i_1meg_pa"
+else
+  echo "noise point 20 is not at 1 MHz"
 end
 .endc
 .end

@@ -68,11 +68,13 @@ The picture below is drawn by `slicebias build ptat` from the GDS (build/png/pta
 | mc_spread | sigma/mean 0.0267 | 0.0218 | tt, 40 samples | |
 | step_overshoot | 15% | 6.37% | fs, 125 C | 1.48% to 6.37% |
 | step_settle | 1.3 us | 0.861 us | ff_rhigh, -40 C | 0.410 to 0.861 us |
+| psrr_300k | 2,000 nA/V | 633.0 nA/V | ff_rhigh, -40 C, 3.6 V | 162.0 to 633.0 nA/V |
+| psrr_3meg | 1,000 nA/V | 602.1 nA/V | fs, -40 C, 3.0 V | 323.1 to 602.1 nA/V |
 | supply_current (stretch) | 30 uA | 30.79 uA, missed | ss_rlow, 125 C, 3.6 V | 13.08 to 30.79 uA |
 | psrr_1meg (stretch) | measured | 611.5 nA/V at tt | | 494.7 to 775.5 nA/V |
 | area (stretch) | 20,000 um2 | 15,205 um2 | | |
 
-Every binding row holds after extraction. The figures of the table are from the whole `signoff run signoff/ptat.toml` on the layout of commit 9a3983b.
+Every binding row holds after extraction. The figures of the table are from the whole `signoff run signoff/ptat.toml` on the layout of commit 9a3983b, and those of psrr_300k and psrr_3meg from the same command on the unchanged layout of the landing that added them. psrr_300k and psrr_3meg are rows of the project, described in section 6.
 
 At tt, `signoff sim signoff/ptat.toml dc --corner tt` with and without `--schematic` gives the currents in the table below, at the six nominal points of the dc bench (on the layout of commit 9a3983b). The nominal currents move by less than 0.01%. The 40-sample mismatch spread moves from 0.0208 on the schematic to 0.0218 after extraction; the cause of that change was not studied.
 
@@ -83,13 +85,28 @@ At tt, `signoff sim signoff/ptat.toml dc --corner tt` with and without `--schema
 | -40 C, 3.0 V | 3.7824 uA | 3.7826 uA | 15.073 uA | 15.067 uA |
 | 125 C, 3.6 V | 6.4123 uA | 6.4127 uA | 25.611 uA | 25.602 uA |
 
-The rejection at 1 MHz is 195.5 to 391.9 nA/V over the corners on the schematic (`signoff sim signoff/ptat.toml ac --schematic`) and 494.7 to 775.5 nA/V after extraction. Its cause in the layout has not been studied yet.
+The rejection at 1 MHz is 195.5 to 391.9 nA/V over the corners on the schematic (`signoff sim signoff/ptat.toml ac --schematic`) and 494.7 to 775.5 nA/V after extraction. Most of that growth comes from the capacitance of vbias to vss and to viref, which lets part of the supply ripple past CF (section 6).
 
-## 6. Marks and unit order
+## 6. Supply rejection
+
+The output device T0 turns the part of the supply ripple that reaches its gate and source into current, gm0 = 11.15 uS per volt at tt (gm/ID of 2.29 /V at 4.87 uA). The loop holds viref's share of the ripple small below its crossover of 563 kHz, RF and CF divide that share by |1 + jf/fc| on its way to vbias, with fc = 1/(2 pi RF CF) = 318 kHz at nominal (246 kHz to 424 kHz over the passive corners), and CC keeps o1 on vss so that T17 does not carry the ripple onto viref. The rows psrr_300k and psrr_3meg hold the rejection of I_out where these returns and the filter decide it. benches/ptat/psrr.sp drives VDD with a unit AC signal, holds iout at 1.0 V and leaves vbias unloaded.
+
+The hand figures of the block and of the faults that each row holds are listed in the table below (`python -m slicebias.analysis.rejection`). The block's worst is taken at the highest gm0 (12.81 uS) and the highest filter corner, with viref's share as the psrr bench reads it after extraction (1.2% to 6.2% at 300 kHz, 14.3% to 18.8% at 3 MHz). At 3 MHz the block's figure also carries the floor that vbias's capacitance to vss (12.7 fF) and to viref (14.9 fF) leaves over CF, and the current through iout's capacitance to vdd and tail (10.3 fF). The faults' least is taken at the lowest gm0 (9.76 uS). Each limit is the geometric mean of the two, rounded to one significant figure.
+
+| Row | Frequency | Block, worst by hand | Fault, least by hand | Limit | Block after extraction | Fault after extraction |
+|---|---|---|---|---|---|---|
+| psrr_300k | 300 kHz | 653 nA/V | 5,634 nA/V (CC to vdd) | 2,000 nA/V | 162 to 633 nA/V | 5,757 nA/V at least |
+| psrr_3meg | 3 MHz | 756 nA/V | 1,586 nA/V (T0 on viref) | 1,000 nA/V | 323 to 602 nA/V | 1,588 nA/V at least |
+
+With CF returned to vss, vbias is held to ground above fc and T0 carries |1 - H(f)| of the ripple, gm0 (f/fc) / |1 + jf/fc| = 7,649 nA/V at 300 kHz at tt. tests/test_rejection.py builds a copy of the schematic with CF returned to vss and holds this figure against `signoff sim signoff/study.toml psrr` at tt within 25%; the bench reads 7,698 nA/V. With CC returned to vdd, o1 follows the ripple and T17 draws gm17 (1.97 gm18) from viref per volt, which a loop of one pole returns by |1 + fc/jf|. That gives 7,519 nA/V at tt. The fault runs of `signoff run signoff/ptat.toml` fail psrr_300k at each of the 54 points for both returns, and psrr_3meg at each point for T0 on viref.
+
+The block's hand figures use viref's share as the bench reads it, because no hand figure for the loop's residual at 300 kHz was found that agrees with the bench. At tt and 27 C after extraction, gm0 x |H(f)| gives 284 nA/V at 3.0 V and 177 nA/V at 3.6 V, where the bench reads 187 nA/V and 209 nA/V. At 3 MHz the hand figure with the floor and the drain gives 572 nA/V and 548 nA/V, where the bench reads 445 nA/V and 420 nA/V. At these four points the hand figure of the block lies within a factor of 1.6 of the bench, and the limits keep a factor of 3.2 at 300 kHz and 1.7 at 3 MHz over the block's worst after extraction.
+
+## 7. Marks and unit order
 
 The block declares the marks of its parts, each named by its instance (XQ/guard_psub, XTP/dummy_left and so on), with their boxes moved into the block. `make marks CONFIG=ptat` holds the fixed list in tests/cases/ptat_ref_required_marks.txt against the declared marks and the declared marks against the GDS (78 marks, 36 required). `make order CONFIG=ptat` holds the unit order of each matched group of the parts in the block's GDS (13 groups).
 
-## 7. Planted faults
+## 8. Planted faults
 
 The faults of signoff/ptat.toml run on copies of the project, built and extracted like the block. They are listed in the table below.
 
@@ -104,9 +121,14 @@ The faults of signoff/ptat.toml run on copies of the project, built and extracte
 | guard ring call deleted | ptat_guard_ring_call_deleted.patch | `make marks CONFIG=ptat`, through the required list |
 | one-stage amplifier | single_stage.patch | `make figures` |
 | CC at a quarter | cc_quarter.patch | `make figures` |
+| CF returned to vss | cf_return_vss.patch | spec:psrr_300k |
+| CC returned to vdd | cc_return_vdd.patch | spec:psrr_300k |
+| T0's gate on viref, the filter bypassed | filter_bypassed.patch | spec:psrr_3meg |
 
-## 8. Known limits
+## 9. Known limits
 
 - The supply current stretch row misses by 0.8 uA at ss_rlow, 125 C, 3.6 V.
 - The unit-order check holds the parts' centroids, not the block's own placement; R1's halves alternate strip by strip, so each half's centroid lies half a strip pitch from the array's centre.
 - The MIM plates are not drawn over the MOS devices.
+- The hand figures of the block's supply rejection take viref's share of the ripple from the psrr bench, not from a hand analysis of the loop.
+- The limits of psrr_300k and psrr_3meg were derived from the extracted capacitances and viref's shares of this layout. They are not derived again when the layout changes.
