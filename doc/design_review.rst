@@ -540,7 +540,7 @@ each fault's patch.
      - medium
      - psrr_3meg, at most 1,000 nA/V at 3 MHz, where the filter divides
        viref's share of the ripple by 9.5. The hand figure with T0 on viref
-       is 1,586 nA/V at least, and 756 nA/V at most with the filter.
+       is 1,585 nA/V at least, and 756 nA/V at most with the filter.
      - The fault filter_bypassed fails psrr_3meg (1,588 nA/V at least,
        2,366 at most). The block reads 602 nA/V at worst (fs, -40 C, 3.0 V).
 

@@ -14,10 +14,10 @@ T0_GM_ID    = 2.29        # /V
 T0_CURRENT  = 4.87e-6     # A
 
 # Inputs of the limits, read off the layout of the landing that set them.
-# gm0 spans the operating points of the nine corners at -40 C and 125 C;
-# viref's share is the psrr bench's reading after extraction at every point
-# of the rows; the capacitances are the extracted netlist's.
-GM_RANGE       = (9.76e-6, 12.81e-6)    # S
+# gm0 spans the operating points of the schematic at every point of the
+# rows; viref's share is the psrr bench's reading after extraction at every
+# point; the capacitances are the extracted netlist's.
+GM_RANGE       = (9.75e-6, 12.82e-6)    # S
 SHARE_300K     = (0.0123, 0.0624)
 SHARE_3MEG     = (0.1426, 0.1877)
 VBIAS_TO_VSS   = 12.7e-15               # F

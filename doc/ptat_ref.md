@@ -89,16 +89,16 @@ The rejection at 1 MHz is 195.5 to 391.9 nA/V over the corners on the schematic 
 
 ## 6. Supply rejection
 
-The output device T0 turns the part of the supply ripple that reaches its gate and source into current, gm0 = 11.15 uS per volt at tt (gm/ID of 2.29 /V at 4.87 uA). The loop holds viref's share of the ripple small below its crossover of 563 kHz, RF and CF divide that share by |1 + jf/fc| on its way to vbias, with fc = 1/(2 pi RF CF) = 318 kHz at nominal (246 kHz to 424 kHz over the passive corners), and CC keeps o1 on vss so that T17 does not carry the ripple onto viref. The rows psrr_300k and psrr_3meg hold the rejection of I_out where these returns and the filter decide it. benches/ptat/psrr.sp drives VDD with a unit AC signal, holds iout at 1.0 V and leaves vbias unloaded.
+The output device T0 turns the part of the supply ripple that reaches its gate and source into current, gm0 = 11.15 uS per volt at tt (gm/ID of 2.29 /V at 4.87 uA). The loop holds viref's share of the ripple small below its crossover fu of 563 kHz (`signoff sim signoff/ptat.toml loop --corner tt --schematic`), RF and CF divide that share by |1 + jf/fc| on its way to vbias, with fc = 1/(2 pi RF CF) = 318 kHz at nominal (246 kHz to 424 kHz over the passive corners), and CC keeps o1 on vss so that T17 does not carry the ripple onto viref. The rows psrr_300k and psrr_3meg hold the rejection of I_out where these returns and the filter decide it. benches/ptat/psrr.sp drives VDD with a unit AC signal, holds iout at 1.0 V and leaves vbias unloaded.
 
-The hand figures of the block and of the faults that each row holds are listed in the table below (`python -m slicebias.analysis.rejection`). The block's worst is taken at the highest gm0 (12.81 uS) and the highest filter corner, with viref's share as the psrr bench reads it after extraction (1.2% to 6.2% at 300 kHz, 14.3% to 18.8% at 3 MHz). At 3 MHz the block's figure also carries the floor that vbias's capacitance to vss (12.7 fF) and to viref (14.9 fF) leaves over CF, and the current through iout's capacitance to vdd and tail (10.3 fF). The faults' least is taken at the lowest gm0 (9.76 uS). Each limit is the geometric mean of the two, rounded to one significant figure.
+The hand figures of the block and of the faults that each row holds are listed in the table below (`python -m slicebias.analysis.rejection`). The block's worst is taken at the highest gm0 (12.82 uS) and the highest filter corner, with viref's share as the psrr bench reads it after extraction (1.2% to 6.2% at 300 kHz, 14.3% to 18.8% at 3 MHz). At 3 MHz the block's figure also carries the floor that vbias's capacitance to vss (12.7 fF) and to viref (14.9 fF) leaves over CF, and the current through iout's capacitance to vdd and tail (10.3 fF). The faults' least is taken at the lowest gm0 (9.75 uS). Each limit is the geometric mean of the two, rounded to one significant figure.
 
 | Row | Frequency | Block, worst by hand | Fault, least by hand | Limit | Block after extraction | Fault after extraction |
 |---|---|---|---|---|---|---|
-| psrr_300k | 300 kHz | 653 nA/V | 5,634 nA/V (CC to vdd) | 2,000 nA/V | 162 to 633 nA/V | 5,757 nA/V at least |
-| psrr_3meg | 3 MHz | 756 nA/V | 1,586 nA/V (T0 on viref) | 1,000 nA/V | 323 to 602 nA/V | 1,588 nA/V at least |
+| psrr_300k | 300 kHz | 653 nA/V | 5,629 nA/V (CC to vdd) | 2,000 nA/V | 162 to 633 nA/V | 5,757 nA/V at least |
+| psrr_3meg | 3 MHz | 756 nA/V | 1,585 nA/V (T0 on viref) | 1,000 nA/V | 323 to 602 nA/V | 1,588 nA/V at least |
 
-With CF returned to vss, vbias is held to ground above fc and T0 carries |1 - H(f)| of the ripple, gm0 (f/fc) / |1 + jf/fc| = 7,649 nA/V at 300 kHz at tt. tests/test_rejection.py builds a copy of the schematic with CF returned to vss and holds this figure against `signoff sim signoff/study.toml psrr` at tt within 25%; the bench reads 7,698 nA/V. With CC returned to vdd, o1 follows the ripple and T17 draws gm17 (1.97 gm18) from viref per volt, which a loop of one pole returns by |1 + fc/jf|. That gives 7,519 nA/V at tt. The fault runs of `signoff run signoff/ptat.toml` fail psrr_300k at each of the 54 points for both returns, and psrr_3meg at each point for T0 on viref.
+With CF returned to vss, vbias is held to ground above fc and T0 carries |1 - H(f)| of the ripple, gm0 (f/fc) / |1 + jf/fc| = 7,649 nA/V at 300 kHz at tt. tests/test_rejection.py builds a copy of the schematic with CF returned to vss and holds this figure against `signoff sim signoff/study.toml psrr` at tt within 25%; the bench reads 7,698 nA/V. With CC returned to vdd, o1 follows the ripple and T17 draws gm17 (1.97 gm18 at the operating point at tt) from viref per volt, which a loop of one pole returns by |1 + fu/jf|. That gives 7,519 nA/V at tt. The fault runs of `signoff run signoff/ptat.toml` fail psrr_300k at each of the 54 points for both returns, and psrr_3meg at each point for T0 on viref.
 
 The block's hand figures use viref's share as the bench reads it, because no hand figure for the loop's residual at 300 kHz was found that agrees with the bench. At tt and 27 C after extraction, gm0 x |H(f)| gives 284 nA/V at 3.0 V and 177 nA/V at 3.6 V, where the bench reads 187 nA/V and 209 nA/V. At 3 MHz the hand figure with the floor and the drain gives 572 nA/V and 548 nA/V, where the bench reads 445 nA/V and 420 nA/V. At these four points the hand figure of the block lies within a factor of 1.6 of the bench, and the limits keep a factor of 3.2 at 300 kHz and 1.7 at 3 MHz over the block's worst after extraction.
 
