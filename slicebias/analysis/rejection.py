@@ -27,20 +27,23 @@ T17_GM_RATIO   = 1.97                   # gm17 / gm18 at tt
 LOOP_CROSSOVER = 563e3                  # Hz, loop bench at tt
 
 
-def _positive(name, value):
+def _number(name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise TypeError(f"{name} must be a finite number, got {value!r}")
-    if value <= 0.0:
-        raise ValueError(f"{name} must be positive, got {value}")
     return float(value)
+
+
+def _positive(name, value):
+    value = _number(name, value)
+    hand.check_positive(name, value)
+    return value
 
 
 def _share(name, value):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise TypeError(f"{name} must be a finite number, got {value!r}")
+    value = _number(name, value)
     if value < 0.0:
         raise ValueError(f"{name} must not be negative, got {value}")
-    return float(value)
+    return value
 
 
 # ---------------------------------------------------------------------------
