@@ -149,7 +149,7 @@ def derivation():
     """{row: (block's worst hand figure, fault's least hand figure, limit)} in A/V."""
     _, low_corner, high_corner = corners()
     gm_low, gm_high = GM_RANGE
-    cf_low = hand.mim_capacitance(snap(hand.mim_side(ptat.CF)), snap(hand.mim_side(ptat.CF)), "ll")
+    cf_low = filter_parts("ll")[1]
 
     block = filtered(300e3, gm_high, high_corner, SHARE_300K[1])
     fault = min(cf_to_vss(300e3, gm_low, low_corner), cf_to_vss(300e3, gm_low, high_corner),
