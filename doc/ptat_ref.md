@@ -85,7 +85,7 @@ At tt, `signoff sim signoff/ptat.toml dc --corner tt` with and without `--schema
 | -40 C, 3.0 V | 3.7824 uA | 3.7826 uA | 15.073 uA | 15.067 uA |
 | 125 C, 3.6 V | 6.4123 uA | 6.4127 uA | 25.611 uA | 25.602 uA |
 
-The rejection at 1 MHz is 195.5 to 391.9 nA/V over the corners on the schematic (`signoff sim signoff/ptat.toml ac --schematic`) and 494.7 to 775.5 nA/V after extraction. Most of that growth comes from the capacitance of vbias to vss and to viref, which lets part of the supply ripple past CF (section 6).
+The rejection at 1 MHz is 195.5 to 391.9 nA/V over the corners on the schematic (`signoff sim signoff/ptat.toml ac --schematic`) and 494.7 to 775.5 nA/V after extraction. At tt, 3.3 V, runs of the extracted netlist with capacitances taken out (not kept in the project) put about a third of that growth on the wiring capacitance of vbias to vss and to viref, which lets part of the ripple past CF, and about a quarter more on the wiring capacitance of viref (section 6).
 
 ## 6. Supply rejection
 
