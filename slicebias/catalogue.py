@@ -63,3 +63,6 @@ NOT_BUILT = {}
 
 # blocks whose build also draws a picture of the layout, for the datasheet
 PICTURES = {"ptat_ref"}
+
+# blocks whose build also compiles a Verilog-A model, source and OSDI name
+MODELS = {"ptat_ref": ("va/ptat_ref.va", "ptat_ref.osdi")}

@@ -10,7 +10,7 @@ from slicebias.config import read_config
 
 
 def _build(args):
-    from slicebias.catalogue import CONFIGS, NO_MARKS, NOT_BUILT, PICTURES
+    from slicebias.catalogue import CONFIGS, MODELS, NO_MARKS, NOT_BUILT, PICTURES
 
     if args.config in NOT_BUILT:
         print(f"slicebias build {args.config}: not built yet: {NOT_BUILT[args.config]}",
@@ -49,6 +49,17 @@ def _build(args):
             from slicebias.views import picture
 
             print(f"{name}: {picture.write(paths['gds'], Path(args.out) / 'png' / f'{name}.png')}")
+        if name in MODELS:
+            from slicebias.views import verilog_a
+
+            source, osdi = MODELS[name]
+            try:
+                built = verilog_a.compile_model(Path(__file__).resolve().parent.parent / source,
+                                                Path(args.out) / "osdi" / osdi)
+            except (OSError, RuntimeError) as error:
+                print(f"slicebias build: {error}", file=sys.stderr)
+                return 1
+            print(f"{name}: {built}")
     return 0
 
 

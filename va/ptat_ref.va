@@ -47,11 +47,11 @@ module ptat_ref_va(vdd, vss, pwr_on, iout, vbias);
 
     // PNP excess over VT ln(ratio), dT from 27 C
     parameter real a0         = 1.042578;
-    parameter real a1         = 6.58175e-05;
+    parameter real a1         = 6.581751e-05;
     parameter real a2         = -6.34512e-07;
-    parameter real rho0       = 807.324;
-    parameter real rho1       = 4.27485;
-    parameter real rho2       = 0.0139866;
+    parameter real rho0       = 807.3238;
+    parameter real rho1       = 4.274853;
+    parameter real rho2       = 0.01398657;
 
     // vbias at tt, and the enables
     parameter real vsg0       = 1.806;
