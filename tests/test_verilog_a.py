@@ -190,3 +190,21 @@ def test_a_missing_osdi_fails(ptat_build):
     out = _out_with(ptat_build, "no_osdi")
     with pytest.raises(ValueError):
         _run(out, "tt")
+
+
+def _closed_form(temp, res):
+    """The model's current with its defaults, written out again from the source's formula."""
+    defaults = _defaults()
+    dt = temp - 27.0
+    r1 = hand.r1_resistance(defaults["width"], defaults["length"], temp, int(defaults["strips"]),
+                            corner=("tt", res))
+    a = defaults["a0"] + defaults["a1"] * dt + defaults["a2"] * dt * dt
+    rho = defaults["rho0"] + defaults["rho1"] * dt + defaults["rho2"] * dt * dt
+    return a * hand.delta_vbe_ideal_celsius(temp) / (r1 - rho)
+
+
+@pytest.mark.parametrize("res", ["nom", "high", "low"])
+def test_fit_against_the_hand_current(res):
+    for temp in proof.TEMPS:
+        current = hand.output_current(1.41, 5.49, temp, corner=("tt", res))
+        assert _closed_form(temp, res) == pytest.approx(current, rel=3e-3), temp

@@ -503,6 +503,25 @@ def run_report(args):
     return status
 
 
+def run_model(args):
+    status = 0
+    for res in args.res:
+        corner = CORNERS[res]
+        text = simulate("model", corner, args.config, args.out)
+        block = read_figures(text, "model", "i_block", corner)
+        model = read_figures(text, "model", "i_model", corner)
+        worst, error, passed = compare_model(block, model)
+        print(f"### {corner}\n")
+        print("| Temperature | Block | Model | Model / block - 1 |\n|---|---|---|---|")
+        for temp in block:
+            print(f"| {temp} C | {block[temp] * 1e6:.4f} uA | {model[temp] * 1e6:.4f} uA "
+                  f"| {model[temp] / block[temp] - 1:+.2%} |")
+        print(f"\nworst {worst} C: {error:+.2%} against +/-{MODEL_BAND:.0%}: "
+              f"{'pass' if passed else 'FAIL'}\n")
+        status = status or (0 if passed else 1)
+    return status
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m slicebias.verify.proof",
                                      description="delta-VBE over extracted R1 against I_out")
@@ -519,6 +538,12 @@ def main(argv=None):
     report.add_argument("--out", default="build", help="build folder of the layout")
     report.add_argument("--res", nargs="+", choices=list(CORNERS), default=list(CORNERS))
     report.set_defaults(run=run_report)
+
+    model = commands.add_parser("model", help="the Verilog-A model beside the extracted block")
+    model.add_argument("--config", default="signoff/model.toml")
+    model.add_argument("--out", default="build", help="build folder of the layout and model")
+    model.add_argument("--res", nargs="+", choices=list(CORNERS), default=list(CORNERS))
+    model.set_defaults(run=run_model)
 
     args = parser.parse_args(argv)
     try:

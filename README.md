@@ -24,7 +24,9 @@ make sim CORNERS='tt ss ff'
 make mc N=200
 ```
 
-Every primitive returns a netlist and a layout, signed off in signoff/prim.toml (datasheets in doc/pnp_array.md, doc/passives.md and doc/mos_cells.md). `blocks.ptat_ref` returns its schematic netlist and its layout, with the primitives placed as instances and routed in the top cell, signed off in signoff/ptat.toml on the RC-extracted netlist (doc/ptat_ref.md). `slicebias build ptat` writes build/gds/ptat_ref.gds, build/spice/ptat_ref.spice, build/marks/ptat_ref.json and a picture of the layout, build/png/ptat_ref.png. A study that asks for a part the floorplan does not place, such as the Miller resistor, gets the netlist only. The netlists that `slicebias build` writes come from Hdl21 generators (slicebias/hdl21), run through sky130-hdl21 in `.venv-hdl21`; `--netlister spice` selects the plain writer instead, and tests/test_equivalence.py holds the two to the same devices, connections and sizes for every cell. A missing Hdl21 environment is an error that names `make venv-hdl21`.
+Every primitive returns a netlist and a layout, signed off in signoff/prim.toml (datasheets in doc/pnp_array.md, doc/passives.md and doc/mos_cells.md). `blocks.ptat_ref` returns its schematic netlist and its layout, with the primitives placed as instances and routed in the top cell, signed off in signoff/ptat.toml on the RC-extracted netlist (doc/ptat_ref.md). `slicebias build ptat` writes build/gds/ptat_ref.gds, build/spice/ptat_ref.spice, build/marks/ptat_ref.json, a picture of the layout, build/png/ptat_ref.png, and build/osdi/ptat_ref.osdi, the block's Verilog-A model (va/ptat_ref.va) compiled by OpenVAF for ngspice. A study that asks for a part the floorplan does not place, such as the Miller resistor, gets the netlist only. The netlists that `slicebias build` writes come from Hdl21 generators (slicebias/hdl21), run through sky130-hdl21 in `.venv-hdl21`; `--netlister spice` selects the plain writer instead, and tests/test_equivalence.py holds the two to the same devices, connections and sizes for every cell. A missing Hdl21 environment is an error that names `make venv-hdl21`.
+
+The block's current over temperature is proved against its extracted R1 by `python -m slicebias.verify.proof report`, and the Verilog-A model is compared with the extracted block by `python -m slicebias.verify.proof model` (doc/ptat_ref.md, sections 7 and 8). Both run in the tests, on signoff/proof.toml and signoff/model.toml, which add typical transistors at both resistor extremes to the specification's corners.
 
 The calls are listed in the table below.
 
@@ -56,7 +58,7 @@ Two commands set up a fresh machine of the `chip` kind, from the root of a clone
 
 ## 3. Tools
 
-The project needs these tools on the machine: `signoff`, ngspice, Magic, Netgen, KLayout, and the sky130A kit under `$PDK_ROOT`.
+The project needs these tools on the machine: `signoff`, ngspice, Magic, Netgen, KLayout, OpenVAF (`openvaf`), and the sky130A kit under `$PDK_ROOT`.
 
 `signoff` is the project's sign-off. It runs the kit's DRC (KLayout deck and Magic full rules), LVS with Magic and netgen, extraction, and the benches on the extracted netlists at every corner of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, and such a run is not signed off.
 

@@ -102,11 +102,86 @@ With CF returned to vss, vbias is held to ground above fc and T0 carries |1 - H(
 
 The block's hand figures use viref's share as the bench reads it, because no hand figure for the loop's residual at 300 kHz was found that agrees with the bench. At tt and 27 C after extraction, gm0 x |H(f)| gives 284 nA/V at 3.0 V and 177 nA/V at 3.6 V, where the bench reads 187 nA/V and 209 nA/V. At 3 MHz the hand figure with the floor and the drain gives 572 nA/V and 548 nA/V, where the bench reads 445 nA/V and 420 nA/V. At these four points the hand figure of the block lies within a factor of 1.6 of the bench, and the limits keep a factor of 3.2 at 300 kHz and 1.7 at 3 MHz over the block's worst after extraction.
 
-## 7. Marks and unit order
+## 7. Proof after extraction
+
+The output current is set by delta-VBE across R1, so the extracted block's I_out over temperature must follow VT ln 8 / R1(T) with R1 read from the same extracted netlist. The proof reads R1 from the netlist that signoff simulates: the eight res_high_po strips and the wire resistances from the top of R1 on va down to the eight emitters of Q0 on ve0. It drives that network alone from 50 mV, with the emitters grounded, in a deck of its own, and sweeps the temperature from -40 C to 125 C in steps of 15 C (bench r1 of signoff/proof.toml, `python -m slicebias.verify.proof r1`). The block's I_out comes from the extracted block over the same sweep (bench iout, benches/ptat/proof.sp), with iout at 1.0 V and pwr_on high. Both run at tt and at the two resistor extremes on typical transistors, so that only R1 moves between the three corners.
+
+The hand current solves I R1 = delta-VBE(T, I) of the kit PNP with the extracted R1. It carries the emission coefficient, high injection against IKF, the base current's share and the series drops, which put the block 10% to 20% above VT ln 8 / R1. The band about the hand current is the sum of three terms that it leaves out, at each point.
+
+| Term | Source | Size |
+|---|---|---|
+| T0 against T9 | gds/ID of the 4/8 PMOS near 5 uA (0.0095 /V at -40 C) times the drain difference between iout at 1.0 V and Q1's emitter | 0.1% to 0.35% |
+| amplifier offset | (V(n1) - V(o1)) (gds13 + gds4) / gm4 is 0.21 mV at -40 C, tt; 0.5 mV is taken over delta-VBE | 0.7% to 1.2% |
+| wiring of vb | vb's wiring from T10 to Q1 is not in the R1 deck; it is taken as large as R1's own wiring, the extracted R1 less its strips by hand | 1.1% |
+
+The slope of I_out against temperature is held against the slope of the hand currents. Its band is the shift of the least-squares slope that the points' bands allow, about 12%. A current doubled or halved, an inverted slope and R1 read at half its value each fail the comparison, as do a point 0.01% past its band and a slope 0.01% past its band (tests/test_proof.py).
+
+The run at tt is listed in the table below, from `python -m slicebias.verify.proof report` on the layout of commit 75c6106 (the GDS is unchanged since). Ratio is the simulated current over delta-VBE / R1, and the band is that of the ratio.
+
+| Temperature | R1 | delta-VBE / R1 | Hand | Simulated | Ratio | Band |
+|---|---|---|---|---|---|---|
+| -40 C | 12.176 kOhm | 3.431 uA | 3.729 uA | 3.788 uA | 1.1040 | 1.0599 to 1.1135 |
+| -25 C | 12.233 kOhm | 3.635 uA | 3.974 uA | 4.033 uA | 1.1096 | 1.0670 to 1.1195 |
+| -10 C | 12.296 kOhm | 3.835 uA | 4.217 uA | 4.277 uA | 1.1154 | 1.0739 to 1.1256 |
+| 5 C | 12.365 kOhm | 4.031 uA | 4.459 uA | 4.520 uA | 1.1214 | 1.0807 to 1.1317 |
+| 20 C | 12.440 kOhm | 4.223 uA | 4.699 uA | 4.761 uA | 1.1274 | 1.0875 to 1.1380 |
+| 35 C | 12.521 kOhm | 4.410 uA | 4.936 uA | 5.000 uA | 1.1337 | 1.0943 to 1.1444 |
+| 50 C | 12.607 kOhm | 4.593 uA | 5.172 uA | 5.237 uA | 1.1401 | 1.1012 to 1.1510 |
+| 65 C | 12.700 kOhm | 4.771 uA | 5.406 uA | 5.472 uA | 1.1469 | 1.1083 to 1.1579 |
+| 80 C | 12.798 kOhm | 4.945 uA | 5.639 uA | 5.706 uA | 1.1540 | 1.1157 to 1.1651 |
+| 95 C | 12.902 kOhm | 5.113 uA | 5.871 uA | 5.939 uA | 1.1616 | 1.1236 to 1.1729 |
+| 110 C | 13.011 kOhm | 5.277 uA | 6.104 uA | 6.173 uA | 1.1699 | 1.1322 to 1.1813 |
+| 125 C | 13.127 kOhm | 5.435 uA | 6.338 uA | 6.409 uA | 1.1792 | 1.1415 to 1.1908 |
+
+The worst point and the slope of each corner of the same run are listed in the table below. At every point the block lies above the hand current, by 1.0% to 1.7%, which is about the size of the wiring term.
+
+| Corner | R1 at 20 C | Worst point | Error against the hand current | Band | Slope against the hand slope |
+|---|---|---|---|---|---|
+| tt | 12.440 kOhm | -40 C | +1.59% | 2.46% | +0.45% against 12.0% |
+| tt_rhigh | 14.120 kOhm | -40 C | +1.52% | 2.32% | +0.24% against 11.5% |
+| tt_rlow | 10.663 kOhm | -40 C | +1.72% | 2.65% | +0.72% against 12.7% |
+
+The R1 deck on a case netlist of eight strips and their wires (tests/cases/proof/r1_network.spice) gives the hand strips plus the case's 38.75 Ohm of wire within 0.1% at -40 C, 20 C and 125 C.
+
+## 8. Verilog-A model
+
+va/ptat_ref.va is a behavioural model of the block with its ports, for system simulation. It gives
+
+I(iout) = a(T) VT ln 8 / (R1(T) - rho(T))
+
+with R1(T) from the kit's res_high_po sheet and head resistance and the body's temperature coefficients at the drawn strip size (eight strips of 1.41 um by 5.49 um). a(T) and rho(T) carry the kit PNP's excess of delta-VBE over VT ln 8, fitted as a(T) VT ln 8 + rho(T) I to the hand analysis from 2.5 uA to 9 uA at each temperature from -40 C to 125 C, and then as quadratics in temperature (`python -m slicebias.views.verilog_a` prints the fit, and tests/test_verilog_a.py holds the source's defaults to it and to the kit's and the block's constants). With a = 1 and rho = 0 the model is the plain VT ln 8 / R1(T), which lies about 8% to 17% under the block (the ratio column of section 7). The build compiles the model with OpenVAF into build/osdi/ptat_ref.osdi, and ngspice loads it through OSDI. Its parameters are listed in the table below.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| rcorner | 0 | resistor corner: -1 low, 0 nominal, 1 high |
+| ratio, strips, width, length | 8, 8, 1.41, 5.49 | PNP ratio and R1's strips, um |
+| a0, a1, a2 | 1.042578, 6.581751e-05, -6.34512e-07 | a(T) = a0 + a1 dT + a2 dT^2, dT = T - 27 C |
+| rho0, rho1, rho2 | 807.3238, 4.274853, 0.01398657 | rho(T) in ohm, likewise |
+| vsg0, vsg_tc | 1.806 V, 1.28 mV/K | vbias = VDD - vsg0 - vsg_tc dT, through rbias |
+| rbias | 500 kOhm | output resistance of vbias, RF |
+| vdd_min, vdd_edge | 2.95 V, 5 mV | the current falls from its full value at 3.0 V to under 0.01% at 2.9 V |
+| on_edge | 50 mV | pwr_on switches the current at half of VDD |
+| vknee | 0.1 V | iout follows tanh(V(vdd, iout) / vknee) near VDD |
+
+The model does not model start-up time (its current follows VDD and pwr_on at once), noise, mismatch, supply sensitivity, the supply current or the loop's dynamics. It holds no current while pwr_on is low, which is the block's state from zero initial conditions. vbias is driven as the block drives it at tt. At the resistor extremes the block's vbias moves with its current, which the model does not follow.
+
+The bench benches/ptat/model.sp runs the compiled model beside the extracted block from one VDD, from -40 C to 125 C at tt and at both resistor extremes, and the model reads the corner from the kit's res_high_po sheet parameter. tests/test_verilog_a.py holds the model within 2% of the block at every point. That band covers what the model leaves out of the hand current (T0 against T9 up to 0.35%, the amplifier offset up to 0.5%) and the fit of a and rho (0.24% at most against the hand current over the three corners, held by a test within 0.3%), with margin for the hand analysis' own distance from the kit (0.35% at most on the schematic at -40 C, 27 C and 125 C at tt, from an operating-point run outside the project). A model with ln 4 in place of ln 8 misses by 33.5%, and one with R1 held at its 27 C value by 5.8% at 125 C; both fail, as does a run whose .osdi file is missing. vbias at tt is held within 10 mV of the block's at -40 C, 35 C and 125 C.
+
+The comparison at each corner is summarised in the table below, from `python -m slicebias.verify.proof model` on the layout of commit 75c6106.
+
+| Corner | Block at -40 C | Model at -40 C | Block at 125 C | Model at 125 C | Worst error | vbias, model against block |
+|---|---|---|---|---|---|---|
+| tt | 3.7882 uA | 3.7767 uA | 6.4091 uA | 6.3995 uA | -0.30% at -40 C | +0.2 to +3.8 mV |
+| tt_rhigh | 3.3151 uA | 3.3029 uA | 5.5626 uA | 5.5521 uA | -0.37% at -40 C | -38 to -80 mV |
+| tt_rlow | 4.4627 uA | 4.4521 uA | 7.6325 uA | 7.6323 uA | -0.25% at -25 C | +59 to +116 mV |
+
+A temperature sweep of 166 points takes 23.5 s for the extracted block with the kit's models (3.7 s of it to load them) and less than 0.1 s for the model alone (ngspice on this machine, one thread).
+
+## 9. Marks and unit order
 
 The block declares the marks of its parts, each named by its instance (XQ/guard_psub, XTP/dummy_left and so on), with their boxes moved into the block. `make marks CONFIG=ptat` holds the fixed list in tests/cases/ptat_ref_required_marks.txt against the declared marks and the declared marks against the GDS (78 marks, 36 required). `make order CONFIG=ptat` holds the unit order of each matched group of the parts in the block's GDS (13 groups).
 
-## 8. Planted faults
+## 10. Planted faults
 
 The faults of signoff/ptat.toml run on copies of the project, built and extracted like the block. They are listed in the table below.
 
@@ -125,7 +200,7 @@ The faults of signoff/ptat.toml run on copies of the project, built and extracte
 | CC returned to vdd | cc_return_vdd.patch | spec:psrr_300k |
 | T0's gate on viref, the filter bypassed | filter_bypassed.patch | spec:psrr_3meg |
 
-## 9. Known limits
+## 11. Known limits
 
 - The supply current stretch row misses by 0.8 uA at ss_rlow, 125 C, 3.6 V.
 - The unit-order check holds the parts' centroids, not the block's own placement; R1's halves alternate strip by strip, so each half's centroid lies half a strip pitch from the array's centre.
