@@ -52,7 +52,7 @@ def test_every_port_is_a_pin_on_metal_in_the_top_cell(block):
     assert set(found) == set(block.ports)
 
 
-@pytest.mark.parametrize("net", ["viref", "o1", "va", "vb"])
+@pytest.mark.parametrize("net", ["viref", "o1", "va", "vb", "ve0"])
 def test_benched_inner_nets_carry_a_plain_label_on_metal(block, net):
     texts = _texts(block.top, L.MET2_LABEL)
     assert net in texts, f"no label {net} in the top cell"

@@ -239,8 +239,9 @@ def draw(name, parts, devices):
         _column_lanes(placed["XTA"], channel)
     if CORNER in placed:
         _filter_lanes(placed[CORNER], channel, router)
+    e0_point = None
     if "XQ" in placed:
-        _pnp_lanes(placed["XQ"], channel, router, placed.get("XR1"))
+        e0_point = _pnp_lanes(placed["XQ"], channel, router, placed.get("XR1"))
     if "XR1" in placed:
         _r1_lanes(placed["XR1"], channel, router)
 
@@ -268,6 +269,8 @@ def draw(name, parts, devices):
         if net in channel.x and channel.taps.get(net):
             ys = channel.taps[net]
             label(top, "met2", net, channel.x[net], (min(ys) + max(ys)) / 2)
+    if e0_point is not None:
+        label(top, "met2", placed["XQ"].nets["e0"], *e0_point)
 
     clashes = router.clashes()
     if clashes:
@@ -392,7 +395,7 @@ def _first(test, candidates):
 def _pnp_lanes(placed, channel, router, r1):
     """The guard ring and the n-well base join vss in met1 at the bottom,
     and e0 runs on met2 round R1 to its b port; e1's lane is drawn with the
-    fixed ones."""
+    fixed ones. Returns a point on e0's met2 run, or None without R1."""
     e1 = placed.pin("e1")
     outer, inner = placed.ring()
     x = snap((outer.x1 + inner.x1) / 2)
@@ -408,7 +411,7 @@ def _pnp_lanes(placed, channel, router, r1):
                Box(bridge_x - 0.25, outer.y1, bridge_x + 0.25, _base_ring_bottom(placed)))
 
     if r1 is None:
-        return
+        return None
     e0 = placed.pin("e0")
     stub = r1.pin("b")
     net = placed.nets["e0"]
@@ -418,6 +421,7 @@ def _pnp_lanes(placed, channel, router, r1):
     router.vertical(net, "met2", side, low, e0.cy)
     router.horizontal(net, "met2", low, stub.cx, side)
     router.vertical(net, "met2", stub.cx, low, stub.y1, width=stub.width)
+    return side, snap((low + e0.cy) / 2)
 
 
 def _base_ring_bottom(placed):

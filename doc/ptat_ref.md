@@ -14,7 +14,7 @@ ptat_ref is a 5 uA PTAT current reference for a charge-pump PLL on the 5 V devic
 | iout | output | met2, top of its trunk | 5 uA PTAT current sourced from vdd |
 | vbias | output | met2, top of its trunk | filtered viref, up to 2 pF of gate load to vdd |
 
-The inner nets that the benches probe by name carry plain labels (met2.label) on their trunks in the top cell: viref, o1, va and vb.
+The inner nets that the benches probe by name carry plain labels (met2.label) on their trunks in the top cell: viref, o1, va and vb. The emitter of Q0, ve0, carries one on its met2 run round R1, where the proof of section 7 finds the foot of R1.
 
 ## 2. Floorplan
 
