@@ -116,7 +116,7 @@ The hand current solves I R1 = delta-VBE(T, I) of the kit PNP with the extracted
 
 The slope of I_out against temperature is held against the slope of the hand currents. Its band is the shift of the least-squares slope that the points' bands allow, about 12%. A current doubled or halved, an inverted slope and R1 read at half its value each fail the comparison, as do a point 0.01% past its band and a slope 0.01% past its band (tests/test_proof.py).
 
-The run at tt is listed in the table below, from `python -m slicebias.verify.proof report` on the layout of commit 75c6106 (the GDS is unchanged since). Ratio is the simulated current over delta-VBE / R1, and the band is that of the ratio.
+The run at tt is listed in the table below, from `python -m slicebias.verify.proof report` on the layout of commit 47ebcf5, which labels ve0 (the figures are the same on the layout of commit 75c6106). Ratio is the simulated current over delta-VBE / R1, and the band is that of the ratio.
 
 | Temperature | R1 | delta-VBE / R1 | Hand | Simulated | Ratio | Band |
 |---|---|---|---|---|---|---|
@@ -167,7 +167,7 @@ The model does not model start-up time (its current follows VDD and pwr_on at on
 
 The bench benches/ptat/model.sp runs the compiled model beside the extracted block from one VDD, from -40 C to 125 C at tt and at both resistor extremes, and the model reads the corner from the kit's res_high_po sheet parameter. tests/test_verilog_a.py holds the model within 2% of the block at every point. That band covers what the model leaves out of the hand current (T0 against T9 up to 0.35%, the amplifier offset up to 0.5%) and the fit of a and rho (0.24% at most against the hand current over the three corners, held by a test within 0.3%), with margin for the hand analysis' own distance from the kit (0.35% at most on the schematic at -40 C, 27 C and 125 C at tt, from an operating-point run outside the project). A model with ln 4 in place of ln 8 misses by 33.5%, and one with R1 held at its 27 C value by 5.8% at 125 C; both fail, as does a run whose .osdi file is missing. vbias at tt is held within 10 mV of the block's at -40 C, 35 C and 125 C.
 
-The comparison at each corner is summarised in the table below, from `python -m slicebias.verify.proof model` on the layout of commit 75c6106.
+The comparison at each corner is summarised in the table below, from `python -m slicebias.verify.proof model` on the layout of commit 47ebcf5.
 
 | Corner | Block at -40 C | Model at -40 C | Block at 125 C | Model at 125 C | Worst error | vbias, model against block |
 |---|---|---|---|---|---|---|
