@@ -75,6 +75,55 @@ def test_an_emitter_short_of_the_ratio_fails(tmp_path):
         proof.read_network(path)
 
 
+def test_a_ninth_unit_on_a_shared_emitter_node_fails(tmp_path):
+    path = _edited(tmp_path, "X9 vss__label3xt2 vss__label3xt1 vss__label3xt2",
+                   "X9 vss vss__label3xt1 ve0")
+    with pytest.raises(ValueError, match="9 PNP emitters"):
+        proof.read_network(path)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("X19 vss__label3xt23 o1 viref", "X19 net_4_00_1_00 o1 viref", "X19 touches R1"),
+    ("X13 net_3_00_1_00 net_4_00_1_00 vss__label3xt6 sky130_fd_pr__res_high_po_1p41 l=5.49",
+     "X13 net_3_00_1_00 net_4_00_1_00 vss__label3xt6 sky130_fd_pr__res_high_po_1p41 l=5.49 m=2",
+     "only l and w"),
+    ("Rw1 ve0__a_100_200t0", "Rw99 net_5_00_1_00 net_6_00_1_00 1.0\nRw1 ve0__a_100_200t0",
+     "not one series chain"),
+])
+def test_r1_read_otherwise_than_a_chain_of_strips_fails(tmp_path, old, new, says):
+    with pytest.raises(ValueError, match=says):
+        proof.read_network(_edited(tmp_path, old, new))
+
+
+def test_a_parallel_strip_fails(tmp_path):
+    path = _edited(tmp_path, "X18 vss__label3xt20 vss__label3xt21 vss__label3xt22",
+                   "X18 net_3_00_1_00 net_4_00_1_00 vss__label3xt22")
+    with pytest.raises(ValueError):
+        proof.read_network(path)
+
+
+# ---------------------------------------------------------------------------
+# Wiring of va and vb
+# ---------------------------------------------------------------------------
+
+def test_wiring_of_the_case_against_the_hand_figures():
+    """va: 1 A from T9 through 100 ohm to va, 50.5 ohm on to R1's top, no
+    current to the gates, so 50.5 ohm. vb: 80 ohm and 120 ohm in series to
+    Q1, one gate at each end of the 80 ohm, so (120 + 200) / 2 = 160 ohm."""
+    assert proof.read_wiring(NETWORK) == pytest.approx((50.5, 160.0))
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("Rw15 vb__label8xn1 vb 120.0", "", "floats"),
+    ("X23 vdd viref vb__label8xt0 vdd", "X23 vb__label8xn1 viref vb__label8xt0 vdd", "2 MOS drains"),
+    ("X24 n1 vb__label8xt2 tail vdd", "X24 n1 vb__label8xt2 tail vdd vdd", "four nodes"),
+    ("Cw0 va vss 1.2e-15", "X30 vb__label8xn1 vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1", "neither a MOS"),
+])
+def test_garbled_wiring_fails(tmp_path, old, new, says):
+    with pytest.raises(ValueError, match=says):
+        proof.read_wiring(_edited(tmp_path, old, new))
+
+
 def test_deck_drives_the_network_alone():
     deck = proof.network_deck(proof.read_network(NETWORK), "header.spice")
     assert deck.count("sky130_fd_pr__res_high_po_1p41") == 8
@@ -143,28 +192,32 @@ def test_signoff_output_is_read_at_its_corner():
 # Comparison
 # ---------------------------------------------------------------------------
 
+WIRES = (28.5, 162.1)             # ohm, va and vb of the extracted block
+
+
 def _hand_case(scale=1.0, wiring=1.011):
     """R1 with wiring and I_out from the hand analysis, scaled."""
     r1s = {temp: hand.r1_resistance(1.41, 5.49, temp) * wiring for temp in proof.TEMPS}
-    currents = {temp: proof.hand_current(r1, temp) * scale for temp, r1 in r1s.items()}
+    currents = {temp: proof.hand_current(r1 + WIRES[0] - WIRES[1], temp) * scale
+                for temp, r1 in r1s.items()}
     return r1s, currents
 
 
 def test_hand_case_passes():
-    result = proof.compare(*_hand_case(1.01))
+    result = proof.compare(*_hand_case(1.01), WIRES)
     assert result.passed
     assert result.slope_passed
 
 
 @pytest.mark.parametrize("scale", [2.0, 0.5])
 def test_a_current_doubled_or_halved_fails(scale):
-    assert not proof.compare(*_hand_case(scale)).passed
+    assert not proof.compare(*_hand_case(scale), WIRES).passed
 
 
 def test_an_inverted_slope_fails():
     r1s, currents = _hand_case()
     inverted = dict(zip(proof.TEMPS, reversed([currents[temp] for temp in proof.TEMPS])))
-    result = proof.compare(r1s, inverted)
+    result = proof.compare(r1s, inverted, WIRES)
     assert not result.passed
     assert not result.slope_passed
     assert result.slope_ratio < 0
@@ -172,25 +225,25 @@ def test_an_inverted_slope_fails():
 
 def test_r1_read_at_half_fails():
     r1s, currents = _hand_case()
-    assert not proof.compare({temp: r1 / 2 for temp, r1 in r1s.items()}, currents).passed
+    assert not proof.compare({temp: r1 / 2 for temp, r1 in r1s.items()}, currents, WIRES).passed
 
 
 def test_one_point_just_past_the_band_fails():
     r1s, currents = _hand_case()
     temp = proof.TEMPS[6]
-    width = proof.compare(r1s, currents).points[6].width
+    width = proof.compare(r1s, currents, WIRES).points[6].width
     for factor, passes in ((1 + width - 1e-4, True), (1 + width + 1e-4, False),
                            (1 - width + 1e-4, True), (1 - width - 1e-4, False)):
         moved = dict(currents)
         moved[temp] = currents[temp] * factor
-        result = proof.compare(r1s, moved)
+        result = proof.compare(r1s, moved, WIRES)
         assert result.passed is passes, factor
         assert result.worst.temp == temp
 
 
 @pytest.mark.parametrize("excess, passes", [(-1e-4, True), (1e-4, False)])
 def test_slope_just_past_its_band_fails(excess, passes):
-    base = proof.compare(*_hand_case())
+    base = proof.compare(*_hand_case(), WIRES)
     for sign in (1, -1):
         ratio = base.slope_centre * (1 + sign * (base.slope_width + excess))
         tilted = proof.Proof(base.points, ratio, base.slope_centre, base.slope_width)
@@ -205,7 +258,7 @@ def test_worst_point_in_both_orders(order):
     shifted = dict(currents)
     shifted[first] = currents[first] * 1.005
     shifted[second] = currents[second] * 1.015
-    assert proof.compare(r1s, shifted).worst.temp == second
+    assert proof.compare(r1s, shifted, WIRES).worst.temp == second
 
 
 @pytest.mark.parametrize("change", ["missing", "nan", "text", "negative", "short", "coarse"])
@@ -226,12 +279,34 @@ def test_garbled_figures_fail(change):
         r1s = {temp: r1s[temp] for temp in proof.TEMPS[::2]}
         currents = {temp: currents[temp] for temp in proof.TEMPS[::2]}
     with pytest.raises((TypeError, ValueError)):
-        proof.compare(r1s, currents)
+        proof.compare(r1s, currents, WIRES)
 
 
-def test_an_unknown_resistor_corner_fails():
-    with pytest.raises(ValueError):
-        proof.compare(*_hand_case(), res="nokit")
+@pytest.mark.parametrize("wiring", [(28.5,), (28.5, -1.0), ("28.5", 162.1), (28.5, float("inf"))])
+def test_garbled_wiring_figures_fail(wiring):
+    with pytest.raises((TypeError, ValueError)):
+        proof.compare(*_hand_case(), wiring)
+
+
+def test_r1_read_high_is_not_absorbed():
+    r1s, currents = _hand_case()
+    assert not proof.compare({temp: r1 * 1.03 for temp, r1 in r1s.items()}, currents, WIRES).passed
+    assert not proof.compare(r1s, currents, (WIRES[0] + 400.0, WIRES[1])).passed
+
+
+@pytest.mark.xfail(reason="listed miss: the slope's band is derived from the same terms as the "
+                          "points' bands, so points stepped to the edges of their bands shift the "
+                          "slope by 6.04% against a band of 6.12%", strict=False)
+def test_slope_fails_where_every_point_passes():
+    """Each point at the edge of its band, low below 35 C and high above:
+    the points pass and the slope should not."""
+    r1s, currents = _hand_case()
+    base = proof.compare(r1s, currents, WIRES)
+    stepped = {point.temp: point.hand * (1 + (0.999 if point.temp > 35 else -0.999) * point.width)
+               for point in base.points}
+    result = proof.compare(r1s, stepped, WIRES)
+    assert all(point.passed for point in result.points)
+    assert not result.slope_passed
 
 
 # ---------------------------------------------------------------------------
@@ -240,8 +315,8 @@ def test_an_unknown_resistor_corner_fails():
 
 @pytest.mark.parametrize("res", list(proof.CORNERS))
 def test_extracted_block_is_explained_by_its_r1(ptat_build, res):
-    r1s, currents = proof.measure(res, out=ptat_build, root=ROOT)
-    result = proof.compare(r1s, currents, res)
+    r1s, currents, wiring = proof.measure(res, out=ptat_build, root=ROOT)
+    result = proof.compare(r1s, currents, wiring)
     worst = result.worst
     assert result.passed, (
         f"{proof.CORNERS[res]}: worst {worst.temp} C {worst.error:+.2%} against "

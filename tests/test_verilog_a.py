@@ -67,10 +67,19 @@ def test_plain_formula_is_a_one_and_rho_zero():
     ("parameter real a0 = 1.0;\nparameter real a0 = 2.0;", "given twice"),
     ("module m(); endmodule", "no parameter"),
     ("parameter real a0 = 1.0.0;", "not a number"),
+    ("parameter real rbias = 500k;", "not read"),
+    ("parameter real a0 = 1, a1 = 2;", "not read"),
+    ("parameter real w = 1 from (0:inf) exclude 0;", "not read"),
+    ("parameter a0 = 1.0;", "not read"),
 ])
 def test_garbled_parameters_fail(text, says):
     with pytest.raises(ValueError, match=says):
         verilog_a.parameters(text)
+
+
+def test_commented_out_parameters_are_not_read():
+    text = "/*\nparameter real a0 = 1.042578;\n*/\nparameter real a0 = 1.05 from (1 : 1.1); // a0\n"
+    assert verilog_a.parameters(text) == {"a0": 1.05}
 
 
 def test_a_missing_source_fails(tmp_path):

@@ -11,6 +11,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from slicebias.analysis import hand
 from slicebias.verify import figures
 
@@ -41,26 +43,21 @@ def figure_name(stem, temp_c):
 # ===========================================================================
 
 @dataclass(frozen=True)
-class Strip:
-    name:  str
-    nodes: tuple
-    model: str
-    params: str
-
-
-@dataclass(frozen=True)
-class Wire:
-    name:  str
-    nodes: tuple
-    ohms:  float
+class Card:
+    number: int
+    name:   str
+    nodes:  tuple
+    model:  str
+    params: tuple
+    ohms:   float
 
 
 @dataclass(frozen=True)
 class Network:
-    top:       str
-    emitters:  tuple
-    strips:    tuple
-    wires:     tuple
+    top:      str
+    emitters: tuple
+    strips:   tuple
+    wires:    tuple
 
 
 def net_of(node):
@@ -68,12 +65,12 @@ def net_of(node):
     return node.split("__")[0]
 
 
-def _cards(text, path):
+def _lines(text, path):
     """(line number, words) of each card of the first subcircuit, with
     continuation lines joined."""
     cards, inside = [], False
     for number, line in enumerate(text.splitlines(), start=1):
-        stripped = line.strip()
+        stripped = line.split("$")[0].strip()
         if not stripped or stripped.startswith("*"):
             continue
         lower = stripped.lower()
@@ -99,20 +96,19 @@ def _cards(text, path):
     raise ValueError(f"{path}: no .subckt in the netlist")
 
 
-def read_network(path, top_net=TOP_NET, emitter_net=EMITTER_NET,
-                 strips=STRIPS, emitters=EMITTERS):
-    """The strips and wires of R1 from its top node in `top_net` down to the
-    emitters of Q0 in `emitter_net`, read from an extracted netlist."""
+def read_cards(path):
+    """Wires (R) and instances (X) of an extracted netlist; C cards are
+    dropped, and any other card is an error."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no extracted netlist")
-    cards = _cards(path.read_text(), path)
-
-    edges, pnp_emitters = {}, []
-    for number, words in cards:
+    cards = []
+    for number, words in _lines(path.read_text(), path):
         kind = words[0][0].upper()
+        if kind == "C":
+            continue
         if kind == "R":
-            if len(words) < 4:
+            if len(words) != 4:
                 raise ValueError(f"{path} line {number}: resistor card needs two nodes and a value")
             try:
                 ohms = float(words[3])
@@ -120,43 +116,75 @@ def read_network(path, top_net=TOP_NET, emitter_net=EMITTER_NET,
                 raise ValueError(f"{path} line {number}: resistor value {words[3]!r} is not a number") from None
             if not (math.isfinite(ohms) and ohms > 0.0):
                 raise ValueError(f"{path} line {number}: resistor value {words[3]!r} must be positive")
-            element = Wire(words[0], (words[1], words[2]), ohms)
+            cards.append(Card(number, words[0], (words[1], words[2]), "", (), ohms))
         elif kind == "X":
             positional = [word for word in words[1:] if "=" not in word]
-            if not positional:
-                raise ValueError(f"{path} line {number}: instance card without a model")
-            model = positional[-1]
-            nodes = positional[:-1]
-            if PNP_MODEL.match(model):
-                if len(nodes) != 3:
-                    raise ValueError(f"{path} line {number}: PNP card needs three nodes")
-                if net_of(nodes[2]) == emitter_net:
-                    pnp_emitters.append(nodes[2])
-                continue
-            if not STRIP_MODEL.match(model):
-                continue
-            if len(nodes) != 3:
-                raise ValueError(f"{path} line {number}: res_high_po card needs three nodes")
-            params = " ".join(word for word in words[1:] if "=" in word)
-            element = Strip(words[0], (nodes[0], nodes[1]), model, params)
-            if net_of(nodes[0]) == net_of(nodes[1]):
-                continue
-        elif kind in "CDM":
-            continue
+            if len(positional) < 2:
+                raise ValueError(f"{path} line {number}: instance card without nodes or a model")
+            params = tuple(word for word in words[1:] if "=" in word)
+            cards.append(Card(number, words[0], tuple(positional[:-1]), positional[-1], params, 0.0))
         else:
             raise ValueError(f"{path} line {number}: card {words[0]!r} is not read")
+    return cards
+
+
+def _groups(wires):
+    """Nodes joined by wires: {node: representative}."""
+    parent = {}
+
+    def find(node):
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for wire in wires:
+        parent[find(wire.nodes[0])] = find(wire.nodes[1])
+    return find
+
+
+def read_network(path, top_net=TOP_NET, emitter_net=EMITTER_NET,
+                 strips=STRIPS, emitters=EMITTERS, cards=None):
+    """The strips and wires of R1 from its top node in `top_net` down to the
+    emitters of Q0 in `emitter_net`, read from an extracted netlist."""
+    cards = read_cards(path) if cards is None else cards
+
+    edges, units, others = {}, [], {}
+    for card in cards:
+        if not card.model:
+            element = card
+        elif PNP_MODEL.match(card.model):
+            if len(card.nodes) != 3:
+                raise ValueError(f"{path} line {card.number}: PNP card needs three nodes")
+            if net_of(card.nodes[2]) == emitter_net:
+                units.append(card.nodes[2])
+            for node in card.nodes[:2]:
+                others.setdefault(node, card.name)
+            continue
+        elif STRIP_MODEL.match(card.model):
+            if len(card.nodes) != 3:
+                raise ValueError(f"{path} line {card.number}: res_high_po card needs three nodes")
+            if any(param.split("=")[0].lower() not in ("l", "w") for param in card.params):
+                raise ValueError(f"{path} line {card.number}: res_high_po card with "
+                                 f"{' '.join(card.params)}; only l and w are read")
+            if net_of(card.nodes[0]) == net_of(card.nodes[1]):
+                continue
+            element = Card(card.number, card.name, card.nodes[:2], card.model, card.params, 0.0)
+        else:
+            for node in card.nodes:
+                others.setdefault(node, card.name)
+            continue
         for node in element.nodes:
             edges.setdefault(node, []).append(element)
 
-    if not pnp_emitters:
-        raise ValueError(f"{path}: no PNP emitter on net {emitter_net}")
-    if len(set(pnp_emitters)) != emitters:
-        raise ValueError(f"{path}: {len(set(pnp_emitters))} PNP emitters on net {emitter_net}, "
+    if len(units) != emitters:
+        raise ValueError(f"{path}: {len(units)} PNP emitters on net {emitter_net}, "
                          f"expected {emitters}")
 
     # walk from the emitters up to the first node of the top net
-    reached, elements, tops = set(pnp_emitters), {}, set()
-    queue = list(pnp_emitters)
+    reached, elements, tops = set(units), {}, set()
+    queue = sorted(reached)
     while queue:
         node = queue.pop()
         for element in edges.get(node, []):
@@ -172,15 +200,91 @@ def read_network(path, top_net=TOP_NET, emitter_net=EMITTER_NET,
                     raise ValueError(f"{path}: R1 reaches net {net} at {other}")
                 else:
                     queue.append(other)
-
-    found = [element for element in elements.values() if isinstance(element, Strip)]
     if len(tops) != 1:
         raise ValueError(f"{path}: R1 meets net {top_net} at {len(tops)} nodes, expected 1")
+    top = next(iter(tops))
+
+    # nothing else may touch R1 between its top and the emitters
+    for node in sorted(reached - tops - set(units)):
+        if node in others:
+            raise ValueError(f"{path}: {others[node]} touches R1 at {node}")
+
+    # the strips must form one chain from the top to the emitters
+    found = [element for element in elements.values() if element.model]
+    wires = [element for element in elements.values() if not element.model]
     if len(found) != strips:
         raise ValueError(f"{path}: {len(found)} res_high_po strips between {top_net} and "
                          f"{emitter_net}, expected {strips}")
-    wires = [element for element in elements.values() if isinstance(element, Wire)]
-    return Network(tops.pop(), tuple(sorted(set(pnp_emitters))), tuple(found), tuple(wires))
+    group = _groups(wires)
+    ends = {group(node) for node in units}
+    degree = {}
+    for strip in found:
+        for node in strip.nodes:
+            degree[group(node)] = degree.get(group(node), 0) + 1
+    inner = [count for key, count in degree.items() if key not in ends and key != group(top)]
+    if degree.get(group(top)) != 1 or sum(degree.get(key, 0) for key in ends) != 1 \
+            or any(count != 2 for count in inner) or len(inner) != strips - 1:
+        raise ValueError(f"{path}: the {strips} strips of R1 are not one series chain")
+    return Network(top, tuple(sorted(set(units))), tuple(found), tuple(wires))
+
+
+def sense_wiring(path, net, sink, cards=None):
+    """Resistance (ohm) of `net`'s wiring from its mirror drain to the mean
+    of the amplifier's gates on it, with the current leaving at `sink`."""
+    cards = read_cards(path) if cards is None else cards
+    wires = [card for card in cards if not card.model
+             and net_of(card.nodes[0]) == net and net_of(card.nodes[1]) == net]
+    feeds, gates = set(), []
+    for card in cards:
+        if not card.model or not any(net_of(node) == net for node in card.nodes):
+            continue
+        if "fet" in card.model:
+            if len(card.nodes) != 4:
+                raise ValueError(f"{path} line {card.number}: MOS card needs four nodes")
+            if net_of(card.nodes[1]) == net:
+                gates.append(card.nodes[1])
+            feeds.update(node for node in (card.nodes[0], card.nodes[2]) if net_of(node) == net)
+        elif sink not in card.nodes:
+            raise ValueError(f"{path} line {card.number}: {card.name} on {net} is neither a "
+                             f"MOS nor the sink {sink}")
+    if len(feeds) != 1:
+        raise ValueError(f"{path}: {len(feeds)} MOS drains on {net}, expected 1")
+    if not gates:
+        raise ValueError(f"{path}: no gate on {net}")
+    feed = feeds.pop()
+
+    # nodal solve with the sink grounded and 1 A into the feed
+    nodes = sorted({node for wire in wires for node in wire.nodes} | {feed, sink, *gates})
+    index = {node: k for k, node in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)))
+    for wire in wires:
+        a, b = (index[node] for node in wire.nodes)
+        conductance = 1.0 / wire.ohms
+        matrix[a, a] += conductance
+        matrix[b, b] += conductance
+        matrix[a, b] -= conductance
+        matrix[b, a] -= conductance
+    keep = [k for k, node in enumerate(nodes) if node != sink]
+    drive = np.zeros(len(nodes))
+    drive[index[feed]] = 1.0
+    reduced = matrix[np.ix_(keep, keep)]
+    if np.linalg.matrix_rank(reduced) < len(keep):
+        raise ValueError(f"{path}: part of {net}'s wiring floats away from {sink}")
+    volts = np.zeros(len(nodes))
+    volts[keep] = np.linalg.solve(reduced, drive[keep])
+    return float(np.mean([volts[index[gate]] for gate in gates]))
+
+
+def read_wiring(path, cards=None):
+    """(va, vb) wiring in ohms between each mirror drain and its gates."""
+    cards = read_cards(path) if cards is None else cards
+    network = read_network(path, cards=cards)
+    emitters = [card.nodes[2] for card in cards if card.model and PNP_MODEL.match(card.model)
+                and len(card.nodes) == 3 and net_of(card.nodes[2]) == "vb"]
+    if len(emitters) != 1:
+        raise ValueError(f"{path}: {len(emitters)} PNP emitters on vb, expected 1")
+    return (sense_wiring(path, TOP_NET, network.top, cards),
+            sense_wiring(path, "vb", emitters[0], cards))
 
 
 def network_deck(network, header, temps=TEMPS, drive=DRIVE):
@@ -188,7 +292,7 @@ def network_deck(network, header, temps=TEMPS, drive=DRIVE):
     over a temperature sweep and prints R1 at each point."""
     temps = check_temps(temps)
     lines = ["* R1 of the extracted ptat_ref alone", f'.include "{header}"', ""]
-    lines += [f"{strip.name} {' '.join(strip.nodes)} 0 {strip.model} {strip.params}".rstrip()
+    lines += [f"{strip.name} {' '.join(strip.nodes)} 0 {strip.model} {' '.join(strip.params)}".rstrip()
               for strip in network.strips]
     lines += [f"{wire.name} {' '.join(wire.nodes)} {wire.ohms!r}" for wire in network.wires]
     lines += [f"Ve{k} {node} 0 0" for k, node in enumerate(network.emitters)]
@@ -219,16 +323,19 @@ def check_temps(temps):
 # ===========================================================================
 # Band of the hand analysis
 # ===========================================================================
-# The hand current solves I R1 = delta-VBE(T, I) of the kit PNP, which
-# carries the emission coefficient, high injection, the base current's
-# share and the series drops. What it leaves out sets the band:
+# The hand current solves I (R1 + Rva - Rvb) = delta-VBE(T, I) of the kit
+# PNP, which carries the emission coefficient, high injection, the base
+# current's share and the series drops. Rva and Rvb are the wiring of va
+# and vb from their mirror drains to the mean of the pair's gates, read
+# from the same netlist. What the hand current leaves out sets the band:
 #   T0 drains into iout at 1.0 V and T9 into va at Q1's emitter voltage;
 #     gds/ID of the 4/8 PMOS near 5 uA is 0.0095 /V at -40 C and 0.0054 /V
 #     at 125 C (kit device at the schematic's operating point, tt)
 #   the amplifier's systematic offset (V(n1) - V(o1)) (gds13 + gds4) / gm4
 #     is 0.21 mV at -40 C, tt, taken as 0.5 mV
-#   vb's wiring from T10 to Q1 is not in the R1 deck; it is taken as large
-#     as R1's own wiring, the extracted R1 less its strips by hand
+# The slope's band takes the larger of these as a constant error, which
+# scales the slope, plus what may vary over the sweep: the mirror term's
+# change and the whole offset term.
 MIRROR_GDS_PER_ID = 0.0095    # /V
 IOUT_VOLTS        = 1.0       # V
 OFFSET_VOLTS      = 0.5e-3    # V
@@ -312,13 +419,12 @@ def hand_current(r1, temp_c):
     return 0.5 * (low + high)
 
 
-def band(temp_c, current, r1, strips_r1):
-    """Half-width of the band about the hand current, as a fraction."""
+def band(temp_c, current):
+    """(mirror, offset) terms of the band about the hand current, as fractions."""
     emitter = hand.pnp_operating_point(current, temp_c).emitter_voltage
     mirror = MIRROR_GDS_PER_ID * abs(IOUT_VOLTS - emitter)
     offset = OFFSET_VOLTS / hand.delta_vbe_ideal_celsius(temp_c)
-    wiring = max(r1 / strips_r1 - 1.0, 0.0)
-    return mirror + offset + wiring
+    return mirror, offset
 
 
 def _slope(temps, values):
@@ -326,6 +432,12 @@ def _slope(temps, values):
     mean_v = sum(values) / len(values)
     spread = sum((temp - mean_t) ** 2 for temp in temps)
     return sum((temp - mean_t) * (value - mean_v) for temp, value in zip(temps, values)) / spread
+
+
+def _largest_slope(temps):
+    """Largest least-squares slope of values confined to a range of 1."""
+    mean_t = sum(temps) / len(temps)
+    return 0.5 * sum(abs(temp - mean_t) for temp in temps) / sum((temp - mean_t) ** 2 for temp in temps)
 
 
 def check_sweep(temps):
@@ -338,35 +450,38 @@ def check_sweep(temps):
     return temps
 
 
-def compare(r1s, currents, res="nom", width=1.41, length=5.49, strips=STRIPS):
+def compare(r1s, currents, wiring):
     """Simulated I_out against delta-VBE / R1 over temperature.
 
-    r1s and currents are {temperature C: ohm} and {temperature C: A}.
+    r1s and currents are {temperature C: ohm} and {temperature C: A};
+    wiring is (Rva, Rvb) in ohms.
     """
-    if res not in CORNERS:
-        raise ValueError(f"res must be one of {', '.join(CORNERS)}, got {res!r}")
     if set(r1s) != set(currents):
         raise ValueError(f"R1 and I_out are given at different temperatures: "
                          f"{sorted(set(r1s) ^ set(currents))}")
     temps = check_sweep(sorted(r1s))
+    if len(wiring) != 2:
+        raise ValueError(f"wiring must be (Rva, Rvb), got {wiring!r}")
+    r_va, r_vb = (_number(name, value) for name, value in zip(("Rva", "Rvb"), wiring))
 
-    points = []
+    points, terms = [], []
     for temp in temps:
         r1 = _number(f"R1 at {temp} C", r1s[temp])
         simulated = _number(f"I_out at {temp} C", currents[temp])
-        current = hand_current(r1, temp)
-        strips_r1 = hand.r1_resistance(width, length, temp, strips, corner=("tt", res))
+        current = hand_current(r1 + r_va - r_vb, temp)
+        mirror, offset = band(temp, current)
+        terms.append((mirror, offset))
         points.append(Point(temp, r1, hand.delta_vbe_ideal_celsius(temp) / r1, current,
-                            simulated, band(temp, current, r1, strips_r1)))
+                            simulated, mirror + offset))
 
     slope_predicted = _slope(temps, [point.predicted for point in points])
     slope_hand = _slope(temps, [point.hand for point in points])
     slope_simulated = _slope(temps, [point.simulated for point in points])
-    mean_t = sum(temps) / len(temps)
-    spread = sum((temp - mean_t) ** 2 for temp in temps)
-    shift = sum(abs(point.temp - mean_t) * point.width * point.hand for point in points) / spread
-    return Proof(tuple(points), slope_simulated / slope_predicted, slope_hand / slope_predicted,
-                 shift / abs(slope_hand))
+    mirrors = [mirror for mirror, _ in terms]
+    varying = max(mirrors) - min(mirrors) + max(offset for _, offset in terms)
+    width = (max(point.width for point in points)
+             + varying * _largest_slope(temps) * max(point.hand for point in points) / abs(slope_hand))
+    return Proof(tuple(points), slope_simulated / slope_predicted, slope_hand / slope_predicted, width)
 
 
 def compare_model(block, model, limit=MODEL_BAND):
@@ -388,19 +503,19 @@ def compare_model(block, model, limit=MODEL_BAND):
 def read_figures(text, bench, stem, corner, temps=TEMPS):
     """{temperature: value} of the figures stem_T that `bench` printed at
     `corner` in the output of signoff sim."""
-    values = {}
-    for temp in temps:
-        name = figure_name(stem, temp)
-        try:
-            found = figures.parse_run(text, bench, name)
-        except figures.FigureError as error:
-            raise ValueError(str(error)) from None
-        keys = [key for key in found if key[0] == corner]
-        if len(keys) != 1 or len(found[keys[0]]) != 1:
-            raise ValueError(f"{bench} at {corner}: expected one {name}, found "
-                             f"{sum(len(found[key]) for key in keys)}")
-        values[temp] = found[keys[0]][0]
-    return values
+    return {temp: one_figure(text, bench, figure_name(stem, temp), corner) for temp in temps}
+
+
+def one_figure(text, bench, name, corner):
+    """The one value of figure `name` that `bench` printed at `corner`."""
+    try:
+        found = figures.parse_run(text, bench, name)
+    except figures.FigureError as error:
+        raise ValueError(str(error)) from None
+    values = [value for key, values in found.items() if key[0] == corner for value in values]
+    if len(values) != 1:
+        raise ValueError(f"{bench} at {corner}: expected one {name}, found {len(values)}")
+    return values[0]
 
 
 def simulate(bench, corner, config="signoff/proof.toml", out="build", root="."):
@@ -419,11 +534,13 @@ def simulate(bench, corner, config="signoff/proof.toml", out="build", root="."):
 
 
 def measure(res, config="signoff/proof.toml", out="build", root="."):
-    """({temperature: R1}, {temperature: I_out}) of the extracted block."""
+    """({temperature: R1}, {temperature: I_out}, (Rva, Rvb)) of the extracted block."""
     corner = CORNERS[res]
-    r1s = read_figures(simulate("r1", corner, config, out, root), "r1", "r1", corner)
+    text = simulate("r1", corner, config, out, root)
+    r1s = read_figures(text, "r1", "r1", corner)
+    wiring = tuple(one_figure(text, "r1", name, corner) for name in ("va_wiring", "vb_wiring"))
     currents = read_figures(simulate("iout", corner, config, out, root), "iout", "i_out", corner)
-    return r1s, currents
+    return r1s, currents, wiring
 
 
 def table(proof):
@@ -472,7 +589,9 @@ def run_r1(args):
         raise ValueError("give --netlist and --header, or run under signoff")
     if not Path(header).is_file():
         raise ValueError(f"{header}: no model header")
-    network = read_network(netlist)
+    cards = read_cards(netlist)
+    network = read_network(netlist, cards=cards)
+    r_va, r_vb = read_wiring(netlist, cards)
 
     deck = folder / "r1.sp"
     deck.write_text(network_deck(network, Path(header).resolve()))
@@ -486,15 +605,18 @@ def run_r1(args):
         raise ValueError(f"ngspice exited {done.returncode} on {deck}")
     for temp, value in printed(done.stdout, "r1").items():
         print(f"{figure_name('r1', temp)} = {value!r}")
+    print(f"va_wiring = {r_va!r}")
+    print(f"vb_wiring = {r_vb!r}")
 
 
 def run_report(args):
     status = 0
     for res in args.res:
-        r1s, currents = measure(res, args.config, args.out)
-        proof = compare(r1s, currents, res)
+        r1s, currents, wiring = measure(res, args.config, args.out)
+        proof = compare(r1s, currents, wiring)
         worst = proof.worst
         print(f"### {CORNERS[res]}\n")
+        print(f"va wiring {wiring[0]:.1f} ohm, vb wiring {wiring[1]:.1f} ohm\n")
         print(table(proof))
         print(f"\nworst {worst.temp} C: {worst.error:+.2%} against +/-{worst.width:.2%}; "
               f"slope {proof.slope_ratio:.4f} against {proof.slope_centre:.4f} "

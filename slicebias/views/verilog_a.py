@@ -38,14 +38,25 @@ def excess():
     return {"a0": a0, "a1": a1, "a2": a2, "rho0": rho0, "rho1": rho1, "rho2": rho2}
 
 
-_PARAMETER = re.compile(r"^\s*parameter\s+(?:real|integer)\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*"
-                        r"(?:from\s+\S+\s*)?;", re.M)
+_COMMENTS    = re.compile(r"//[^\n]*|/\*.*?\*/", re.S)
+_DECLARATION = re.compile(r"\s*parameter\s+(?:real|integer)\s+(\w+)\s*=\s*([-+0-9.eE]+)\s*"
+                          r"(?:from\s*[\[(][^;\[\]()]*[\])]\s*)?")
 
 
 def parameters(text):
-    """{name: default} of the parameters of a Verilog-A module."""
+    """{name: default} of the parameters of a Verilog-A module.
+
+    Only plain number defaults with an optional range are read; any other
+    parameter declaration is an error, so that no default is skipped.
+    """
     found = {}
-    for name, value in _PARAMETER.findall(text):
+    for statement in _COMMENTS.sub("", text).split(";"):
+        if not re.search(r"\bparameter\b", statement):
+            continue
+        match = _DECLARATION.fullmatch(statement)
+        if not match:
+            raise ValueError(f"parameter declaration not read: {' '.join(statement.split())!r}")
+        name, value = match.groups()
         if name in found:
             raise ValueError(f"parameter {name} is given twice")
         try:

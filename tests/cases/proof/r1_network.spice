@@ -1,6 +1,8 @@
 * r1_network.spice  extracted-style netlist of R1 between va and ve0
 * Written for tests/test_proof.py: eight strips from va to the eight
-* emitters of Q0, a dummy strip, Q1 on vb and one MOS that the reader skips.
+* emitters of Q0, a dummy strip, Q1 on vb, the mirror drains and pair gates
+* on va and vb, and one MOS off both. By hand, va's wiring from T9 to the
+* gates is 50.5 ohm and vb's from T10 to the mean of its gates 160 ohm.
 .subckt ptat_ref vdd vss pwr_on iout vbias
 X0 vss vss__label3xt1 vb sky130_fd_pr__pnp_05v5_W0p68L0p68
 X1 vss vss__label3xt1 ve0 sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -33,5 +35,18 @@ Rw7 ve0__a_100_200n1 ve0__a_100_200t5 150.0
 Rw8 ve0__a_100_200n1 ve0__a_100_200t6 150.0
 Rw9 ve0__a_100_200n1 ve0__a_100_200t7 150.0
 Rw10 vb vb__label8xt1 30.0
+X20 va__label7xt0 viref vdd vdd sky130_fd_pr__pfet_g5v0d10v5 l=8 w=4
+X21 tail va__label7xt2 o1 vdd sky130_fd_pr__pfet_g5v0d10v5 l=8 w=25
+X22 tail va__label7xt3 o1 vdd sky130_fd_pr__pfet_g5v0d10v5 l=8 w=25
+X23 vdd viref vb__label8xt0 vdd sky130_fd_pr__pfet_g5v0d10v5 l=8 w=4
+X24 n1 vb__label8xt2 tail vdd sky130_fd_pr__pfet_g5v0d10v5 l=8 w=25
+X25 n1 vb__label8xt3 tail vdd sky130_fd_pr__pfet_g5v0d10v5 l=8 w=25
+Rw11 va__label7xt0 va 100.0
+Rw12 va va__label7xt2 40.0
+Rw13 va va__label7xt3 60.0
+Rw14 vb__label8xt0 vb__label8xn1 80.0
+Rw15 vb__label8xn1 vb 120.0
+Rw16 vb__label8xn1 vb__label8xt2 10.0
+Rw17 vb__label8xt0 vb__label8xt3 10.0
 Cw0 va vss 1.2e-15
 .ends ptat_ref
