@@ -104,44 +104,43 @@ The block's hand figures use viref's share as the bench reads it, because no han
 
 ## 7. Proof after extraction
 
-The output current is set by delta-VBE across R1, so the extracted block's I_out over temperature must follow VT ln 8 / R1(T) with R1 read from the same extracted netlist. The proof reads R1 from the netlist that signoff simulates: the eight res_high_po strips and the wire resistances from the top of R1 on va down to the eight emitters of Q0 on ve0. It drives that network alone from 50 mV, with the emitters grounded, in a deck of its own, and sweeps the temperature from -40 C to 125 C in steps of 15 C (bench r1 of signoff/proof.toml, `python -m slicebias.verify.proof r1`). The block's I_out comes from the extracted block over the same sweep (bench iout, benches/ptat/proof.sp), with iout at 1.0 V and pwr_on high. Both run at tt and at the two resistor extremes on typical transistors, so that only R1 moves between the three corners.
+The output current is set by delta-VBE across R1, so the extracted block's I_out over temperature must follow VT ln 8 / R1(T) with R1 read from the same extracted netlist. The proof reads R1 from the netlist that signoff simulates: the eight res_high_po strips and the wire resistances from the top of R1 on va down to the eight emitters of Q0 on ve0. The strips must form one series chain, with no other device on its inner nodes. The network is driven alone from 50 mV, with the emitters grounded, in a deck of its own, over a temperature sweep from -40 C to 125 C in steps of 15 C (bench r1 of signoff/proof.toml, `python -m slicebias.verify.proof r1`). The block's I_out comes from the extracted block over the same sweep (bench iout, benches/ptat/proof.sp), with iout at 1.0 V and pwr_on high. Both run at tt and at the two resistor extremes on typical transistors, so that only R1 moves between the three corners.
 
-The hand current solves I R1 = delta-VBE(T, I) of the kit PNP with the extracted R1. It carries the emission coefficient, high injection against IKF, the base current's share and the series drops, which put the block 10% to 20% above VT ln 8 / R1. The band about the hand current is the sum of three terms that it leaves out, at each point.
+The loop holds the mean of the pair's gates on va at the mean of those on vb. The wiring of va from T9's drain to its gates, Rva, adds to R1, and that of vb from T10's drain to its gates, Rvb, adds to Q1's emitter voltage. The same reader finds both in the extracted netlist and solves each net's wire resistors with 1 A into the mirror drain and the current leaving at R1's top or Q1's emitter: Rva is 28.5 Ohm and Rvb 162.1 Ohm on this layout. The hand current solves I (R1 + Rva - Rvb) = delta-VBE(T, I) of the kit PNP, which carries the emission coefficient, high injection against IKF, the base current's share and the series drops. These put the block 10% to 20% above VT ln 8 / R1. The band about the hand current is the sum of the two terms that it leaves out, listed in the table below.
 
 | Term | Source | Size |
 |---|---|---|
 | T0 against T9 | gds/ID of the 4/8 PMOS near 5 uA (0.0095 /V at -40 C) times the drain difference between iout at 1.0 V and Q1's emitter | 0.1% to 0.35% |
 | amplifier offset | (V(n1) - V(o1)) (gds13 + gds4) / gm4 is 0.21 mV at -40 C, tt; 0.5 mV is taken over delta-VBE | 0.7% to 1.2% |
-| wiring of vb | vb's wiring from T10 to Q1 is not in the R1 deck; it is taken as large as R1's own wiring, the extracted R1 less its strips by hand | 1.1% |
 
-The slope of I_out against temperature is held against the slope of the hand currents. Its band is the shift of the least-squares slope that the points' bands allow, about 12%. A current doubled or halved, an inverted slope and R1 read at half its value each fail the comparison, as do a point 0.01% past its band and a slope 0.01% past its band (tests/test_proof.py).
+The slope of I_out against temperature is held against the slope of the hand currents. Its band takes the largest point band as a constant error, which scales the slope, and adds the largest least-squares slope of an error that may vary over the sweep by the mirror term's change and the whole offset term. That band is about 6%. A current doubled or halved, an inverted slope, R1 read at half its value or 3% high, and 400 Ohm more on va each fail the comparison, as do a point 0.01% past its band and a slope 0.01% past its band (tests/test_proof.py).
 
 The run at tt is listed in the table below, from `python -m slicebias.verify.proof report` on the layout of commit 47ebcf5, which labels ve0 (the figures are the same on the layout of commit 75c6106). Ratio is the simulated current over delta-VBE / R1, and the band is that of the ratio.
 
 | Temperature | R1 | delta-VBE / R1 | Hand | Simulated | Ratio | Band |
 |---|---|---|---|---|---|---|
-| -40 C | 12.176 kOhm | 3.431 uA | 3.729 uA | 3.788 uA | 1.1040 | 1.0599 to 1.1135 |
-| -25 C | 12.233 kOhm | 3.635 uA | 3.974 uA | 4.033 uA | 1.1096 | 1.0670 to 1.1195 |
-| -10 C | 12.296 kOhm | 3.835 uA | 4.217 uA | 4.277 uA | 1.1154 | 1.0739 to 1.1256 |
-| 5 C | 12.365 kOhm | 4.031 uA | 4.459 uA | 4.520 uA | 1.1214 | 1.0807 to 1.1317 |
-| 20 C | 12.440 kOhm | 4.223 uA | 4.699 uA | 4.761 uA | 1.1274 | 1.0875 to 1.1380 |
-| 35 C | 12.521 kOhm | 4.410 uA | 4.936 uA | 5.000 uA | 1.1337 | 1.0943 to 1.1444 |
-| 50 C | 12.607 kOhm | 4.593 uA | 5.172 uA | 5.237 uA | 1.1401 | 1.1012 to 1.1510 |
-| 65 C | 12.700 kOhm | 4.771 uA | 5.406 uA | 5.472 uA | 1.1469 | 1.1083 to 1.1579 |
-| 80 C | 12.798 kOhm | 4.945 uA | 5.639 uA | 5.706 uA | 1.1540 | 1.1157 to 1.1651 |
-| 95 C | 12.902 kOhm | 5.113 uA | 5.871 uA | 5.939 uA | 1.1616 | 1.1236 to 1.1729 |
-| 110 C | 13.011 kOhm | 5.277 uA | 6.104 uA | 6.173 uA | 1.1699 | 1.1322 to 1.1813 |
-| 125 C | 13.127 kOhm | 5.435 uA | 6.338 uA | 6.409 uA | 1.1792 | 1.1415 to 1.1908 |
+| -40 C | 12.176 kOhm | 3.431 uA | 3.772 uA | 3.788 uA | 1.1040 | 1.0850 to 1.1138 |
+| -25 C | 12.233 kOhm | 3.635 uA | 4.020 uA | 4.033 uA | 1.1096 | 1.0921 to 1.1198 |
+| -10 C | 12.296 kOhm | 3.835 uA | 4.266 uA | 4.277 uA | 1.1154 | 1.0990 to 1.1260 |
+| 5 C | 12.365 kOhm | 4.031 uA | 4.511 uA | 4.520 uA | 1.1214 | 1.1059 to 1.1322 |
+| 20 C | 12.440 kOhm | 4.223 uA | 4.753 uA | 4.761 uA | 1.1274 | 1.1128 to 1.1385 |
+| 35 C | 12.521 kOhm | 4.410 uA | 4.994 uA | 5.000 uA | 1.1337 | 1.1197 to 1.1450 |
+| 50 C | 12.607 kOhm | 4.593 uA | 5.232 uA | 5.237 uA | 1.1401 | 1.1266 to 1.1516 |
+| 65 C | 12.700 kOhm | 4.771 uA | 5.469 uA | 5.472 uA | 1.1469 | 1.1338 to 1.1585 |
+| 80 C | 12.798 kOhm | 4.945 uA | 5.704 uA | 5.706 uA | 1.1540 | 1.1413 to 1.1659 |
+| 95 C | 12.902 kOhm | 5.113 uA | 5.939 uA | 5.939 uA | 1.1616 | 1.1492 to 1.1737 |
+| 110 C | 13.011 kOhm | 5.277 uA | 6.174 uA | 6.173 uA | 1.1699 | 1.1578 to 1.1823 |
+| 125 C | 13.127 kOhm | 5.435 uA | 6.411 uA | 6.409 uA | 1.1792 | 1.1673 to 1.1918 |
 
-The worst point and the slope of each corner of the same run are listed in the table below. At every point the block lies above the hand current, by 1.0% to 1.7%, which is about the size of the wiring term.
+The worst point and the slope of each corner of the same run are listed in the table below. At every point the block lies above the hand current, by 0.34% to 0.49% at -40 C and by less elsewhere, which is about the amplifier's systematic offset less the mirror term.
 
 | Corner | R1 at 20 C | Worst point | Error against the hand current | Band | Slope against the hand slope |
 |---|---|---|---|---|---|
-| tt | 12.440 kOhm | -40 C | +1.59% | 2.46% | +0.45% against 12.0% |
-| tt_rhigh | 14.120 kOhm | -40 C | +1.52% | 2.32% | +0.24% against 11.5% |
-| tt_rlow | 10.663 kOhm | -40 C | +1.72% | 2.65% | +0.72% against 12.7% |
+| tt | 12.440 kOhm | -40 C | +0.42% | 1.31% | -0.65% against 6.11% |
+| tt_rhigh | 14.120 kOhm | -40 C | +0.49% | 1.31% | -0.72% against 6.18% |
+| tt_rlow | 10.663 kOhm | -40 C | +0.34% | 1.30% | -0.60% against 6.03% |
 
-The R1 deck on a case netlist of eight strips and their wires (tests/cases/proof/r1_network.spice) gives the hand strips plus the case's 38.75 Ohm of wire within 0.1% at -40 C, 20 C and 125 C.
+The R1 deck on a case netlist of eight strips and their wires (tests/cases/proof/r1_network.spice) gives the hand strips plus the case's 38.75 Ohm of wire within 0.1% at -40 C, 20 C and 125 C, and the wiring solve gives the case's va and vb wiring as worked by hand (50.5 Ohm and 160 Ohm).
 
 ## 8. Verilog-A model
 
@@ -165,7 +164,7 @@ with R1(T) from the kit's res_high_po sheet and head resistance and the body's t
 
 The model does not model start-up time (its current follows VDD and pwr_on at once), noise, mismatch, supply sensitivity, the supply current or the loop's dynamics. It holds no current while pwr_on is low, which is the block's state from zero initial conditions. vbias is driven as the block drives it at tt. At the resistor extremes the block's vbias moves with its current, which the model does not follow.
 
-The bench benches/ptat/model.sp runs the compiled model beside the extracted block from one VDD, from -40 C to 125 C at tt and at both resistor extremes, and the model reads the corner from the kit's res_high_po sheet parameter. tests/test_verilog_a.py holds the model within 2% of the block at every point. That band covers what the model leaves out of the hand current (T0 against T9 up to 0.35%, the amplifier offset up to 0.5%) and the fit of a and rho (0.24% at most against the hand current over the three corners, held by a test within 0.3%), with margin for the hand analysis' own distance from the kit (0.35% at most on the schematic at -40 C, 27 C and 125 C at tt, from an operating-point run outside the project). A model with ln 4 in place of ln 8 misses by 33.5%, and one with R1 held at its 27 C value by 5.8% at 125 C; both fail, as does a run whose .osdi file is missing. vbias at tt is held within 10 mV of the block's at -40 C, 35 C and 125 C.
+The bench benches/ptat/model.sp runs the compiled model beside the extracted block from one VDD, from -40 C to 125 C at tt and at both resistor extremes, and the model reads the corner from the kit's res_high_po sheet parameter. tests/test_verilog_a.py holds the model within 2% of the block at every point. The model leaves out what the proof's band holds (T0 against T9 up to 0.35%, and the amplifier's offset, 0.5% at -40 C at tt and up to 1.2% at the proof's bound of 0.5 mV), the fit of a and rho (0.24% at most against the hand current over the three corners, held by a test within 0.3%), the hand analysis' own distance from the kit (0.35% at most on the schematic at -40 C, 27 C and 125 C at tt, from an operating-point run outside the project), and the wiring of R1, va and vb, which nets to about 5 Ohm (0.04%) on this layout. The 2% band holds the sum of these with the offset at its figure at tt (1.4%), though not with the offset at the proof's bound (2.2%). A model with ln 4 in place of ln 8 misses by 33.5%, and one with R1 held at its 27 C value by 5.8% at 125 C; both fail, as does a run whose .osdi file is missing. vbias at tt is held within 10 mV of the block's at -40 C, 35 C and 125 C.
 
 The comparison at each corner is summarised in the table below, from `python -m slicebias.verify.proof model` on the layout of commit 47ebcf5.
 
@@ -207,3 +206,6 @@ The faults of signoff/ptat.toml run on copies of the project, built and extracte
 - The MIM plates are not drawn over the MOS devices.
 - The hand figures of the block's supply rejection take viref's share of the ripple from the psrr bench, not from a hand analysis of the loop.
 - The limits of psrr_300k and psrr_3meg were derived from the extracted capacitances and viref's shares of this layout. They are not derived again when the layout changes.
+- The proof's slope band is derived from the same terms as its point bands, so a set of points stepped to the edges of their bands shifts the slope by 6.04% against a band of 6.12% and passes; the case is kept in tests/test_proof.py as an expected failure.
+- The proof and the model comparison run on typical transistors only, and the hand analysis keeps the PNP at tt.
+- The model's vbias follows the block's at tt only; at the resistor extremes it is 38 mV to 116 mV off.
