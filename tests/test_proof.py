@@ -45,6 +45,7 @@ def test_a_missing_netlist_fails(tmp_path):
 
 @pytest.mark.parametrize("old, new, says", [
     ("Rw0 va va__label7xt1 50.5", "Rw0 va va__label7xt1 fifty", "not a number"),
+    ("Rw0 va va__label7xt1 50.5", "Rw0 va va__label7xt1 0", "must be positive"),
     ("Rw0 va va__label7xt1 50.5", "Rw0 va 50.5", "two nodes and a value"),
     ("Cw0 va vss 1.2e-15", "Q7 va vss vb qmodel", "is not read"),
     (".ends ptat_ref", "", "without .ends"),
@@ -53,6 +54,11 @@ def test_a_missing_netlist_fails(tmp_path):
 def test_a_garbled_netlist_fails(tmp_path, old, new, says):
     with pytest.raises(ValueError, match=says):
         proof.read_network(_edited(tmp_path, old, new))
+
+
+def test_scaled_values_are_read(tmp_path):
+    path = _edited(tmp_path, "Rw0 va va__label7xt1 50.5", "Rw0 va va__label7xt1 0.0505k")
+    assert proof.read_wiring(path)[0] == pytest.approx(50.5)
 
 
 def test_a_netlist_with_no_subcircuit_fails(tmp_path):

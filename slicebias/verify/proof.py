@@ -14,6 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from slicebias.analysis import hand
+from slicebias.netlist.compare import NetlistError, statements
+from slicebias.netlist.compare import number as spice_number
 from slicebias.verify import figures
 
 # ---------------------------------------------------------------------------
@@ -65,32 +67,26 @@ def net_of(node):
     return node.split("__")[0]
 
 
-def _lines(text, path):
-    """(line number, words) of each card of the first subcircuit, with
-    continuation lines joined."""
+def _statements(path):
+    """(statement number, words) of each card of the first subcircuit."""
+    try:
+        lines = statements(path.read_text())
+    except NetlistError as error:
+        raise ValueError(f"{path}: {error}") from None
     cards, inside = [], False
-    for number, line in enumerate(text.splitlines(), start=1):
-        stripped = line.split("$")[0].strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        lower = stripped.lower()
-        if lower.startswith(".subckt"):
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
             if inside:
-                raise ValueError(f"{path} line {number}: nested .subckt")
+                raise ValueError(f"{path} statement {number}: nested .subckt")
             inside = True
-            continue
-        if lower.startswith(".ends"):
+        elif head == ".ends":
             if not inside:
-                raise ValueError(f"{path} line {number}: .ends without .subckt")
+                raise ValueError(f"{path} statement {number}: .ends without .subckt")
             return cards
-        if not inside:
-            continue
-        if stripped.startswith("+"):
-            if not cards:
-                raise ValueError(f"{path} line {number}: continuation without a card")
-            cards[-1][1].extend(stripped[1:].split())
-            continue
-        cards.append((number, stripped.split()))
+        elif inside:
+            cards.append((number, words))
     if inside:
         raise ValueError(f"{path}: .subckt without .ends")
     raise ValueError(f"{path}: no .subckt in the netlist")
@@ -103,28 +99,28 @@ def read_cards(path):
     if not path.is_file():
         raise ValueError(f"{path}: no extracted netlist")
     cards = []
-    for number, words in _lines(path.read_text(), path):
+    for number, words in _statements(path):
         kind = words[0][0].upper()
         if kind == "C":
             continue
         if kind == "R":
             if len(words) != 4:
-                raise ValueError(f"{path} line {number}: resistor card needs two nodes and a value")
+                raise ValueError(f"{path} statement {number}: resistor card needs two nodes and a value")
             try:
-                ohms = float(words[3])
-            except ValueError:
-                raise ValueError(f"{path} line {number}: resistor value {words[3]!r} is not a number") from None
+                ohms = spice_number(words[3])
+            except NetlistError:
+                raise ValueError(f"{path} statement {number}: resistor value {words[3]!r} is not a number") from None
             if not (math.isfinite(ohms) and ohms > 0.0):
-                raise ValueError(f"{path} line {number}: resistor value {words[3]!r} must be positive")
+                raise ValueError(f"{path} statement {number}: resistor value {words[3]!r} must be positive")
             cards.append(Card(number, words[0], (words[1], words[2]), "", (), ohms))
         elif kind == "X":
             positional = [word for word in words[1:] if "=" not in word]
             if len(positional) < 2:
-                raise ValueError(f"{path} line {number}: instance card without nodes or a model")
+                raise ValueError(f"{path} statement {number}: instance card without nodes or a model")
             params = tuple(word for word in words[1:] if "=" in word)
             cards.append(Card(number, words[0], tuple(positional[:-1]), positional[-1], params, 0.0))
         else:
-            raise ValueError(f"{path} line {number}: card {words[0]!r} is not read")
+            raise ValueError(f"{path} statement {number}: card {words[0]!r} is not read")
     return cards
 
 
@@ -156,7 +152,7 @@ def read_network(path, top_net=TOP_NET, emitter_net=EMITTER_NET,
             element = card
         elif PNP_MODEL.match(card.model):
             if len(card.nodes) != 3:
-                raise ValueError(f"{path} line {card.number}: PNP card needs three nodes")
+                raise ValueError(f"{path} statement {card.number}: PNP card needs three nodes")
             if net_of(card.nodes[2]) == emitter_net:
                 units.append(card.nodes[2])
             for node in card.nodes[:2]:
@@ -164,9 +160,9 @@ def read_network(path, top_net=TOP_NET, emitter_net=EMITTER_NET,
             continue
         elif STRIP_MODEL.match(card.model):
             if len(card.nodes) != 3:
-                raise ValueError(f"{path} line {card.number}: res_high_po card needs three nodes")
+                raise ValueError(f"{path} statement {card.number}: res_high_po card needs three nodes")
             if any(param.split("=")[0].lower() not in ("l", "w") for param in card.params):
-                raise ValueError(f"{path} line {card.number}: res_high_po card with "
+                raise ValueError(f"{path} statement {card.number}: res_high_po card with "
                                  f"{' '.join(card.params)}; only l and w are read")
             if net_of(card.nodes[0]) == net_of(card.nodes[1]):
                 continue
@@ -240,12 +236,12 @@ def sense_wiring(path, net, sink, cards=None):
             continue
         if "fet" in card.model:
             if len(card.nodes) != 4:
-                raise ValueError(f"{path} line {card.number}: MOS card needs four nodes")
+                raise ValueError(f"{path} statement {card.number}: MOS card needs four nodes")
             if net_of(card.nodes[1]) == net:
                 gates.append(card.nodes[1])
             feeds.update(node for node in (card.nodes[0], card.nodes[2]) if net_of(node) == net)
         elif sink not in card.nodes:
-            raise ValueError(f"{path} line {card.number}: {card.name} on {net} is neither a "
+            raise ValueError(f"{path} statement {card.number}: {card.name} on {net} is neither a "
                              f"MOS nor the sink {sink}")
     if len(feeds) != 1:
         raise ValueError(f"{path}: {len(feeds)} MOS drains on {net}, expected 1")
