@@ -217,3 +217,50 @@ def test_fit_against_the_hand_current(res):
     for temp in proof.TEMPS:
         current = hand.output_current(1.41, 5.49, temp, corner=("tt", res))
         assert _closed_form(temp, res) == pytest.approx(current, rel=3e-3), temp
+
+
+# ---------------------------------------------------------------------------
+# Enables of the compiled model
+# ---------------------------------------------------------------------------
+
+ENABLES = """* enables of ptat_ref_va
+.control
+pre_osdi {osdi}
+.endc
+Vdd vdd 0 {vdd}
+Von pwr_on 0 {pwr_on}
+Vout iout 0 1.0
+Nmodel vdd 0 pwr_on iout vbias ptat_ref_model
+.model ptat_ref_model ptat_ref_va
+.control
+op
+let current = i(Vout)
+let bias = v(vbias)
+echo "current = $&current"
+echo "bias = $&bias"
+.endc
+.end
+"""
+
+
+def _enabled(ptat_build, tmp_path, vdd, pwr_on):
+    deck = tmp_path / f"enables_{vdd}_{pwr_on}.sp"
+    osdi = ROOT / ptat_build / "osdi" / "ptat_ref.osdi"
+    deck.write_text(ENABLES.format(osdi=osdi, vdd=vdd, pwr_on=pwr_on))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    values = dict(line.split(" = ") for line in done.stdout.splitlines()
+                  if line.startswith(("current = ", "bias = ")))
+    return float(values["current"]), float(values["bias"])
+
+
+def test_model_current_follows_the_supply_range_and_pwr_on(ptat_build, tmp_path):
+    nominal, bias = _enabled(ptat_build, tmp_path, 3.3, 3.3)
+    assert nominal == pytest.approx(_closed_form(27.0, "nom"), rel=1e-3)
+    assert bias == pytest.approx(3.3 - _defaults()["vsg0"], abs=1e-3)
+    assert _enabled(ptat_build, tmp_path, 3.0, 3.0)[0] == pytest.approx(nominal, rel=1e-3)
+    assert abs(_enabled(ptat_build, tmp_path, 2.9, 2.9)[0]) < 1e-4 * nominal
+    off, bias_off = _enabled(ptat_build, tmp_path, 3.3, 0.0)
+    assert abs(off) < 1e-4 * nominal
+    assert bias_off == pytest.approx(3.3, abs=1e-3)

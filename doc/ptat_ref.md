@@ -164,7 +164,7 @@ with R1(T) from the kit's res_high_po sheet and head resistance and the body's t
 
 The model does not model start-up time (its current follows VDD and pwr_on at once), noise, mismatch, supply sensitivity, the supply current or the loop's dynamics. It holds no current while pwr_on is low, which is the block's state from zero initial conditions. vbias is driven as the block drives it at tt. At the resistor extremes the block's vbias moves with its current, which the model does not follow.
 
-The bench benches/ptat/model.sp runs the compiled model beside the extracted block from one VDD, from -40 C to 125 C at tt and at both resistor extremes, and the model reads the corner from the kit's res_high_po sheet parameter. tests/test_verilog_a.py holds the model within 2% of the block at every point. The model leaves out what the proof's band holds (T0 against T9 up to 0.35%, and the amplifier's offset, 0.5% at -40 C at tt and up to 1.2% at the proof's bound of 0.5 mV), the fit of a and rho (0.24% at most against the hand current over the three corners, held by a test within 0.3%), the hand analysis' own distance from the kit (0.35% at most on the schematic at -40 C, 27 C and 125 C at tt, from an operating-point run outside the project), and the wiring of R1, va and vb, which nets to about 5 Ohm (0.04%) on this layout. The 2% band holds the sum of these with the offset at its figure at tt (1.5%), though not with the offset at the proof's bound (2.2%). A model with ln 4 in place of ln 8 misses by 33.5%, and one with R1 held at its 27 C value by 5.8% at 125 C; both fail, as does a run whose .osdi file is missing. vbias at tt is held within 10 mV of the block's at -40 C, 35 C and 125 C.
+The bench benches/ptat/model.sp runs the compiled model beside the extracted block from one VDD, from -40 C to 125 C at tt and at both resistor extremes, and the model reads the corner from the kit's res_high_po sheet parameter. tests/test_verilog_a.py holds the model within 2% of the block at every point. The model leaves out what the proof's band holds (T0 against T9 up to 0.35%, and the amplifier's offset, 0.5% at -40 C at tt and up to 1.2% at the proof's bound of 0.5 mV), the fit of a and rho (0.24% at most against the hand current over the three corners, held by a test within 0.3%), the hand analysis' own distance from the kit (0.35% at most on the schematic at -40 C, 27 C and 125 C at tt, from an operating-point run outside the project), and the wiring of R1, va and vb, which nets to about 5 Ohm (0.04%) on this layout. The 2% band holds the sum of these with the offset at its figure at tt (1.5%), though not with the offset at the proof's bound (2.2%). A model with ln 4 in place of ln 8 misses by 33.5%, and one with R1 held at its 27 C value by 5.8% at 125 C; both fail, as does a run whose .osdi file is missing. vbias at tt is held within 10 mV of the block's at -40 C, 35 C and 125 C. A run of the compiled model alone holds its current at 3.0 V within 0.1% of that at 3.3 V, under 0.01% of it at 2.9 V and with pwr_on low, and vbias at VDD with pwr_on low.
 
 The comparison at each corner is summarised in the table below, from `python -m slicebias.verify.proof model` on the layout of commit 47ebcf5.
 
