@@ -565,3 +565,72 @@ of 1,031 um2 of area. Of the 9.6 fF that remain to vss, about 2.5 fF lie on
 the trunk, and by subtraction 5 to 6 fF in the mirror's gate bus, which no
 floorplan change reaches (an estimate, not extracted alone). The move was not
 taken.
+
+9. Probe of the proof and the model checks
+==========================================
+
+One reviewer, given the proof reader and comparison and the Verilog-A
+parameter reader with their tests, tried to break them with small inputs
+(scripts outside the project, run on the layout of commit 47ebcf5). The cases
+that it found are listed in the table below with the mend and the test that
+now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-24
+     - The band about the hand current added R1's wiring, the extracted R1
+       less its strips by hand, with no bound, so any excess of R1 widened
+       the band by as much. R1 read 1.2 times high still passed.
+     - high
+     - The wiring of va and vb from their mirror drains to the pair's gates
+       is read from the same netlist and goes into the hand current,
+       I (R1 + Rva - Rvb) = delta-VBE. The band keeps the mirror and offset
+       terms only (1.3% at -40 C).
+     - tests/test_proof.py: R1 read 3% high and 400 Ohm more on va fail;
+       the case netlist's wiring against its hand figures (50.5 Ohm and
+       160 Ohm). The block reads +0.34% to +0.49% at worst.
+   * - DR-25
+     - The slope's band was the largest slope shift that the points' bands
+       allow, so the slope could not fail while every point passed.
+     - medium
+     - The slope's band now takes the largest point band as a constant
+       error and adds only what may vary over the sweep (about 6%).
+     - Not mended in full: points stepped to the edges of their bands move
+       the slope by 6.04% against 6.12%. tests/test_proof.py keeps the case
+       as an expected failure.
+   * - DR-26
+     - Emitters were counted as distinct nodes, so a ninth PNP on a shared
+       emitter node read as eight.
+     - low
+     - PNP cards are counted.
+     - tests/test_proof.py, a ninth unit on ve0.
+   * - DR-27
+     - A device of another kind across R1's inner nodes, a strip with m=2,
+       and a strip bypassed by a wire while another is doubled were read
+       without an error.
+     - low
+     - Nothing but strips and wires may touch R1's inner nodes, strips may
+       carry only l and w, and the strips must form one series chain.
+     - tests/test_proof.py, one case of each.
+   * - DR-28
+     - The model's parameter reader skipped declarations it could not read
+       (scale factors, two names in one declaration, exclude) and read
+       declarations inside comments.
+     - low
+     - Comments are dropped first, and any parameter declaration that is
+       not read is an error.
+     - tests/test_verilog_a.py, one case of each and a commented default.
+
+The reviewer also found the proof sound against reversed or float temperature
+keys, a one-step temperature shift, R1 in kOhm, I_out in uA, a reversed model,
+upper-case names, continued and commented cards, and a child subcircuit ahead
+of ptat_ref. It showed that grounding the eight emitters together gives the
+same 41.34 Ohm from R1's foot as equal emitter currents do, because the
+emitter wiring of this layout is a symmetric star.
