@@ -571,7 +571,7 @@ taken.
 
 One reviewer, given the proof reader and comparison and the Verilog-A
 parameter reader with their tests, tried to break them with small inputs
-(scripts outside the project, run on the layout of commit 47ebcf5). The cases
+(scripts outside the project, on the extracted netlist of this layout). The cases
 that it found are listed in the table below with the mend and the test that
 now covers each.
 
