@@ -26,7 +26,7 @@ make mc N=200
 
 Every primitive returns a netlist and a layout, signed off in signoff/prim.toml (datasheets in doc/pnp_array.md, doc/passives.md and doc/mos_cells.md). `blocks.ptat_ref` returns its schematic netlist and its layout, with the primitives placed as instances and routed in the top cell, signed off in signoff/ptat.toml on the RC-extracted netlist (doc/ptat_ref.md). `slicebias build ptat` writes build/gds/ptat_ref.gds, build/spice/ptat_ref.spice, build/marks/ptat_ref.json, a picture of the layout, build/png/ptat_ref.png, and build/osdi/ptat_ref.osdi, the block's Verilog-A model (va/ptat_ref.va) compiled by OpenVAF for ngspice. A study that asks for a part the floorplan does not place, such as the Miller resistor, gets the netlist only. The netlists that `slicebias build` writes come from Hdl21 generators (slicebias/hdl21), run through sky130-hdl21 in `.venv-hdl21`; `--netlister spice` selects the plain writer instead, and tests/test_equivalence.py holds the two to the same devices, connections and sizes for every cell. A missing Hdl21 environment is an error that names `make venv-hdl21`.
 
-The block's current over temperature is proved against its extracted R1 by `python -m slicebias.verify.proof report`, and the Verilog-A model is compared with the extracted block by `python -m slicebias.verify.proof model` (doc/ptat_ref.md, sections 7 and 8). Both run in the tests, on signoff/proof.toml and signoff/model.toml, which add typical transistors at both resistor extremes to the specification's corners.
+The block's current over temperature is proved against its extracted R1 by `python -m slicebias.verify.proof report`, and the Verilog-A model is compared with the extracted block by `python -m slicebias.verify.proof model` (the datasheet of ptat_ref, doc/ptat_ref.md, sections 7 and 8). Both run in the tests, on signoff/proof.toml and signoff/model.toml, which add typical transistors at both resistor extremes to the specification's corners.
 
 The calls are listed in the table below.
 
