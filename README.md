@@ -99,3 +99,4 @@ The time of `.ci/run` on a clean clone under `taskset -c 0,1`, against a budget 
 | ring contacts mended, single devices held against the kit | 472 s, with 538 tests and the single_error row |
 | ptat_ref laid out whole | 822 s (run of commit 75c6106), with 632 tests, `signoff run signoff/prim.toml` and `signoff run signoff/ptat.toml` on the extracted layout (spec 349 s, nine faults 231 s) |
 | supply rejection of ptat_ref held at 300 kHz and 3 MHz | 909 s (run of commit 423a18d), with 661 tests and `signoff run signoff/ptat.toml` on the extracted layout (spec 376 s with the two rejection rows, twelve faults 273 s) |
+| proof of ptat_ref after extraction and its Verilog-A model | 1,069 s (run of commit 2f12016), with 749 tests, the proof and the model runs among them, and `signoff run signoff/ptat.toml` on the extracted layout (spec 428 s, twelve faults 298 s) |
