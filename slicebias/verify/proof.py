@@ -394,8 +394,7 @@ class Proof:
 def _number(name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise TypeError(f"{name} must be a finite number, got {value!r}")
-    if not value > 0.0:
-        raise ValueError(f"{name} must be positive, got {value}")
+    hand.check_positive(name, value)
     return float(value)
 
 

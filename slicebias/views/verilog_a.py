@@ -12,7 +12,6 @@ import numpy as np
 
 from slicebias.analysis import hand
 
-SOURCE       = Path(__file__).resolve().parents[2] / "va" / "ptat_ref.va"
 FIT_TEMPS    = tuple(range(-40, 126, 15))                # C
 FIT_CURRENTS = tuple(np.linspace(2.5e-6, 9e-6, 14))     # A, the block's reach over its corners
 COMPILE_TIME = 120                                       # s
