@@ -23,7 +23,7 @@ PAIRS = $$(for cell in $$($(PLAN) $(TOML) cells); do \
 REQUIRED_ptat = tests/cases/ptat_ref_required_marks.txt
 REQUIRED = $(if $(REQUIRED_$(CONFIG)),--required $(REQUIRED_$(CONFIG)))
 
-.PHONY: venv venv-hdl21 gds drc lvs pex sim mc marks order picture figures study test clean
+.PHONY: venv venv-hdl21 gds drc lvs pex sim mc marks order picture datasheet figures study test clean
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -32,7 +32,7 @@ venv: $(VENV)/.ready
 
 $(VENV)/.ready: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check 'klayout>=0.28' numpy pytest
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check 'klayout>=0.28' numpy matplotlib pytest
 	touch $@
 
 # Hdl21 generators of the schematic netlists, kept apart from the main package
@@ -60,6 +60,14 @@ order: gds
 picture:
 	$(MAKE) gds CONFIG=ptat
 	cp build/png/ptat_ref.png doc/ptat_ref_layout.png
+
+# Datasheet of ptat_ref from a whole sign-off run of the committed tree
+datasheet:
+	git diff --quiet HEAD -- . ':!doc/ptat_ref.md' ':!doc/ptat_ref_*.png' || \
+	  { echo "datasheet: commit first"; exit 1; }
+	$(MAKE) gds CONFIG=ptat
+	$(SIGNOFF) run signoff/ptat.toml
+	$(RUN) -m slicebias.views.datasheet ptat_ref
 
 # Loop phase margin and the amplifier's gain against VDD on the schematic
 figures:

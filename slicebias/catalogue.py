@@ -66,3 +66,6 @@ PICTURES = {"ptat_ref"}
 
 # blocks whose build also compiles a Verilog-A model, source and OSDI name
 MODELS = {"ptat_ref": ("va/ptat_ref.va", "ptat_ref.osdi")}
+
+# blocks whose build also writes the hand-over views: LEF abstract, xschem symbol
+VIEWS = {"ptat_ref"}

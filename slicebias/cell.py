@@ -18,6 +18,7 @@ class Cell:
     top: db.Cell | None
     marks: list = field(default_factory=list)
     subcells: list = field(default_factory=list)
+    directions: dict = field(default_factory=dict)
 
     def bbox(self):
         """Bounding box in micrometres as (x1, y1, x2, y2)."""

@@ -10,7 +10,7 @@ from slicebias.config import read_config
 
 
 def _build(args):
-    from slicebias.catalogue import CONFIGS, MODELS, NO_MARKS, NOT_BUILT, PICTURES
+    from slicebias.catalogue import CONFIGS, MODELS, NO_MARKS, NOT_BUILT, PICTURES, VIEWS
 
     if args.config in NOT_BUILT:
         print(f"slicebias build {args.config}: not built yet: {NOT_BUILT[args.config]}",
@@ -60,6 +60,16 @@ def _build(args):
                 print(f"slicebias build: {error}", file=sys.stderr)
                 return 1
             print(f"{name}: {built}")
+        if name in VIEWS:
+            from slicebias.views import lef, xschem
+
+            try:
+                abstract = lef.write_cell(cell, paths["gds"], Path(args.out) / "lef" / f"{name}.lef")
+                symbol, testbench = xschem.write(cell, Path(args.out) / "xschem")
+            except (OSError, ValueError, lef.LefError) as error:
+                print(f"slicebias build: {error}", file=sys.stderr)
+                return 1
+            print(f"{name}: {abstract} {symbol} {testbench}")
     return 0
 
 

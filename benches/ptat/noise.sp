@@ -2,7 +2,8 @@
 * ==========================================================================
 * The output current flows through Vsense into the 1.0 V hold source, and
 * Hsense turns it into a voltage at 1 V/A, so onoise reads in A/rtHz.
-* vbias is unloaded, its noisiest case.
+* vbias is unloaded, its noisiest case. The spectrum is written for the
+* datasheet's plot.
 
 Vdd    vdd 0 dc {vdd} ac 1
 Vsense iout hold 0
@@ -14,6 +15,7 @@ Xdut vdd 0 vdd iout vbias ptat_ref
 .control
 noise v(sense) Vdd dec 10 10k 1meg
 setplot noise1
+wrdata noise.dat onoise_spectrum
 let point = 10
 if abs(frequency[point] - 100k) < 1
   let i_100k_pa = onoise_spectrum[point] * 1e12

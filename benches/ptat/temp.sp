@@ -1,7 +1,7 @@
 * temp.sp  temperature ratio of the ptat_ref output current
 * ==========================================================================
 * A DC sweep of the circuit temperature from -40 C to 125 C replaces the
-* bench temperature.
+* bench temperature. The sweep is written for the datasheet's plot.
 
 Vdd   vdd 0 {vdd}
 Vout  iout 0 1.0
@@ -9,7 +9,8 @@ Vout  iout 0 1.0
 Xdut vdd 0 vdd iout vbias ptat_ref
 
 .control
-dc temp -40 125 165
+dc temp -40 125 5
+wrdata temp.dat i(Vout)
 let cold = i(Vout)[0]
 let hot  = i(Vout)[length(i(Vout)) - 1]
 let ratio_value = hot / cold

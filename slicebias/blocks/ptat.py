@@ -11,6 +11,15 @@ from slicebias.cell import Cell
 from slicebias.netlist.spice import Device, subckt
 
 PORTS = ["vdd", "vss", "pwr_on", "iout", "vbias"]
+DIRECTIONS = {"vdd": "supply", "vss": "supply", "pwr_on": "input", "iout": "output",
+              "vbias": "output"}
+PORT_NOTES = {
+    "vdd":    "3.0 V to 3.6 V",
+    "vss":    "ground and substrate",
+    "pwr_on": "high enables the start-up pull-down",
+    "iout":   "5 uA PTAT current sourced from vdd",
+    "vbias":  "filtered viref, up to 2 pF of gate load to vdd",
+}
 
 # ---------------------------------------------------------------------------
 # Device sizes (um, F, ohm)
@@ -143,6 +152,8 @@ def ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True, sizes=None):
     drawn = ptat_layout.draw(name, {device.name: by_name[device.model] for device in devices},
                              devices)
     if drawn is None:
-        return Cell(name, list(PORTS), netlist, None, None, subcells=unique)
+        return Cell(name, list(PORTS), netlist, None, None, subcells=unique,
+                    directions=dict(DIRECTIONS))
     layout, top, marks = drawn
-    return Cell(name, list(PORTS), netlist, layout, top, marks, subcells=unique)
+    return Cell(name, list(PORTS), netlist, layout, top, marks, subcells=unique,
+                directions=dict(DIRECTIONS))

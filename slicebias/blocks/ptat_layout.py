@@ -258,7 +258,10 @@ def draw(name, parts, devices):
             x = channel.x[net]
             y = bottom if end == "bottom" else ceiling
             y1, y2 = (y - WIDTH / 2, y + 0.5) if end == "bottom" else (y - 0.5, y + WIDTH / 2)
-            pin(top, "met2", net, Box(x - WIDTH / 2, y1, x + WIDTH / 2, y2))
+            # metal under the pin too, for a port whose trunk has no taps
+            stub = Box(x - WIDTH / 2, y1, x + WIDTH / 2, y2)
+            rect(top, L.MET2, stub)
+            pin(top, "met2", net, stub)
     for net, end in (("vss", "bottom"), ("vdd", "top")):
         strap = channel.supplies[net]
         y1, y2 = (strap.y1, strap.y1 + 1.0) if end == "bottom" else (strap.y2 - 1.0, strap.y2)
