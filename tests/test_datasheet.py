@@ -5,6 +5,7 @@
 import hashlib
 import json
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -321,3 +322,23 @@ def test_datasheet_from_the_copied_run(tmp_path):
     with pytest.raises(ds.DatasheetError, match="startup is missing"):
         ds.generate("ptat_ref", "signoff/ptat.toml", run, ROOT / "doc/src/ptat_ref.md",
                     out, "abc1234", root=root)
+
+
+def test_commit_of_a_clean_tree(tmp_path):
+    def git(*args):
+        subprocess.run(["git", *args], cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    (tmp_path / "a.txt").write_text("a\n")
+    (tmp_path / "doc.md").write_text("d\n")
+    git("add", ".")
+    git("-c", "user.name=test", "-c", "user.email=test@localhost", "commit", "-qm", "case")
+    head = ds.clean_commit(tmp_path, {"doc.md"})
+    assert len(head) == 7
+    (tmp_path / "doc.md").write_text("changed\n")
+    assert ds.clean_commit(tmp_path, {"doc.md"}) == head
+    (tmp_path / "a.txt").write_text("changed\n")
+    with pytest.raises(ds.DatasheetError, match="commit first.*a.txt"):
+        ds.clean_commit(tmp_path, {"doc.md"})
+    with pytest.raises(ds.DatasheetError, match="git"):
+        ds.clean_commit(tmp_path / "none", set())
