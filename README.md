@@ -103,3 +103,4 @@ The time of `.ci/run` on a clean clone under `taskset -c 0,1`, against a budget 
 | ptat_ref laid out whole | 822 s (run of commit 75c6106), with 632 tests, `signoff run signoff/prim.toml` and `signoff run signoff/ptat.toml` on the extracted layout (spec 349 s, nine faults 231 s) |
 | supply rejection of ptat_ref held at 300 kHz and 3 MHz | 909 s (run of commit 423a18d), with 661 tests and `signoff run signoff/ptat.toml` on the extracted layout (spec 376 s with the two rejection rows, twelve faults 273 s) |
 | proof of ptat_ref after extraction and its Verilog-A model | 1,069 s (run of commit 2f12016), with 749 tests, the proof and the model runs among them, and `signoff run signoff/ptat.toml` on the extracted layout (spec 428 s, twelve faults 298 s) |
+| hand-over views of ptat_ref: xschem symbol, LEF and generated datasheet | 1,175 s (run of commit f122f40), with 824 tests, the xschem netlist and its simulation among them, and `signoff run signoff/ptat.toml` with its lef and rebuilt checks (spec 484 s, twelve faults 297 s) |
