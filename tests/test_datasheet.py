@@ -208,6 +208,9 @@ def test_size_table_counts_units_and_dummies():
     assert "| T4 | XTA | pfet_g5v0d10v5 | 25 | 8 | 1 |  |" in text
     assert "| T17 | XT17 | nfet_g5v0d10v5 | 3 | 4 | 1 |  |" in text
     assert ds.subckt_ports(SCHEMATIC, "top") == ["vdd", "vss"]
+    continued = SCHEMATIC.replace("XM d g s b sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 nf=1",
+                                  "XM d g s b sky130_fd_pr__nfet_g5v0d10v5\n+ w=3 l=4 nf=1")
+    assert "| T17 | XT17 | nfet_g5v0d10v5 | 3 | 4 | 1 |  |" in ds.size_table(continued, "top")
     with pytest.raises(ds.DatasheetError):
         ds.size_table(SCHEMATIC.replace(".subckt one", ".subckt other"), "top")
     with pytest.raises(ds.DatasheetError):

@@ -15,6 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from slicebias.config import read_config
+from slicebias.netlist.compare import NetlistError, parse
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -329,41 +330,36 @@ def lef_layers(text):
     return layers
 
 
+def _subckts(netlist, cell):
+    try:
+        cells = parse(netlist)
+    except NetlistError as error:
+        raise DatasheetError(f"schematic: {error}") from None
+    if cell.lower() not in cells:
+        raise DatasheetError(f"schematic: no subcircuit {cell}")
+    return cells
+
+
 def subckt_ports(netlist, cell):
-    for line in netlist.splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", cell]:
-            return words[2:]
-    raise DatasheetError(f"schematic: no subcircuit {cell}")
+    return _subckts(netlist, cell)[cell.lower()].ports
 
 
 def size_table(netlist, cell):
     """Devices of the top cell's parts, with their sizes and unit counts."""
-    bodies, current = {}, None
-    for line in netlist.splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"]:
-            current = words[1]
-            bodies[current] = []
-        elif words[:1] == [".ends"]:
-            current = None
-        elif current is not None and words and not words[0].startswith("*"):
-            bodies[current].append(words)
-    if cell not in bodies:
-        raise DatasheetError(f"schematic: no subcircuit {cell}")
-
+    cells = _subckts(netlist, cell)
     lines = ["| Device | Part | Model | W (um) | L (um) | Units | Dummies |",
              "|---|---|---|---|---|---|---|"]
-    for words in bodies[cell]:
-        instance, part = words[0], words[-1]
-        if part not in bodies:
-            raise DatasheetError(f"schematic: {instance} places {part}, which is not defined")
+    for part in cells[cell.lower()].instances:
+        instance = part.name.upper()
+        if part.model not in cells:
+            raise DatasheetError(f"schematic: {instance} places {part.model}, "
+                                 "which is not defined")
         groups = {}
-        for device, model, params in _leaves(part, bodies):
-            stem = re.sub(r"_\d+$", "", device[1:])
+        for device in _leaves(cells[part.model], cells):
+            stem = re.sub(r"_\d+$", "", device.name[1:]).upper()
             dummy = stem == "D" or (len(stem) == 2 and stem.endswith("D"))
             name = "dummy" if dummy else (instance[1:] if len(stem) == 1 else stem)
-            key = (name, model, params.get("w", "-"), params.get("l", "-"))
+            key = (name, device.model, device.params.get("w", "-"), device.params.get("l", "-"))
             groups[key] = groups.get(key, 0) + 1
         named = [key for key in groups if key[0] != "dummy"]
         if not named:
@@ -377,17 +373,14 @@ def size_table(netlist, cell):
     return "\n".join(lines)
 
 
-def _leaves(part, bodies, depth=0):
+def _leaves(subckt, cells, depth=0):
     if depth > 8:
-        raise DatasheetError(f"schematic: {part} nests too deep")
-    for words in bodies[part]:
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        plain = [word for word in words if "=" not in word]
-        model = plain[-1]
-        if model in bodies:
-            yield from _leaves(model, bodies, depth + 1)
+        raise DatasheetError(f"schematic: {subckt.name} nests too deep")
+    for instance in subckt.instances:
+        if instance.model in cells:
+            yield from _leaves(cells[instance.model], cells, depth + 1)
         else:
-            yield plain[0], model, params
+            yield instance
 
 
 # ---------------------------------------------------------------------------
