@@ -125,6 +125,18 @@ def test_viref_and_vbias_stay_apart_in_the_mirror():
     assert mirror[6:8] == ["viref", "vbias"]
 
 
+def test_mirror_units_set_each_branch_by_unit_count():
+    from slicebias.blocks.ptat import Sizes
+
+    sizes = Sizes(mirror_w=2.0, mirror_units=(2, 2, 2, 1, 2))
+    assert sizes.changed() == "mirror_w=2, mirror_units=(2,2,2,1,2)"
+    text = blocks.ptat_ref(sizes=sizes).full_netlist()
+    counts = {name: len(re.findall(rf"^X{name}(_\d+)? ", text, re.M))
+              for name in ("T18", "T9", "T10", "T5", "T0")}
+    assert counts == {"T18": 2, "T9": 2, "T10": 2, "T5": 1, "T0": 2}
+    assert re.search(r"^XT5 \S+ viref \S+ \S+ \S+ w=2 l=8 ", text, re.M)
+
+
 def test_block_without_filter_ties_vbias_to_viref():
     ref = blocks.ptat_ref(viref_filter=False)
     names = [words[0] for words in _devices(ref.netlist)]

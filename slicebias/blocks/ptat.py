@@ -25,6 +25,7 @@ PORT_NOTES = {
 # Device sizes (um, F, ohm)
 # ---------------------------------------------------------------------------
 MIRROR_W, MIRROR_L = 4.0, 8.0        # T18 T9 T10 T5 T0
+MIRROR_UNITS       = (1, 1, 1, 1, 1) # units of T18 T9 T10 T5 T0
 PAIR_W, PAIR_L     = 100.0, 8.0      # T1 T4, four units each
 LOAD_W, LOAD_L     = 6.0, 16.0       # T12 T13
 STAGE_W, STAGE_L   = 3.0, 4.0        # T17
@@ -49,6 +50,7 @@ class Sizes:
     """Device sizes of ptat_ref; the defaults are the block's own."""
     mirror_w:        float = MIRROR_W
     mirror_l:        float = MIRROR_L
+    mirror_units:    tuple = MIRROR_UNITS
     pair_w:          float = PAIR_W
     pair_l:          float = PAIR_L
     load_w:          float = LOAD_W
@@ -66,7 +68,12 @@ class Sizes:
     def changed(self):
         """Fields that differ from the defaults, as name=value text."""
         base = Sizes()
-        return ", ".join(f"{field.name}={getattr(self, field.name):g}" for field in fields(self)
+        def text(value):
+            if isinstance(value, tuple):
+                return "(" + ",".join(f"{item:g}" for item in value) + ")"
+            return f"{value:g}"
+
+        return ", ".join(f"{field.name}={text(getattr(self, field.name))}" for field in fields(self)
                          if getattr(self, field.name) != getattr(base, field.name))
 
 
@@ -101,7 +108,7 @@ def ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True, sizes=None):
     pnp = prim.guard_ring(around=prim.pnp_array(ratio=8, pattern="centroid3x3", dummies=True),
                           kind="psub")
     gate = "vbias" if viref_filter else "viref"
-    sources = prim.mirror("pfet_g5v0d10v5", ratios=(1, 1, 1, 1, 1), dummies=True,
+    sources = prim.mirror("pfet_g5v0d10v5", ratios=sizes.mirror_units, dummies=True,
                           gates=("viref", "viref", "viref", "viref", gate),
                           w=sizes.mirror_w, l=sizes.mirror_l,
                           names=("T18", "T9", "T10", "T5", "T0"))
