@@ -15,6 +15,7 @@ RUN  = PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 PLAN = $(RUN) -m slicebias.cli plan
 TOML = signoff/$(CONFIG).toml
 HOLD = $(RUN) -m slicebias.verify.figures signoff/ptat.toml
+MC   = $(RUN) -m slicebias.analysis.mc
 
 # GDS and marks of every cell of the configuration, and the fixed list of
 # rings and dummies that a block must hold
@@ -98,9 +99,20 @@ sim: gds
 	  done; \
 	done
 
+# The spread report of a bench is written even when its run fails, because
+# a missed spread needs its histogram most. Make still stops after that bench.
 mc: gds
+	reports=$$($(PLAN) $(TOML) mc-reports) || exit 1; \
 	for bench in $$($(PLAN) $(TOML) mc); do \
-	  $(SIGNOFF) sim $(TOML) $$bench --samples $(N) || exit 1; \
+	  status=0; \
+	  $(SIGNOFF) sim $(TOML) $$bench --samples $(N) || status=1; \
+	  echo "$$reports" | while read -r sampled figure folder name limit unit; do \
+	    [ "$$sampled" = "$$bench" ] || continue; \
+	    $(MC) $$folder --point tt --figure $$figure --samples $(N) --limit $$limit \
+	      $${unit:+--unit $$unit} --png build/mc/$$name.png --report build/mc/$$name.md \
+	      --command "make mc CONFIG=$(CONFIG) N=$(N)" || exit 1; \
+	  done || status=1; \
+	  [ $$status -eq 0 ] || exit 1; \
 	done
 
 # ---------------------------------------------------------------------------

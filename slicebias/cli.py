@@ -3,10 +3,13 @@
 # ==========================================================================
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 from slicebias.config import read_config
+
+RUN_WORD = re.compile(r"[^\w+-]")      # signoff's folder name of a sim run
 
 
 def _build(args):
@@ -90,7 +93,53 @@ def _plan(args):
             print(f"note: {args.config} has no Monte Carlo row; every bench is sampled",
                   file=sys.stderr)
             print(" ".join(benches))
+    elif args.what == "mc-reports":
+        for line in _mc_reports(args.config, config):
+            print(" ".join(line))
     return 0
+
+
+def _mc_reports(path, config):
+    """Bench, figure, folder, report name, limit and unit of each sigma/mean row.
+
+    The folder follows signoff's own naming of a sim run. Rows that hold
+    another statistic are named in a note and get no report.
+    """
+    stem = Path(path).stem
+    name = config.get("name") or ("main" if stem == "signoff" else stem)
+    units = {}
+    for row in config.get("spec", []):
+        if row.get("unit"):
+            units.setdefault(row["figure"], row["unit"])
+
+    sampled = [row for row in config.get("spec", []) if row.get("samples")]
+    if not sampled:
+        print(f"note: {path} has no Monte Carlo row; no spread report is written",
+              file=sys.stderr)
+    others = [row["name"] for row in sampled
+              if row.get("statistic") != "sigma/mean" or row.get("max") is None]
+    if others:
+        print(f"note: {path}: {', '.join(others)} hold no limit on sigma/mean; "
+              "no spread report is written for them", file=sys.stderr)
+
+    lines = {}
+    for row in sampled:
+        if row["name"] in others:
+            continue
+        bench, figure = row["figure"].split(".", 1)
+        run = RUN_WORD.sub("_", bench)[:80]
+        folder = f"build/signoff/{name}.sim.{run}/spec/{bench}"
+        report = f"{row.get('cell') or name}_{bench}"
+        limit = f"{300 * row['max']:.6g}"
+        lines.setdefault((bench, figure), [bench, figure, folder, report, limit,
+                                           units.get(row["figure"], "")])
+
+    # two figures of one bench and cell are told apart by the figure's name
+    reports = [line[3] for line in lines.values()]
+    for line in lines.values():
+        if reports.count(line[3]) > 1:
+            line[3] += f"_{line[1]}"
+    return [[word for word in line if word] for line in lines.values()]
 
 
 def _marks(args):
@@ -118,10 +167,10 @@ def main(argv=None):
                             "or the plain writer")
     build.set_defaults(run=_build)
 
-    plan = commands.add_parser("plan", help="cells, corners, benches or Monte Carlo benches "
-                                            "of a configuration")
+    plan = commands.add_parser("plan", help="cells, corners, benches, Monte Carlo benches or "
+                                            "spread reports of a configuration")
     plan.add_argument("config", help="path of the configuration, such as signoff/prim.toml")
-    plan.add_argument("what", choices=["cells", "corners", "benches", "mc"])
+    plan.add_argument("what", choices=["cells", "corners", "benches", "mc", "mc-reports"])
     plan.set_defaults(run=_plan)
 
     check = commands.add_parser("check-marks", help="guard rings and dummies against the GDS")

@@ -74,7 +74,7 @@ The targets are listed in the table below. They call the build and `signoff` and
 | `venv-hdl21` | the Hdl21 environment that writes the netlists |
 | `drc`, `lvs`, `pex` | `signoff run signoff/$(CONFIG).toml --only` the matching check |
 | `sim` | `signoff sim` for each bench of the configuration at each corner in `CORNERS` (default all) |
-| `mc` | `signoff sim` on the bench of the Monte Carlo row with `--samples $(N)`, or on every bench where the configuration has no such row |
+| `mc` | `signoff sim` on the bench of the Monte Carlo row with `--samples $(N)`, or on every bench where the configuration has no such row, then `python -m slicebias.analysis.mc` on the tt samples of each row held as sigma/mean, which prints the mean, sigma, 3-sigma spread and worst sample and writes a report and histogram to build/mc/CELL_BENCH.md and .png |
 | `marks` | the layout marks check on every cell of the configuration; for ptat, also against the fixed list of rings and dummies in tests/cases/ptat_ref_required_marks.txt |
 | `order` | the unit-order check on every cell of the configuration, which holds the centroid of each matched group, read from the GDS, within 0.01 um of the place that the cell's call promises |
 | `study` | the start-up study of ptat_ref over its variants, which writes doc/startup_study.md and its plot (outside CI, about 40 minutes on eight cores) |
