@@ -122,19 +122,31 @@ def test_block_ports_and_note_names():
 def test_viref_and_vbias_stay_apart_in_the_mirror():
     ref = blocks.ptat_ref()
     mirror = next(words for words in _devices(ref.netlist) if words[0] == "XTP")
-    assert mirror[6:8] == ["viref", "vbias"]
+    assert mirror[5:7] == ["viref", "vbias"]
 
 
 def test_mirror_units_set_each_branch_by_unit_count():
     from slicebias.blocks.ptat import Sizes
 
-    sizes = Sizes(mirror_w=2.0, mirror_units=(2, 2, 2, 1, 2))
-    assert sizes.changed() == "mirror_w=2, mirror_units=(2,2,2,1,2)"
+    sizes = Sizes(mirror_w=2.0, mirror_units=(2, 2, 1, 2))
+    assert sizes.changed() == "mirror_w=2, mirror_units=(2,2,1,2)"
     text = blocks.ptat_ref(sizes=sizes).full_netlist()
     counts = {name: len(re.findall(rf"^X{name}(_\d+)? ", text, re.M))
-              for name in ("T18", "T9", "T10", "T5", "T0")}
-    assert counts == {"T18": 2, "T9": 2, "T10": 2, "T5": 1, "T0": 2}
-    assert re.search(r"^XT5 \S+ viref \S+ \S+ \S+ w=2 l=8 ", text, re.M)
+              for name in ("T18", "T9", "T10", "T0")}
+    assert counts == {"T18": 2, "T9": 2, "T10": 1, "T0": 2}
+    assert re.search(r"^XT10 \S+ viref \S+ \S+ \S+ w=2 l=8 ", text, re.M)
+
+
+def test_tail_is_one_device_apart_from_the_mirror():
+    from slicebias.blocks.ptat import Sizes
+
+    ref = blocks.ptat_ref()
+    t5 = next(words for words in _devices(ref.netlist) if words[0] == "XT5")
+    assert t5[1:5] == ["tail", "viref", "vdd", "vdd"]
+    assert not any(words[0] == "XTP" and "tail" in words for words in _devices(ref.netlist))
+    text = blocks.ptat_ref(sizes=Sizes(tail_w=2.0, tail_l=6.0)).full_netlist()
+    assert re.search(r"^\.subckt mos_p_w2_l6 ", text, re.M)
+    assert re.search(r"^XT5 tail viref vdd vdd mos_p_w2_l6$", text, re.M)
 
 
 def test_block_without_filter_ties_vbias_to_viref():

@@ -30,7 +30,8 @@ TIMEOUT = 3600
 # vss), varies the T16 stack, the compensation and the filter one at a
 # time, then the filter about the best Miller points. Labels name the change.
 BASE = Sizes(cc=2e-12, miller_resistor=0.0, rf=500e3, cf=2e-12, start_series=4,
-             start_w=0.42, start_l=20.0, mirror_w=4.0, mirror_l=8.0)
+             start_w=0.42, start_l=20.0, mirror_w=4.0, mirror_l=8.0,
+             mirror_units=(1, 1, 1, 1), tail_w=4.0, tail_l=8.0)
 
 VARIANTS = [
     ("base",        BASE),

@@ -24,8 +24,9 @@ PORT_NOTES = {
 # ---------------------------------------------------------------------------
 # Device sizes (um, F, ohm)
 # ---------------------------------------------------------------------------
-MIRROR_W, MIRROR_L = 4.0, 8.0        # T18 T9 T10 T5 T0
-MIRROR_UNITS       = (1, 1, 1, 1, 1) # units of T18 T9 T10 T5 T0
+MIRROR_W, MIRROR_L = 4.0, 8.0        # T18 T9 T10 T0
+MIRROR_UNITS       = (1, 1, 1, 1)    # units of T18 T9 T10 T0
+TAIL_W, TAIL_L     = 3.0, 8.0        # T5, the tail at 3/4 of a mirror branch
 PAIR_W, PAIR_L     = 100.0, 8.0      # T1 T4, four units each
 LOAD_W, LOAD_L     = 6.0, 16.0       # T12 T13
 STAGE_W, STAGE_L   = 3.0, 4.0        # T17
@@ -33,7 +34,7 @@ START_W, START_L   = 0.42, 20.0      # T16, per device of the stack
 START_SERIES       = 4
 R1_WIDTH           = 1.41
 R1_SEGMENTS        = 8
-CC                 = 2e-12
+CC                 = 1.5e-12
 RF                 = 500e3
 RF_WIDTH           = 0.69
 RF_SEGMENTS        = 8
@@ -51,6 +52,8 @@ class Sizes:
     mirror_w:        float = MIRROR_W
     mirror_l:        float = MIRROR_L
     mirror_units:    tuple = MIRROR_UNITS
+    tail_w:          float = TAIL_W
+    tail_l:          float = TAIL_L
     pair_w:          float = PAIR_W
     pair_l:          float = PAIR_L
     load_w:          float = LOAD_W
@@ -109,9 +112,10 @@ def ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True, sizes=None):
                           kind="psub")
     gate = "vbias" if viref_filter else "viref"
     sources = prim.mirror("pfet_g5v0d10v5", ratios=sizes.mirror_units, dummies=True,
-                          gates=("viref", "viref", "viref", "viref", gate),
+                          gates=("viref", "viref", "viref", gate),
                           w=sizes.mirror_w, l=sizes.mirror_l,
-                          names=("T18", "T9", "T10", "T5", "T0"))
+                          names=("T18", "T9", "T10", "T0"))
+    tail = prim.mos("pfet_g5v0d10v5", w=sizes.tail_w, l=sizes.tail_l)
     inputs = prim.pair("pfet_g5v0d10v5", w=sizes.pair_w, l=sizes.pair_l, units=4,
                        names=("T1", "T4"))
     loads = prim.mirror("nfet_g5v0d10v5", ratios=(1, 1), dummies=True,
@@ -120,7 +124,7 @@ def ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True, sizes=None):
     start = prim.mos("nfet_g5v0d10v5", w=sizes.start_w, l=sizes.start_l,
                      series=sizes.start_series)
     cc = prim.mim_cap(sizes.cc)
-    parts = [pnp, r1, sources, inputs, loads, stage, start, cc]
+    parts = [pnp, r1, sources, tail, inputs, loads, stage, start, cc]
 
     # nets: va top of R1, vb Q1 emitter, ve0 Q0 emitter, o1 first stage
     viref = "viref" if viref_filter else "vbias"
@@ -128,8 +132,9 @@ def ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True, sizes=None):
     devices = [
         Device("XQ",   ["ve0", "vb", "vss", "vss"], pnp.name),
         Device("XR1",  ["va", "r1m", "ve0", "vss"], r1.name),
-        Device("XTP",  [viref, "va", "vb", "tail", "iout"] + mirror_gates + ["vdd", "vdd"],
+        Device("XTP",  [viref, "va", "vb", "iout"] + mirror_gates + ["vdd", "vdd"],
                sources.name),
+        Device("XT5",  ["tail", viref, "vdd", "vdd"], tail.name),
         Device("XTA",  ["n1", "o1", "vb", "va", "tail", "vdd"], inputs.name),
         Device("XTN",  ["n1", "o1", "n1", "vss", "vss"], loads.name),
         Device("XT17", [viref, "o1", "vss", "vss"], stage.name),

@@ -27,7 +27,7 @@ LABELS   = ["viref", "o1", "va", "vb"]
 PORT_END = {"pwr_on": "bottom", "iout": "top", "vbias": "top"}
 
 # instances of the left (MOS) column, bottom to top, and of the right column
-LEFT  = ["XT16", "XT17", "XTN", "XTA", "XTP"]
+LEFT  = ["XT16", "XT17", "XT5", "XTN", "XTA", "XTP"]
 RIGHT = ["XCC", "XR1", "XQ", "XCF"]
 CORNER = "XRF"      # top left, beside the mirror row
 KNOWN = set(LEFT + RIGHT + [CORNER])
@@ -183,7 +183,7 @@ def draw(name, parts, devices):
             continue
         part = parts[instance]
         x1, y1, x2, y2 = part.bbox()
-        if instance in ("XT16", "XT17"):
+        if instance in ("XT16", "XT17", "XT5"):
             y += LANE_MARGIN + 4 * LANE_STEP
         placed_part = place(instance, right_edge - (x2 - x1), y)
         y = placed_part.bbox.y2 + GAP
@@ -223,7 +223,7 @@ def draw(name, parts, devices):
     for instance in ("XTP", "XTN"):
         if instance in placed:
             _bus_lanes(placed[instance], channel)
-    for instance in ("XT17", "XT16"):
+    for instance in ("XT5", "XT17", "XT16"):
         if instance in placed:
             _staircase(placed[instance], channel, router)
     if "XQ" in placed:
