@@ -79,7 +79,7 @@ def test_pnp_array_lies_in_the_passive_column_away_from_t16(block):
         centres[name] = ((b.left + b.right) / 2, (b.bottom + b.top) / 2)
     pnp = centres["pnp_array_r8_c3x3_psub"]
     t16 = centres["mos_n_w0p42_l20_s4"]
-    mirror = centres["mirror_p_w4_l8_r1_1_1_1_1_g2_t18_t9_t10_t5_t0"]
+    mirror = centres["mirror_p_w4_l8_r1_1_1_1_g2_t18_t9_t10_t0"]
     assert pnp[0] > mirror[0] and pnp[0] > t16[0]
 
 
@@ -154,7 +154,7 @@ def test_lane_to_a_net_without_trunk_fails():
 def test_staircase_of_a_single_device_keeps_its_lanes_apart(block):
     router = _router()
     channel = Channel(router, 100.0, ["d", "g"], ["vss"])
-    part = blocks.ptat_ref().subcells[5]
+    part = next(cell for cell in blocks.ptat_ref().subcells if cell.name == "mos_n_w3_l4")
     placed = ptat_layout.Placed(router.cell, "XT17", part, ["d", "g", "vss", "vss"], 0.0, 10.0)
     ptat_layout._staircase(placed, channel, router)
     assert router.clashes() == []
@@ -165,7 +165,46 @@ def test_staircase_of_a_single_device_keeps_its_lanes_apart(block):
 
 def test_box_moves_into_block_units():
     router = _router()
-    part = blocks.ptat_ref().subcells[5]
+    part = next(cell for cell in blocks.ptat_ref().subcells if cell.name == "mos_n_w3_l4")
     placed = ptat_layout.Placed(router.cell, "XT17", part, ["d", "g", "vss", "vss"], 5.0, 7.0)
     assert placed.bbox.x1 == pytest.approx(5.0) and placed.bbox.y1 == pytest.approx(7.0)
     assert isinstance(placed.box(Box(0, 0, 1, 1)), Box)
+
+
+# ---------------------------------------------------------------------------
+# Parts kept apart
+# ---------------------------------------------------------------------------
+
+class _Boxed:
+    def __init__(self, x1, y1, x2, y2):
+        self.bbox = Box(x1, y1, x2, y2)
+
+
+@pytest.mark.parametrize("first, second", [("a", "b"), ("b", "a")])
+def test_parts_closer_than_the_gap_are_named_in_either_order(first, second):
+    placed = {first: _Boxed(0.0, 0.0, 10.0, 10.0),
+              second: _Boxed(10.0 + ptat_layout.GAP - 0.01, 5.0, 20.0, 15.0)}
+    assert ptat_layout.crowded_parts(placed) == ["a and b"]
+
+
+def test_parts_at_the_gap_or_apart_in_one_axis_pass():
+    placed = {"a": _Boxed(0.0, 0.0, 10.0, 10.0),
+              "b": _Boxed(10.0 + ptat_layout.GAP, 0.0, 20.0, 10.0),
+              "c": _Boxed(0.0, 10.0 + ptat_layout.GAP, 10.0, 20.0)}
+    assert ptat_layout.crowded_parts(placed) == []
+
+
+def test_overlapping_parts_are_named():
+    placed = {"a": _Boxed(0.0, 0.0, 10.0, 10.0), "b": _Boxed(2.0, 2.0, 4.0, 4.0)}
+    assert ptat_layout.crowded_parts(placed) == ["a and b"]
+
+
+def test_filter_resistor_clears_a_column_narrower_than_t16():
+    # one device of T16 leaves the column as wide as the mirror row and RF,
+    # whose height reaches down beside the pair
+    ref = blocks.ptat_ref(sizes=Sizes(start_series=1))
+    boxes = {instance.cell.name: instance.dbbox() for instance in ref.top.each_inst()}
+    rf = boxes["res_xhigh_po_w0p69_l19p81_s8"]
+    pair = boxes["pair_p_w100_l8_u4_t1_t4"]
+    assert rf.top > pair.top - 1e-6 > rf.bottom
+    assert pair.left - rf.right >= ptat_layout.GAP - 1e-6

@@ -173,26 +173,34 @@ def draw(name, parts, devices):
         x1, _, x2, _ = parts[instance].bbox()
         return x2 - x1
 
-    widths = [width(i) for i in LEFT if i in nets]
-    if CORNER in nets and "XTP" in nets:
-        widths.append(width(CORNER) + GAP + width("XTP"))
-    right_edge = snap(max(widths))
+    def height(instance):
+        _, y1, _, y2 = parts[instance].bbox()
+        return y2 - y1
+
+    # heights first: the column stacks bottom to top whatever its width
+    spans = {}
     y = 0.0
     for instance in LEFT:
         if instance not in nets:
             continue
-        part = parts[instance]
-        x1, y1, x2, y2 = part.bbox()
         if instance in ("XT16", "XT17", "XT5"):
             y += LANE_MARGIN + 4 * LANE_STEP
-        placed_part = place(instance, right_edge - (x2 - x1), y)
-        y = placed_part.bbox.y2 + GAP
+        spans[instance] = (y, y + height(instance))
+        y = snap(y + height(instance)) + GAP
     left_top = y - GAP
 
-    # resistor of the filter in the top left corner, beside the mirror row
+    # the resistor of the filter sits in the top left corner, so every part
+    # of the column beside it keeps GAP from it
+    widths = [width(i) for i in spans]
     if CORNER in nets:
-        x1, y1, x2, y2 = parts[CORNER].bbox()
-        place(CORNER, 0.0, left_top - (y2 - y1))
+        corner_y1 = left_top - height(CORNER)
+        widths += [width(CORNER) + GAP + width(i) for i, (y1, y2) in spans.items()
+                   if y2 + GAP > corner_y1]
+    right_edge = snap(max(widths))
+    for instance, (y1, _) in spans.items():
+        place(instance, right_edge - width(instance), y1)
+    if CORNER in nets:
+        place(CORNER, 0.0, corner_y1)
 
     # channel
     uses = {}
@@ -278,9 +286,26 @@ def draw(name, parts, devices):
     clashes = router.clashes()
     if clashes:
         raise LayoutError("ptat_ref routes clash: " + "; ".join(clashes))
+    crowded = crowded_parts(placed)
+    if crowded:
+        raise LayoutError("ptat_ref parts closer than the cell gap: " + "; ".join(crowded))
 
     marks = [mark for p in placed.values() for mark in p.marks()]
     return layout, top, marks
+
+
+def crowded_parts(placed, gap=GAP):
+    """Pairs of placed parts whose boxes come closer than `gap` in both x and y."""
+    found = []
+    items = sorted(placed.items())
+    for index, (name_a, a) in enumerate(items):
+        for name_b, b in items[index + 1:]:
+            box_a, box_b = a.bbox, b.bbox
+            dx = max(box_a.x1 - box_b.x2, box_b.x1 - box_a.x2)
+            dy = max(box_a.y1 - box_b.y2, box_b.y1 - box_a.y2)
+            if dx < gap - 1e-6 and dy < gap - 1e-6:
+                found.append(f"{name_a} and {name_b}")
+    return found
 
 
 # ===========================================================================
