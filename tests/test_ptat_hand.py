@@ -28,7 +28,7 @@ def _length():
 
 def _bench(bench):
     """Figures of `signoff sim` at tt on the schematic, with the command run."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--schematic"]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--schematic", "--samples", "0"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
     if result.returncode != 0:
         raise AssertionError(f"{' '.join(command)} exited with {result.returncode}:\n"
