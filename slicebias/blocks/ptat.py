@@ -24,7 +24,7 @@ PORT_NOTES = {
 # ---------------------------------------------------------------------------
 # Device sizes (um, F, ohm)
 # ---------------------------------------------------------------------------
-MIRROR_W, MIRROR_L = 4.0, 8.0        # T18 T9 T10 T0
+MIRROR_W, MIRROR_L = 6.0, 12.0       # T18 T9 T10 T0
 MIRROR_UNITS       = (1, 1, 1, 1)    # units of T18 T9 T10 T0
 TAIL_W, TAIL_L     = 3.0, 8.0        # T5, the tail at 3/4 of a mirror branch
 PAIR_W, PAIR_L     = 100.0, 8.0      # T1 T4, four units each
@@ -34,7 +34,7 @@ START_W, START_L   = 0.42, 20.0      # T16, per device of the stack
 START_SERIES       = 4
 R1_WIDTH           = 1.41
 R1_SEGMENTS        = 8
-CC                 = 1.5e-12
+CC                 = 1.8e-12
 RF                 = 500e3
 RF_WIDTH           = 0.69
 RF_SEGMENTS        = 8

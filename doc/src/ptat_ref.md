@@ -24,16 +24,17 @@ The primitives are placed as instances, and the GDS keeps the hierarchy. The MOS
 |---|---|---|---|---|---|
 | XT16 | mos_n_w0p42_l20_s4 (T16) | 0.0 | 4.2 | 87.7 | 4.2 |
 | XT17 | mos_n_w3_l4 (T17) | 77.5 | 15.6 | 10.2 | 6.8 |
-| XTN | mirror_n_w6_l16_r1_1_g1_t12_t13 (T12, T13) | 18.2 | 25.5 | 69.4 | 11.7 |
-| XTA | pair_p_w100_l8_u4_t1_t4 (T1, T4) | 26.8 | 40.2 | 60.9 | 58.4 |
-| XTP | mirror_p_w4_l8_r1_1_1_1_1_g2_t18_t9_t10_t5_t0 | 23.3 | 101.6 | 64.3 | 12.8 |
-| XRF | res_xhigh_po_w0p69_l19p81_s8 (RF) | 0.0 | 88.1 | 13.2 | 26.4 |
-| XCC | mim_cap_2pf (CC) | 99.7 | 0.0 | 32.8 | 31.8 |
-| XR1 | res_high_po_w1p41_l5p49_s8_i (R1) | 99.7 | 38.1 | 20.5 | 12.1 |
-| XQ | pnp_array_r8_c3x3_psub (Q0, Q1) | 99.7 | 53.2 | 15.2 | 14.2 |
-| XCF | mim_cap_1pf (CF) | 99.7 | 70.4 | 23.5 | 22.5 |
+| XT5 | mos_p_w3_l8 (T5) | 73.5 | 29.7 | 14.2 | 6.8 |
+| XTN | mirror_n_w6_l16_r1_1_g1_t12_t13 (T12, T13) | 18.2 | 39.5 | 69.4 | 11.7 |
+| XTA | pair_p_w100_l8_u4_t1_t4 (T1, T4) | 26.8 | 54.2 | 60.9 | 58.4 |
+| XTP | mirror_p_w4_l8_r1_1_1_1_g2_t18_t9_t10_t0 | 32.2 | 115.6 | 55.5 | 12.1 |
+| XRF | res_xhigh_po_w0p69_l19p81_s8 (RF) | 0.0 | 101.4 | 13.2 | 26.4 |
+| XCC | mim_cap_1p5pf (CC) | 99.7 | 0.0 | 28.5 | 27.5 |
+| XR1 | res_high_po_w1p41_l5p49_s8_i (R1) | 99.7 | 33.9 | 20.5 | 12.1 |
+| XQ | pnp_array_r8_c3x3_psub (Q0, Q1) | 99.7 | 49.0 | 15.2 | 14.2 |
+| XCF | mim_cap_1pf (CF) | 99.7 | 66.1 | 23.5 | 22.5 |
 
-The block is 132.4 um by 114.84 um, 15,205 um2, against the stretch row of 20,000 um2. Cells keep 3 um between each other, which clears every well and thick-oxide spacing, and the PNP array is the only thin-oxide part. T5 sits in the mirror row only, and the tail node runs from its drain bus to the source column of the pair. CC and CF are placed in the passive column and not over the MOS devices, so no lane has to keep clear of their met3 plates in the MOS column. Drawing them over the amplifier would save about 1,560 um2.
+The block is 128.17 um by 128.16 um, 16,426 um2, against the stretch row of 20,000 um2 (the placements and the size are read from build/gds/ptat_ref.gds of commit 6d02cb3). Cells keep 3 um between each other, which clears every well and thick-oxide spacing, and the PNP array is the only thin-oxide part. The tail T5 is one device of 3/8 above T17, apart from the mirror row, because it carries 3/4 of a mirror branch (section 13); the tail node runs from its drain column to the source column of the pair. CC and CF are placed in the passive column and not over the MOS devices, so no lane has to keep clear of their met3 plates in the MOS column. Drawing them over the amplifier would save about 1,560 um2.
 
 ## 3. Routing
 
@@ -46,7 +47,7 @@ The wiring of the top cell uses the layers in the table below. Every net between
 | met3 | horizontal lanes, 0.4 um wide, from each pin to its trunk or strap; short vertical drops under the single devices |
 | met4 | the vss and vdd straps, 2.4 um wide, over the channel; the rail of each MIM top plate carried out to its lane |
 
-The trunks are ordered pwr_on, iout, tail, n1, o1, viref, va, vb and vbias from the MOS side, with the vss strap over the first half and the vdd strap over the second. A mirror bus leaves through a via2 at its right end, a pair pin column through a via stack at a height clear of the pair's own met2, and the three short pin columns of T16 and T17 and their rings drop on met3 to lanes below the device, the leftmost lowest, so no lane crosses another's drop. A lane whose height the pins leave free takes the first height that keeps its spacing to every wire already drawn, and the build refuses a layout in which two nets of the top cell come closer than their metal's spacing. The floorplan and the routes are drawn from the block's netlist, so the variants of the planted faults build their own layouts. A netlist with a part the floorplan does not place, such as the Miller resistor of the start-up study, is returned without a layout.
+The trunks are ordered pwr_on, iout, tail, n1, o1, viref, va, vb and vbias from the MOS side, with the vss strap over the first half and the vdd strap over the second. A mirror bus leaves through a via2 at its right end, a pair pin column through a via stack at a height clear of the pair's own met2, and the three short pin columns of T5, T16 and T17 and their rings drop on met3 to lanes below the device, the leftmost lowest, so no lane crosses another's drop. A lane whose height the pins leave free takes the first height that keeps its spacing to every wire already drawn, and the build refuses a layout in which two nets of the top cell come closer than their metal's spacing. The floorplan and the routes are drawn from the block's netlist, so the variants of the planted faults build their own layouts. A netlist with a part the floorplan does not place, such as the Miller resistor of the start-up study, is returned without a layout.
 
 ## 4. Layout
 
