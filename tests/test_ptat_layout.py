@@ -79,7 +79,8 @@ def test_pnp_array_lies_in_the_passive_column_away_from_t16(block):
         centres[name] = ((b.left + b.right) / 2, (b.bottom + b.top) / 2)
     pnp = centres["pnp_array_r8_c3x3_psub"]
     t16 = centres["mos_n_w0p42_l20_s4"]
-    mirror = centres["mirror_p_w4_l8_r1_1_1_1_g2_t18_t9_t10_t0"]
+    mirror = next(centre for name, centre in centres.items()
+                  if name.startswith("mirror_p_") and name.endswith("_t18_t9_t10_t0"))
     assert pnp[0] > mirror[0] and pnp[0] > t16[0]
 
 
@@ -120,6 +121,30 @@ def test_router_keeps_wires_of_one_net_together():
     assert router.clashes() == []
 
 
+def test_router_reports_two_pieces_of_one_net_closer_than_the_space():
+    # met3 space 0.3: lanes 0.4 wide at 0.69 leave 0.29
+    router = _router()
+    router.horizontal("a", "met3", 0.0, 0.0, 5.0)
+    router.horizontal("a", "met3", 0.69, 0.0, 5.0)
+    assert router.clashes() and "a and a" in router.clashes()[0]
+
+
+def test_router_passes_two_pieces_of_one_net_at_the_space():
+    router = _router()
+    router.horizontal("a", "met3", 0.0, 0.0, 5.0)
+    router.horizontal("a", "met3", 0.70, 0.0, 5.0)
+    assert router.clashes() == []
+
+
+def test_router_reports_a_notch_in_one_net():
+    # two lanes 0.29 apart joined at one end: a U whose gap breaks the space
+    router = _router()
+    router.horizontal("a", "met3", 0.0, 0.0, 5.0)
+    router.horizontal("a", "met3", 0.69, 0.0, 5.0)
+    router.vertical("a", "met3", 0.0, 0.0, 0.69)
+    assert router.clashes() and "a and a" in router.clashes()[0]
+
+
 def test_router_leaves_a_lone_net_bare():
     LAYOUTS.append(new_layout())
     router = Router(LAYOUTS[-1].create_cell("top"), loose={"lone"})
@@ -143,6 +168,26 @@ def test_lanes_of_one_net_a_little_apart_share_their_cuts():
     cuts = db.Region(channel.router.cell.shapes(layout.layer(*L.VIA3)))
     assert cuts.count() == len(list(cuts.merged().each()))
     assert channel.taps["vss"] == [0.0]
+
+
+@pytest.mark.parametrize("apart", [0.2, 0.57, 0.69])
+@pytest.mark.parametrize("net", ["vss", "a"])
+def test_taps_of_one_net_from_both_sides_leave_no_gap(net, apart):
+    # a lane from each side of the channel, a little apart in height, as the
+    # two columns reach a strap or a trunk; 0.57 broke the space before the
+    # join took the pad's width
+    channel = Channel(_router(), 10.0, ["a"], ["vss"])
+    channel.reach(net, 0.0, 0.0)
+    channel.reach(net, apart, 20.0)
+    assert channel.router.clashes() == []
+
+
+def test_taps_of_one_net_apart_by_the_pad_and_its_space_keep_their_own_cuts():
+    channel = Channel(_router(), 10.0, ["a"], ["vss"])
+    channel.reach("vss", 0.0, 0.0)
+    channel.reach("vss", WIDTH + 0.3, 20.0)
+    assert channel.taps["vss"] == [0.0, WIDTH + 0.3]
+    assert channel.router.clashes() == []
 
 
 def test_lane_to_a_net_without_trunk_fails():

@@ -23,7 +23,7 @@ SPACE  = {"met1": R.MET1_SPACE, "met2": R.MET2_SPACE, "met3": R.MET3_SPACE,
 WIDTH     = 0.40     # lanes, trunks and stack pads; holds every via with its enclosures
 MET1_PAD  = R.VIA1_LANDING
 LANE_STEP = 0.80     # centre to centre of two lanes that run side by side
-CUT_APART = 0.40     # lanes of one net closer than this share their cuts
+CUT_APART = WIDTH + R.MET3_SPACE  # lanes of one net closer than this share their cuts and pad
 
 
 class Router:
@@ -102,6 +102,14 @@ class Router:
                     region.insert(dbu_box(b))
                 regions[net] = region.merged()
             names = sorted(regions)
+            # two pieces of one net, or a notch in one, closer than the space
+            # break it too
+            for net in names:
+                gaps = regions[net].space_check(grow + 1)
+                if not gaps.is_empty():
+                    b = gaps.bbox()
+                    found.append(f"{metal}: {net} and {net} near "
+                                 f"({b.center().x * 0.001:.2f}, {b.center().y * 0.001:.2f})")
             for index, first in enumerate(names):
                 for second in names[index + 1:]:
                     overlap = regions[first].sized(grow) & regions[second]
@@ -144,9 +152,14 @@ class Channel:
             return
         near = [other for other in self.taps.get(net, []) if abs(other - y) < CUT_APART]
         if near:
-            x = self.x[net] if net in self.x else self.supplies[net].cx
+            # the join is as wide as the other's pad, so no notch is left beside it
+            if net in self.x:
+                x, pad = self.x[net], WIDTH
+            else:
+                x, pad = self.supplies[net].cx, (self._strap_cuts() - 1) * 2 * R.VIA3_SIZE + WIDTH
             self.router.horizontal(net, metal, y, x_from, x)
-            self.router.vertical(net, metal, x, near[0], y)
+            y1, y2 = sorted((near[0], y))
+            self.router.add(net, metal, Box(x - pad / 2, y1 - WIDTH / 2, x + pad / 2, y2 + WIDTH / 2))
             return
         if net in self.x:
             x = self.x[net]
@@ -156,11 +169,13 @@ class Channel:
             strap = self.supplies[net]
             x = strap.cx
             self.router.horizontal(net, metal, y, x_from, x)
-            cuts = int((self.strap_width - WIDTH) / (2 * R.VIA3_SIZE)) + 1
-            self.router.stack(net, x, y, metal, "met4", cuts=cuts)
+            self.router.stack(net, x, y, metal, "met4", cuts=self._strap_cuts())
         else:
             raise ValueError(f"net {net} has no trunk or strap in the channel")
         self.taps.setdefault(net, []).append(y)
+
+    def _strap_cuts(self):
+        return int((self.strap_width - WIDTH) / (2 * R.VIA3_SIZE)) + 1
 
     def lane_clear(self, net, y, x_from, metal="met3"):
         """Whether a lane at height y from x_from keeps clear of other nets' wires."""
