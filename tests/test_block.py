@@ -128,8 +128,8 @@ def test_viref_and_vbias_stay_apart_in_the_mirror():
 def test_mirror_units_set_each_branch_by_unit_count():
     from slicebias.blocks.ptat import Sizes
 
-    sizes = Sizes(mirror_w=2.0, mirror_units=(2, 2, 1, 2))
-    assert sizes.changed() == "mirror_w=2, mirror_units=(2,2,1,2)"
+    sizes = Sizes(mirror_w=2.0, mirror_l=8.0, mirror_units=(2, 2, 1, 2))
+    assert sizes.changed() == "mirror_w=2, mirror_l=8, mirror_units=(2,2,1,2)"
     text = blocks.ptat_ref(sizes=sizes).full_netlist()
     counts = {name: len(re.findall(rf"^X{name}(_\d+)? ", text, re.M))
               for name in ("T18", "T9", "T10", "T0")}

@@ -44,8 +44,9 @@ def test_bad_loop_data_is_refused(frequency, loop):
         settle.kick_from_loop(frequency, loop, [1e-6])
 
 
-def _sim(bench):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--at", "temp=27", "--schematic"]
+def _sim(bench, *points):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--at", "temp=27", *points,
+               "--schematic"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
     if result.returncode != 0:
         raise AssertionError(f"{' '.join(command)} exited with {result.returncode}:\n"
@@ -66,8 +67,9 @@ def test_kick_settling_against_the_loop_gain_run():
     time = np.linspace(1e-9, 5e-6, 500)
     predicted = settle_of(time, settle.kick_from_loop(frequency, loop, time)) * 1e6
 
-    step_command, text = _sim("step")
-    match = re.search(r"^step tt temp=27\.0: .*\bsettle_us=([-+0-9.eE]+)", text, re.M)
+    # the kick rows run at three supplies; the loop-gain run is at the nominal one
+    step_command, text = _sim("step", "--at", "vdd=3.3")
+    match = re.search(r"^step tt temp=27\.0 vdd=3\.3: .*\bsettle_us=([-+0-9.eE]+)", text, re.M)
     assert match, f"no settle_us in the output of {step_command}:\n{text}"
     measured = float(match.group(1))
     assert abs(measured / predicted - 1.0) < TOL_SETTLE, (

@@ -53,9 +53,11 @@ module ptat_ref_va(vdd, vss, pwr_on, iout, vbias);
     parameter real rho1       = 4.274853;
     parameter real rho2       = 0.01398657;
 
-    // vbias at tt, and the enables
-    parameter real vsg0       = 1.806;
-    parameter real vsg_tc     = 1.28e-3;
+    // vbias at tt, and the enables; vsg0 and vsg_tc are the least-squares
+    // line through the extracted block's VDD - vbias at tt, -40 C, 35 C and
+    // 125 C (1.7248 V, 1.8105 V, 1.9210 V, model bench of commit 6124da5)
+    parameter real vsg0       = 1.803;
+    parameter real vsg_tc     = 1.19e-3;
     parameter real rbias      = 500e3   from (0:inf);
     parameter real vdd_min    = 2.95;
     parameter real vdd_edge   = 5e-3    from (0:inf);
