@@ -26,10 +26,11 @@ PRIM = {
     "mim_cap_2pf":   lambda: prim.mim_cap(2e-12),
     "mim_cap_1pf":   lambda: prim.mim_cap(1e-12),
     "mim_cap_0p2pf": lambda: prim.mim_cap(0.2e-12),
-    "mirror_p_w4_l8_r1_1_1_1_1_g2_t18_t9_t10_t5_t0":
-        lambda: prim.mirror("pfet_g5v0d10v5", ratios=(1, 1, 1, 1, 1), dummies=True,
-                            gates=("viref", "viref", "viref", "viref", "vbias"), w=4.0, l=8.0,
-                            names=("T18", "T9", "T10", "T5", "T0")),
+    "mim_cap_1p8pf": lambda: prim.mim_cap(1.8e-12),
+    "mirror_p_w6_l12_r1_1_1_1_g2_t18_t9_t10_t0":
+        lambda: prim.mirror("pfet_g5v0d10v5", ratios=(1, 1, 1, 1), dummies=True,
+                            gates=("viref", "viref", "viref", "vbias"), w=6.0, l=12.0,
+                            names=("T18", "T9", "T10", "T0")),
     "mirror_n_w6_l16_r1_1_g1_t12_t13":
         lambda: prim.mirror("nfet_g5v0d10v5", ratios=(1, 1), dummies=True, w=6.0, l=16.0,
                             names=("T12", "T13")),
@@ -44,6 +45,7 @@ PRIM = {
     "mos_n_w3_l4":        lambda: prim.mos("nfet_g5v0d10v5", w=3.0, l=4.0),
     "mos_n_w0p42_l20_s4": lambda: prim.mos("nfet_g5v0d10v5", w=0.42, l=20.0, series=4),
     "mos_p_w2_l1":        lambda: prim.mos("pfet_g5v0d10v5", w=2.0, l=1.0),
+    "mos_p_w3_l8":        lambda: prim.mos("pfet_g5v0d10v5", w=3.0, l=8.0),
 }
 
 # ptat configuration
@@ -58,6 +60,7 @@ NO_MARKS = {
     "mim_cap_2pf":   "a lone MIM plate has no guard ring, dummy or contact row to declare",
     "mim_cap_1pf":   "a lone MIM plate has no guard ring, dummy or contact row to declare",
     "mim_cap_0p2pf": "a lone MIM plate has no guard ring, dummy or contact row to declare",
+    "mim_cap_1p8pf": "a lone MIM plate has no guard ring, dummy or contact row to declare",
 }
 NOT_BUILT = {}
 

@@ -18,7 +18,11 @@ ROOT  = Path(__file__).resolve().parent.parent
 BUILD = "build/test_mirror"
 
 SIZES = {
-    "block_pmos": dict(dev="pfet_g5v0d10v5", ratios=(1, 1, 1, 1, 1), dummies=True,
+    "block_pmos": dict(dev="pfet_g5v0d10v5", ratios=(1, 1, 1, 1), dummies=True,
+                       gates=("viref", "viref", "viref", "vbias"), w=6.0, l=12.0,
+                       names=("T18", "T9", "T10", "T0")),
+    # the block's mirror until commit c7bb38a, with the tail T5 in it
+    "five_pmos":  dict(dev="pfet_g5v0d10v5", ratios=(1, 1, 1, 1, 1), dummies=True,
                        gates=("viref", "viref", "viref", "viref", "vbias"), w=4.0, l=8.0,
                        names=("T18", "T9", "T10", "T5", "T0")),
     "block_nmos": dict(dev="nfet_g5v0d10v5", ratios=(1, 1), dummies=True, w=6.0, l=16.0,
@@ -177,4 +181,4 @@ def test_viref_and_vbias_stay_apart_after_extraction(tmp_path):
             continue
         output = drain if drain.startswith("d") else source
         gates[output] = gate
-    assert gates == {"d0": "viref", "d1": "viref", "d2": "viref", "d3": "viref", "d4": "vbias"}
+    assert gates == {"d0": "viref", "d1": "viref", "d2": "viref", "d3": "vbias"}

@@ -20,6 +20,8 @@ Vcf  cft 0 dc 0 ac 1
 Xcf  cft 0 mim_cap_1pf
 Vcs  cst 0 dc 0 ac 1
 Xcs  cst 0 mim_cap_0p2pf
+Vcc8 cc8 0 dc 0 ac 1
+Xcc8 cc8 0 mim_cap_1p8pf
 
 .control
 op
@@ -40,8 +42,10 @@ ac lin 1 1meg 1meg
 let c_cc = mag(i(Vcc)) / (2 * pi * 1e6)
 let c_cf = mag(i(Vcf)) / (2 * pi * 1e6)
 let c_cs = mag(i(Vcs)) / (2 * pi * 1e6)
+let c_c8 = mag(i(Vcc8)) / (2 * pi * 1e6)
 echo "PASSIVE cap mim_cap_2pf $&c_cc"
 echo "PASSIVE cap mim_cap_1pf $&c_cf"
 echo "PASSIVE cap mim_cap_0p2pf $&c_cs"
+echo "PASSIVE cap mim_cap_1p8pf $&c_c8"
 .endc
 .end
