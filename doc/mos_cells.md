@@ -8,7 +8,7 @@ The cells signed off in signoff/prim.toml are listed in the table below.
 
 | Cell | Use in ptat_ref | Ports | Area |
 |---|---|---|---|
-| mirror_p_w4_l8_r1_1_1_1_1_g2_t18_t9_t10_t5_t0 | T18, T9, T10, T5 on viref, T0 on vbias | d0 to d4, viref, vbias, s, b | 825.5 um2 |
+| mirror_p_w6_l12_r1_1_1_1_g2_t18_t9_t10_t0 | T18, T9, T10 on viref, T0 on vbias | d0 to d3, viref, vbias, s, b | 1122.8 um2 |
 | mirror_n_w6_l16_r1_1_g1_t12_t13 | T12, T13 | d0, d1, g, s, b | 814.9 um2 |
 | mirror_p_w2_l4_r1_2_4_g1 | other size | d0 to d2, g, s, b | 402.5 um2 |
 | mirror_n_w4_l8_r1_1_g1 | other size | d0, d1, g, s, b | 364.4 um2 |
@@ -16,26 +16,27 @@ The cells signed off in signoff/prim.toml are listed in the table below.
 | pair_n_w8_l2_u4 | other size | da, db, ga, gb, s, b | 285 um2 |
 | mos_n_w3_l4 | T17 | d, g, s, b | 61 um2 |
 | mos_n_w0p42_l20_s4 | T16 | d, g, s, b | 367 um2 |
-| mos_p_w2_l1 | other size | d, g, s, b | 35 um2 |
+| mos_p_w2_l1 | other size | d, g, s, b | 41.6 um2 |
+| mos_p_w3_l8 | T5 | d, g, s, b | 96.5 um2 |
 
-Magic extracts one device per unit at the netlist's w and l, and the dummies with every terminal on b, which LVS drops. tests/test_mirror.py extracts the block's PMOS mirror and holds T0 on vbias apart from the four units on viref.
+Magic extracts one device per unit at the netlist's w and l, and the dummies with every terminal on b, which LVS drops. tests/test_mirror.py extracts the block's PMOS mirror and holds T0 on vbias apart from the three units on viref; it extracts the block's mirror before commit c7bb38a too, with T5 as a fourth unit on viref. The areas of the table are those of the run of `signoff run signoff/prim.toml` in section 2.
 
 ## 2. Matching
 
-benches/prim/mos.sp runs the mirrors and the pair of the block at the block's currents (4.87 uA into the PMOS diode, half of it into the NMOS diode, a 4.87 uA tail under the pair), with every mirror output held at its diode's voltage. The other mirror and pair sizes run beside them, and their ratio errors and systematic offsets join the same rows. T17, the T16 stack and the single PMOS run beside the kit's own devices of their netlist's sizes at the same bias, and the row single_error holds their currents within 1% of those (0.57% at worst, at ff, from `signoff sim signoff/prim.toml mos`). The hand sigma of a current ratio is gm/ID sqrt(2) A / sqrt(W L) with the kit's A of 12 mV um for the 5 V PMOS and 8.2 mV um for the 5 V NMOS, and gm/ID of the kit device at tt (2.29 /V for the 4/8 PMOS at 4.87 uA, 5.16 /V for the 6/16 NMOS at 2.44 uA). The results of `signoff run signoff/prim.toml` on the extracted cells, 40 fixed-seed samples at tt for the sigmas, are listed in the table below.
+benches/prim/mos.sp runs the mirrors and the pair of the block at the block's currents (4.87 uA into the PMOS diode, half of it into the NMOS diode, a 4.87 uA tail under the pair), with every mirror output held at its diode's voltage. The other mirror and pair sizes run beside them, and their ratio errors and systematic offsets join the same rows. T17, the T16 stack, T5 and the single PMOS run beside the kit's own devices of their netlist's sizes at the same bias, and the row single_error holds their currents within 1% of those (0.58% at worst). The hand sigma of a current ratio is gm/ID sqrt(2) A / sqrt(W L) with the kit's A of 12 mV um for the 5 V PMOS and 8.2 mV um for the 5 V NMOS, and gm/ID of the kit device at tt (2.33 /V for the 6/12 PMOS at 4.87 uA, from an operating-point run of the kit device outside the project, and 5.16 /V for the 6/16 NMOS at 2.44 uA). The results of `signoff run signoff/prim.toml` on the extracted cells of commit 336764f, which ended in SIGNOFF PASS, are listed in the table below, 40 fixed-seed samples at tt for the sigmas. Until commit c7bb38a the block's mirror was 4/8 with T5 in it, at a gm/ID of 2.29 /V and a hand sigma of 0.69%, and the two PMOS rows allowed 1.03%; they gave 0.75% and 0.85% then.
 
 | Row | Hand | After extraction | Limit |
 |---|---|---|---|
 | mirror_error, systematic | 0 | 0.03% at worst | 0.5% |
-| t9_t10_mismatch, sigma | 0.69% | 0.75% | 1.03% |
-| t0_mismatch, sigma | 0.69% | 0.85% | 1.03% |
-| t13_mismatch, sigma | 0.61% | 0.66% | 0.92% |
-| pair_offset, sigma | 0.60 mV | 0.56 mV | 0.90 mV |
+| t9_t10_mismatch, sigma | 0.47% | 0.58% | 0.70% |
+| t0_mismatch, sigma | 0.47% | 0.55% | 0.70% |
+| t13_mismatch, sigma | 0.61% | 0.63% | 0.92% |
+| pair_offset, sigma | 0.60 mV | 0.65 mV | 0.90 mV |
 | pair_systematic | 0 | under 0.001 mV | 0.1 mV |
 
 tests/test_mos_mismatch.py holds the pair's sigma against the hand figure within 35%.
 
-The plan's budget asks for an amplifier offset below about 1 mV sigma and an output mirror error below 0.5%. The pair gives 0.56 mV, and the loads add about 0.4 mV referred to the input (0.66% of 2.44 uA over the pair's transconductance of about 40 uS, an estimate), so the amplifier lands near 0.7 mV. The output mirror does not meet its budget: T0 against T18 spreads by 0.85% and T9 against T10 by 0.75%, because the 4/8 devices of the revised plan run at a gm/ID of 2.3 /V. The block still meets mc_spread on the schematic, at a sigma over mean of 2.08% against 2.67%.
+The plan's budget asks for an amplifier offset below about 1 mV sigma and an output mirror error below 0.5%. The pair gives 0.65 mV, and the loads add about 0.4 mV referred to the input (0.63% of 2.44 uA over the pair's transconductance of about 40 uS, an estimate), so the amplifier lands near 0.8 mV. The output mirror does not meet its budget: T0 against T18 spreads by 0.55% and T9 against T10 by 0.58%. Those figures are from this run of 40 samples; with the mirror at 4/8 they were 0.85% and 0.75%. The pair's and the loads' figures moved from 0.56 mV and 0.66% to 0.65 mV and 0.63% between the two runs. The pair and the loads did not change; the deck's other devices did, and the cause of the moves was not studied.
 
 ## 3. Faults
 

@@ -12,7 +12,8 @@ The cells signed off in signoff/prim.toml are listed in the table below.
 | res_xhigh_po_w0p69_l19p81_s8 | RF | a, b, sub | 349.5 um2 |
 | res_high_po_w0p69_l10_s4 | other size | a, b, sub | 142.0 um2 |
 | res_xhigh_po_w0p69_l15p85_s2 | other size | a, b, sub | 139.7 um2 |
-| mim_cap_2pf | CC | top, bottom | 1039.8 um2 |
+| mim_cap_2pf | CC until commit c7bb38a | top, bottom | 1039.8 um2 |
+| mim_cap_1p8pf | CC | top, bottom | 938.0 um2 |
 | mim_cap_1pf | CF | top, bottom | 528.3 um2 |
 | mim_cap_0p2pf | other size | top, bottom | 112.8 um2 |
 
@@ -20,7 +21,7 @@ Magic extracts a 1.41 um or 0.69 um strip as the kit's fixed-width device of tha
 
 ## 2. Values after extraction
 
-benches/prim/passive.sp drives 1 uA through each array and 1 V at 1 MHz onto each plate, and `slicebias.verify.passives` holds each value against the hand analysis at the run's corner: the kit's sheet and head resistance with the poly width shift and the temperature for the arrays, and for the plates the capacitance the cell asks for, moved to the corner by the kit's area and width terms. The rows and their results from `signoff run signoff/prim.toml` on commit d92f72d are listed in the table below.
+benches/prim/passive.sp drives 1 uA through each array and 1 V at 1 MHz onto each plate, and `slicebias.verify.passives` holds each value against the hand analysis at the run's corner: the kit's sheet and head resistance with the poly width shift and the temperature for the arrays, and for the plates the capacitance the cell asks for, moved to the corner by the kit's area and width terms. The rows and their results from `signoff run signoff/prim.toml` on commit d92f72d are listed in the table below. The run on commit 336764f, with the 1.8 pF plate of CC added to the bench, gave the same worst figures.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
