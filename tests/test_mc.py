@@ -109,6 +109,10 @@ def test_extra_sample_fails(tmp_path):
     ("i_vdd = 19.2\n", "no line 'i_out = ...'"),
     ("i_out_ua = 4.8\n", "no line 'i_out = ...'"),
     ("i_out = 4.8\ni_out = 4.9\n", "printed 2 times"),
+    # a failed gmin step before the value: signoff voids such a run
+    ("Error: 2.61124e+269, 2 out of range for ^\n    in line b.xdut.x39.x0.brbody\n"
+     "i_out = 4.77774\n", "ngspice error"),
+    ("error: singular matrix\ni_out = 4.8\n", "ngspice error"),
 ])
 def test_garbled_log_fails(tmp_path, text, message):
     folder = write_samples(tmp_path / "dc", [4.8, 4.9, 5.0])

@@ -13,6 +13,7 @@ from pathlib import Path
 
 SPREAD_LIMIT = 8.0                    # percent of the mean, at 3 sigma
 LOG          = "run.log"
+NGSPICE_ERROR = re.compile(r"^\s*Error\b", re.IGNORECASE)
 NUMBER       = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 SEED         = re.compile(r"[1-9]\d*")
 
@@ -89,6 +90,11 @@ def read_value(path, figure):
         text = path.read_text(errors="replace")
     except OSError as error:
         raise SampleError(f"{path}: {error}") from None
+    # signoff voids a run in which ngspice printed an error, even where a
+    # later attempt of the operating point printed a value
+    errors = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.match(line)]
+    if errors:
+        raise SampleError(f"{path}: ngspice error, so the run is void: {errors[0]}")
     pattern = re.compile(rf"^\s*{re.escape(figure)}\s*=(.*)$")
     found = [match[1].strip() for match in map(pattern.match, text.splitlines()) if match]
     if not found:
