@@ -2,11 +2,13 @@
 * ==========================================================================
 * A unit AC signal on VDD, pwr_on tied to it; the change of the output
 * current is read through Vout.
+* The nodeset starts viref and vbias near the working point (see dc.sp).
 
 Vdd   vdd 0 dc {vdd} ac 1
 Vout  iout 0 1.0
 
 Xdut vdd 0 vdd iout vbias ptat_ref
+.nodeset v(xdut.viref)={vdd-1.8} v(vbias)={vdd-1.8}
 
 .control
 ac dec 10 1k 10meg

@@ -4,6 +4,7 @@
 * Hsense turns it into a voltage at 1 V/A, so onoise reads in A/rtHz.
 * vbias is unloaded, its noisiest case. The spectrum is written for the
 * datasheet's plot.
+* The nodeset starts viref and vbias near the working point (see dc.sp).
 
 Vdd    vdd 0 dc {vdd} ac 1
 Vsense iout hold 0
@@ -11,6 +12,7 @@ Vhold  hold 0 1.0
 Hsense sense 0 Vsense 1
 
 Xdut vdd 0 vdd iout vbias ptat_ref
+.nodeset v(xdut.viref)={vdd-1.8} v(vbias)={vdd-1.8}
 
 .control
 noise v(sense) Vdd dec 10 10k 1meg

@@ -5,12 +5,14 @@
 * operating point, and v(o1) is written for the kick measure of the post
 * script. vbias carries the 2 pF gate load of the port table. The tight
 * reltol keeps the simulator's error far below the swing.
+* The nodeset starts viref and vbias near the working point (see dc.sp).
 
 Vdd   vdd 0 {vdd}
 Vout  iout 0 1.0
 Cload vbias vdd 2p
 
 Xdut vdd 0 vdd iout vbias ptat_ref
+.nodeset v(xdut.viref)={vdd-1.8} v(vbias)={vdd-1.8}
 
 Ikick 0 xdut.o1 pulse(0 1u 5u 1n 1n 19n 1)
 
