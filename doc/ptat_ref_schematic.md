@@ -14,18 +14,19 @@ The block's ports are listed in the table below.
 | iout | output | PTAT current sourced from vdd |
 | vbias | output | filtered viref for external PMOS mirrors, up to 2 pF of gate load to vdd |
 
-The device sizes are listed in the table below. R1 is sized by `hand.centred_strip_length`, which places the output currents at the high and low resistor corners evenly about i_out. T17, T16, CC, RF and CF come from the trade studies of sections 3 and 6.
+The device sizes are listed in the table below. R1 is sized by `hand.centred_strip_length`, which places the output currents at the high and low resistor corners evenly about i_out. T17, T16, RF and CF come from the trade studies of sections 3 and 6. The tail T5 at 3/4 of a mirror branch, the mirror at 6/12 and CC of 1.8 pF come from the supply-current and spread studies of the datasheet (ptat_ref, section 13), on commits 6d02cb3 and c7bb38a.
 
 | Device | Primitive | Size |
 |---|---|---|
 | Q0, Q1 | `pnp_array(8, 'centroid3x3')` in a psub ring | 8 + 1 units of pnp_05v5 W0p68L0p68 |
 | R1 | `res_array('res_high_po', 8, interdigitate=True)` | 8 strips of 1.41 um x 5.49 um, 12.36 kOhm at tt, 27 C |
-| T18, T9, T10, T5 / T0 | `mirror('pfet_g5v0d10v5', (1, 1, 1, 1, 1))`, gate groups viref and vbias | 4/8 each |
+| T18, T9, T10 / T0 | `mirror('pfet_g5v0d10v5', (1, 1, 1, 1), w=6, l=12)`, gate groups viref and vbias | 6/12 each |
+| T5 | `mos('pfet_g5v0d10v5', 3, 8)` | 3/8, the tail at 3/4 of a mirror branch |
 | T1, T4 | `pair('pfet_g5v0d10v5', 100, 8, units=4)` | 4 x 25/8 each |
 | T12, T13 | `mirror('nfet_g5v0d10v5', (1, 1))` | 6/16 |
 | T17 | `mos('nfet_g5v0d10v5', 3, 4)` | 3/4 |
 | T16 | `mos('nfet_g5v0d10v5', 0.42, 20, series=4)` | 4 x 0.42/20 in series |
-| CC | `mim_cap(2e-12)`, first-stage output to vss | 31.47 um square, 2 pF |
+| CC | `mim_cap(1.8e-12)`, first-stage output to vss | 29.85 um square, 1.8 pF |
 | RF | `res_array('res_xhigh_po', 8)` | 8 strips of 0.69 um x 19.81 um, 500 kOhm |
 | CF | `mim_cap(1e-12)`, vbias to vdd | 22.21 um square, 1 pF |
 
@@ -33,7 +34,7 @@ The device sizes are listed in the table below. R1 is sized by `hand.centred_str
 
 ## 2. Results against the specification
 
-The rows were held by `signoff run signoff/ptat.toml` on the schematic of commit e4fea2b, at the nine corners of the specification and at the temperatures and supplies of each row. The results are listed in the table below. Every binding row is met on the schematic, and the two kick rows are the project's own.
+The sizes changed after the runs of this section and of sections 3 to 7; section 8 gives the rows on the schematic of the present sizes. The rows were held by `signoff run signoff/ptat.toml` on the schematic of commit e4fea2b, at the nine corners of the specification and at the temperatures and supplies of each row. The results are listed in the table below. Every binding row is met on the schematic, and the two kick rows are the project's own.
 
 | Row | Limit | Worst on the schematic | Where | Range |
 |---|---|---|---|---|
@@ -48,7 +49,7 @@ The rows were held by `signoff run signoff/ptat.toml` on the schematic of commit
 | supply_current (stretch) | 30 uA at most | 30.8 uA, missed | ss_rlow, 125 C, 3.6 V | 13.1 uA to 30.8 uA |
 | psrr_1meg (stretch) | measured | 392 nA/V | | 196 to 392 nA/V |
 
-The supply current misses its stretch row at 125 C with low resistors, where the core current is highest. It counts T18, T9, T10 and T5, each at about the core current, and T16, so it is about four times the core current.
+The supply current missed its stretch row at 125 C with low resistors, where the core current is highest. It counted T18, T9, T10 and T5, each at about the core current, and T16, so it was about four times the core current. The tail T5 now carries 3/4 of the core current, which meets the row (section 8).
 
 ## 3. Loop stability
 
@@ -102,7 +103,30 @@ The faults of the block are listed in the table below, each with the gate that c
 
 The figures of the last two rows came from runs of `make figures` and `signoff sim` on a working tree of commit 831cae0 with each patch applied, outside the fault runs, with CF of 2 pF and the supply bench of that commit.
 
-## 8. Known limits
+## 8. Rows on the schematic at the present sizes
+
+The sizes of section 1 follow the supply-current and spread studies of the datasheet (ptat_ref, section 13): the tail T5 drawn apart at 3/4 of a mirror branch, the mirror at 6/12 and CC of 1.8 pF (commits 6d02cb3 and c7bb38a). `signoff sim signoff/ptat.toml dc temp supply noise startup step psrr ac --schematic -j 1` on commit c7bb38a gave the figures in the table below, and `make figures` on commit 6124da5 gave a phase margin of at least 62.93 degrees (ff, 125 C) and a gain against VDD of at least 86.75 dB (fs, 125 C). The kick rows ran at 3.0 V, 3.3 V and 3.6 V on that commit. Every row is met on the schematic.
+
+| Row | Limit | Worst on the schematic | Where | Range |
+|---|---|---|---|---|
+| iout_27c | 3.75 uA to 6.25 uA | 4.199 uA | ff_rhigh, 3.0 V | 4.199 uA to 5.797 uA |
+| tc_ratio | 1.4 to 2.1 | 1.669 | sf, 3.6 V | 1.669 to 1.712 |
+| supply_sensitivity | 0.1 at most | 0.039 | ff_rhigh, -40 C | 0.006 to 0.039 |
+| noise_100k | 5 pA/rtHz at most | 4.26 pA/rtHz | ss_rlow, 125 C, 3.0 V | 2.62 to 4.26 pA/rtHz |
+| startup | 20 us at most | 15.7 us | ss, 125 C, 3.0 V | 4.5 us to 15.7 us |
+| mc_spread | sigma/mean 0.0267 at most | 0.0194 | tt, 40 samples | |
+| mc_spread_cold (own) | sigma/mean 0.0267 at most | 0.0259 | ff_rhigh, -40 C, 3.0 V, 40 samples | |
+| mc_spread_hot (own) | sigma/mean 0.0267 at most | 0.0151 | ss_rlow, 125 C, 3.6 V, 40 samples | |
+| step_overshoot (own) | 15% at most | 5.0% | ff, 125 C, 3.3 V | 1.4% to 5.0% |
+| step_settle (own) | 1.3 us at most | 1.25 us | ff_rhigh, -40 C, 3.6 V | 0.42 us to 1.25 us |
+| psrr_300k (own) | 2,000 nA/V at most | 527 nA/V | ff_rhigh, -40 C, 3.6 V | 62 to 527 nA/V |
+| psrr_3meg (own) | 1,000 nA/V at most | 212 nA/V | ss_rlow, -40 C, 3.0 V | 86 to 212 nA/V |
+| supply_current (stretch) | 30 uA at most | 28.5 uA | ss_rlow, 125 C, 3.6 V | 12.3 uA to 28.5 uA |
+| psrr_1meg (stretch) | measured | 362 nA/V | | 199 to 362 nA/V |
+
+The kick now settles slowest at the low end of the current range with the high supply. The margin of step_settle there is 4%, the smallest of any binding or own row, and it is the price of CC at 1.8 pF, which keeps the phase margin above 60 degrees with the mirror's larger gates on viref.
+
+## 9. Known limits
 
 - Noise is read with T16 fully on. The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so the inner devices of the T16 stack may read the noise slightly low. This was not quantified.
 - The loop-gain run uses Middlebrook's combination at one break. Backward paths through the gate-drain capacitance of T17 and through RF were not examined.
