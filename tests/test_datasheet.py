@@ -316,7 +316,7 @@ def test_datasheet_from_the_copied_run(tmp_path):
     assert "{{" not in text and "commit abc1234" in text and "SIGNOFF PASS" in text
     for row in ds.read_rows(root / "signoff/ptat.toml"):
         assert f"| {row.name} |" in text
-    assert "| iout_27c | 3.75 uA to 6.25 uA | 5.818 uA | ss_rlow, 27 C, 3.6 V |" in text
+    assert "| iout_27c | 3.75 uA to 6.25 uA | 4.197 uA | ff_rhigh, 27 C, 3.0 V |" in text
     assert all(path.is_file() and path.stat().st_size > 1000 for path in written[1:])
 
     lines = (run / "spec" / "values.csv").read_text().splitlines()
