@@ -275,7 +275,7 @@ The 40-sample spread of I_out at the two ends of the current range is held by th
 
 ## 13. Supply current and the spread at the cold end
 
-The stretch row supply_current counts the current drawn from VDD without the output branch. Before this change it missed at 30.79 uA against 30 uA at ss_rlow, 125 C, 3.6 V (8 of its 54 points, `signoff run signoff/ptat.toml` on commit c893358), because four mirror branches, T18, T9, T10 and the tail T5, each carry about the core current. T9 and T10 set the PTAT core and T18's branch holds T17 and T16, so the study took current out of T5's or T18's branch. Each attempt was given its hand figure before its run, and was run on the schematic with `signoff sim signoff/study.toml BENCH -D variant=LABEL --schematic` (`--at temp=-40,27,125` for loop, step and supply_ic), on a netlist written by `blocks.ptat_ref(sizes=Sizes(...)).write("build/study/LABEL")`. The scratch script that wrote the netlists is not kept. Attempts A to E were run on the sizes of commit e1a0d63, where T5 is the fourth branch of the mirror, so their `mirror_units` name T18, T9, T10, T5 and T0. The base figures of the schematic at that commit are 30.81 uA, a phase margin of at least 65.1 degrees, 0.869 us of settling after the kick, 3.915 pA/rtHz of noise and 14.59 us of start-up, each the worst over its row's points.
+The stretch row supply_current counts the current drawn from VDD without the output branch. Before this change it missed at 30.79 uA against 30 uA at ss_rlow, 125 C, 3.6 V (8 of its 54 points, `signoff run signoff/ptat.toml` on commit c893358), because four mirror branches, T18, T9, T10 and the tail T5, each carry about the core current. T9 and T10 set the PTAT core and T18's branch holds T17 and T16, so the study took current out of T5's or T18's branch. Each attempt but C was given its hand figure before its run (for C none was kept), and each was run on the schematic with `signoff sim signoff/study.toml BENCH -D variant=LABEL --schematic` (`--at temp=-40,27,125` for loop, step and supply_ic), on a netlist written by `blocks.ptat_ref(sizes=Sizes(...)).write("build/study/LABEL")`. The scratch script that wrote the netlists is not kept. Attempts A to E were run on the sizes of commit e1a0d63, where T5 is the fourth branch of the mirror, so their `mirror_units` name T18, T9, T10, T5 and T0. The base figures of the schematic at that commit are 30.81 uA, a phase margin of at least 65.1 degrees, 0.869 us of settling after the kick, 3.915 pA/rtHz of noise and 14.59 us of start-up, each the worst over its row's points.
 
 | Attempt | Sizes | Hand figure before the run | Result on the schematic | Verdict |
 |---|---|---|---|---|
@@ -331,7 +331,7 @@ Before the dc bench gained its nodeset, sample 47 at tt failed a dynamic gmin st
 | `signoff run signoff/ptat.toml --release` | SIGNOFF FAIL | spec: tc_ratio gave no value at ss, 3.6 V, because ngspice stopped a dynamic gmin step of the temperature sweep with "-5.13525e+157, 2 out of range for ^" in the voltage term of the res_xhigh_po model of RF. Every other check passed: lock, lef, rebuilt, lvs, drc, pex, the other twelve rows of spec, and the twelve faults |
 | `signoff run signoff/prim.toml --release` | SIGNOFF PASS | nothing; lock, lvs, pex, drc, spec (13 rows) and the nine faults passed, and lef and rebuilt had nothing to judge |
 
-Neither run refused an open item of its own configuration, because signoff/pending holds no row under prim or ptat. The same point of tc_ratio passed in the whole runs of commits 6124da5 and 18c1e21 made in another checkout, and in two runs of `signoff sim signoff/ptat.toml temp --corner ss --at vdd=3.6` after the failure: the inner node names of the extracted netlist differ from one extraction to the next, and with them the path of the gmin stepping. Commit d82a4c9 gave the benches a nodeset and the temperature sweep 12 points in place of 34, which makes fewer gmin steppings but does not rule the failure out (section 16). Those two runs in the other checkout, which has no copy of the locked specification beside it, ended in SIGNOFF PASS for ptat and for prim with lock not applicable.
+Neither run refused an open item of its own configuration, because signoff/pending holds no row under prim or ptat. The same point of tc_ratio passed in the whole runs of commits 6124da5 and 18c1e21 made in another checkout, and in two runs of `signoff sim signoff/ptat.toml temp --corner ss --at vdd=3.6` after the failure: the inner node names of the extracted netlist differ from one extraction to the next, and with them the path of the gmin stepping. Commit d82a4c9 gave the temperature sweep 12 points in place of 34, and the benches a nodeset, which together cut the gmin steppings of a whole run from 462 to 259 but do not rule the failure out (section 16). Those two runs in the other checkout, which has no copy of the locked specification beside it, ended in SIGNOFF PASS for ptat and for prim with lock not applicable.
 
 No release is cut while signoff/pending holds a row. The rows of the charge-pump core (cp:*, slicebias:cp:core, slicebias:cp:updown_mismatch) and of the PLL parts (slicebias:pll:pfd, slicebias:pll:loop_filter, slicebias:pll:vco) keep it back until they are built, and the row slicebias:extraction:nwell_base stays open as a fault of the extraction tool, with the marks check of the base contacts standing in.
 
@@ -339,7 +339,7 @@ No release is cut while signoff/pending holds a row. The rows of the charge-pump
 
 - The kick settles in 1.270 us at ff_rhigh, -40 C, 3.6 V against 1.3 us, the least margin of any binding or own row, which CC of 1.8 pF costs (section 13).
 - The spread at the cold end of the range keeps about 6% of margin over 200 samples after extraction (0.02516 against 0.02667), and a 40-sample draw on the schematic gave 0.02593; a change to the layout draws the samples again.
-- The res_xhigh_po model of RF can overflow its voltage term during a gmin stepping, which voids the run: it did so once in a sample of `make mc N=200` (section 14) and once in the temperature sweep of a release run (section 15). The benches start viref and vbias near the working point, so that most operating points need no gmin stepping, but each point of the temperature sweep and some operating points still step, and the extraction's node names change the path from run to run. A whole run of the block can therefore fail on this, rarely; it happened in 1 of the 4 whole runs of commits 6d02cb3 to 18c1e21 that reached the rows.
+- The res_xhigh_po model of RF can overflow its voltage term during a gmin stepping, which voids the run: it did so once in a sample of `make mc N=200` (section 14) and once in the temperature sweep of a release run (section 15). The extraction's node names change the path of the gmin stepping from run to run. In the sign-off run of commit 15f4d17, 18 of 18 temperature sweeps, 59 of 174 dc runs, 36 of 81 kick runs, 22 of 54 noise runs, 23 of 54 rejection runs, 15 of 27 supply runs and 3 of 9 ac runs stepped, 259 gmin steppings in all, against 462 in the release run of commit 18c1e21, whose temperature sweep had 34 points. The nodesets that commit d82a4c9 gave the benches other than dc changed these counts by little (noise 24 to 22, kick 38 to 36, supply 14 to 15, rejection 23 to 23 runs); the fewer points of the sweep made most of the difference. A whole run of the block can therefore fail on this, rarely; it happened in 1 of the 4 whole runs of commits 6d02cb3 to 18c1e21 that reached the rows.
 - The unit-order check holds the parts' centroids, not the block's own placement; R1's halves alternate strip by strip, so each half's centroid lies half a strip pitch from the array's centre.
 - The MIM plates are not drawn over the MOS devices.
 - The hand figures of the block's supply rejection take viref's share of the ripple from the psrr bench, not from a hand analysis of the loop.
