@@ -123,16 +123,24 @@ def _mc_reports(path, config):
               "no spread report is written for them", file=sys.stderr)
 
     lines = {}
+    folded = []
     for row in sampled:
         if row["name"] in others:
             continue
         bench, figure = row["figure"].split(".", 1)
+        if (bench, figure) in lines:
+            folded.append(row["name"])
         run = RUN_WORD.sub("_", bench)[:80]
         folder = f"build/signoff/{name}.sim.{run}/spec/{bench}"
         report = f"{row.get('cell') or name}_{bench}"
         limit = f"{300 * row['max']:.6g}"
         lines.setdefault((bench, figure), [bench, figure, folder, report, limit,
                                            units.get(row["figure"], "")])
+
+    if folded:
+        print(f"note: {path}: {', '.join(folded)} share the bench and figure of a row "
+              "before them; the report is written at tt only, and signoff's own "
+              "sigma/mean stands for them", file=sys.stderr)
 
     # two figures of one bench and cell are told apart by the figure's name
     reports = [line[3] for line in lines.values()]

@@ -172,7 +172,9 @@ def test_plan_of_the_reports(capsys, monkeypatch):
     monkeypatch.chdir(ROOT)
     assert cli.main(["plan", "signoff/ptat.toml", "mc-reports"]) == 0
     line = "dc i_out build/signoff/ptat.sim.dc/spec/dc ptat_ref_dc 8 uA\n"
-    assert capsys.readouterr().out == line
+    out = capsys.readouterr()
+    assert out.out == line
+    assert "mc_spread_cold, mc_spread_hot share the bench and figure" in out.err
     assert cli.main(["plan", "signoff/prim.toml", "mc-reports"]) == 0
     out = capsys.readouterr()
     assert out.out == "" and "no spread report" in out.err

@@ -100,17 +100,22 @@ def _router():
     return Router(LAYOUTS[-1].create_cell("top"))
 
 
-def test_router_reports_two_nets_closer_than_the_space():
+# met3 space 0.3: lanes 0.4 wide 0.69 apart leave 0.29, and 0.70 apart 0.30;
+# two pieces of one net that do not touch are held to the space as well
+
+@pytest.mark.parametrize("second", ["b", "a"])
+def test_router_reports_wires_closer_than_the_space(second):
     router = _router()
     router.horizontal("a", "met3", 0.0, 0.0, 5.0)
-    router.horizontal("b", "met3", 0.69, 0.0, 5.0)
-    assert router.clashes() and "a and b" in router.clashes()[0]
+    router.horizontal(second, "met3", 0.69, 0.0, 5.0)
+    assert router.clashes() and f"a and {second}" in router.clashes()[0]
 
 
-def test_router_passes_two_nets_at_the_space():
+@pytest.mark.parametrize("second", ["b", "a"])
+def test_router_passes_wires_at_the_space(second):
     router = _router()
     router.horizontal("a", "met3", 0.0, 0.0, 5.0)
-    router.horizontal("b", "met3", 0.70, 0.0, 5.0)
+    router.horizontal(second, "met3", 0.70, 0.0, 5.0)
     assert router.clashes() == []
 
 
@@ -118,21 +123,6 @@ def test_router_keeps_wires_of_one_net_together():
     router = _router()
     router.horizontal("a", "met2", 0.0, 0.0, 5.0)
     router.horizontal("a", "met2", 0.3, 0.0, 5.0)
-    assert router.clashes() == []
-
-
-def test_router_reports_two_pieces_of_one_net_closer_than_the_space():
-    # met3 space 0.3: lanes 0.4 wide at 0.69 leave 0.29
-    router = _router()
-    router.horizontal("a", "met3", 0.0, 0.0, 5.0)
-    router.horizontal("a", "met3", 0.69, 0.0, 5.0)
-    assert router.clashes() and "a and a" in router.clashes()[0]
-
-
-def test_router_passes_two_pieces_of_one_net_at_the_space():
-    router = _router()
-    router.horizontal("a", "met3", 0.0, 0.0, 5.0)
-    router.horizontal("a", "met3", 0.70, 0.0, 5.0)
     assert router.clashes() == []
 
 

@@ -26,6 +26,11 @@ LANE_STEP = 0.80     # centre to centre of two lanes that run side by side
 CUT_APART = WIDTH + R.MET3_SPACE  # lanes of one net closer than this share their cuts and pad
 
 
+def stack_span(cuts):
+    """Centre to centre of the outer cuts of a stack of `cuts` side by side."""
+    return (cuts - 1) * 2 * R.VIA3_SIZE
+
+
 class Router:
     """Wires of the top cell, kept per net so that two nets can be held apart."""
 
@@ -57,7 +62,7 @@ class Router:
         if start >= stop:
             raise ValueError(f"stack from {bottom} to {top} goes nowhere")
         pitch = 2 * R.VIA3_SIZE
-        span = (cuts - 1) * pitch
+        span = stack_span(cuts)
         for lower, upper in zip(METALS[start:stop], METALS[start + 1:stop + 1]):
             spec, size = CUTS[(lower, upper)]
             for index in range(cuts):
@@ -156,7 +161,7 @@ class Channel:
             if net in self.x:
                 x, pad = self.x[net], WIDTH
             else:
-                x, pad = self.supplies[net].cx, (self._strap_cuts() - 1) * 2 * R.VIA3_SIZE + WIDTH
+                x, pad = self.supplies[net].cx, stack_span(self._strap_cuts()) + WIDTH
             self.router.horizontal(net, metal, y, x_from, x)
             y1, y2 = sorted((near[0], y))
             self.router.add(net, metal, Box(x - pad / 2, y1 - WIDTH / 2, x + pad / 2, y2 + WIDTH / 2))
