@@ -7,7 +7,8 @@ import re
 import pytest
 
 from slicebias import blocks, prim
-from slicebias.analysis import hand
+from slicebias.hand import kit as hand_kit
+from slicebias.hand import ptat as hand_ptat
 
 
 def _devices(netlist):
@@ -98,7 +99,7 @@ def test_interdigitated_array_brings_out_the_joint():
 def test_mim_side_gives_the_capacitance_back():
     c = prim.mim_cap(2e-12)
     side = float(re.search(r"w=([0-9.]+)", c.netlist).group(1))
-    assert hand.mim_capacitance(side, side) == pytest.approx(2e-12, rel=2e-3)
+    assert hand_kit.mim_capacitance(side, side) == pytest.approx(2e-12, rel=2e-3)
     with pytest.raises(ValueError, match="c must"):
         prim.mim_cap(1e-9)
 
@@ -161,7 +162,7 @@ def test_block_without_filter_ties_vbias_to_viref():
 def test_r1_follows_the_hand_analysis():
     ref = blocks.ptat_ref(i_out=5e-6)
     length = float(re.search(r"res_high_po w=1.41 l=([0-9.]+)", ref.full_netlist()).group(1))
-    assert length == pytest.approx(hand.centred_strip_length(5e-6, 1.41), abs=0.006)
+    assert length == pytest.approx(hand_ptat.centred_strip_length(5e-6, 1.41), abs=0.006)
     larger = blocks.ptat_ref(i_out=6e-6).full_netlist()
     assert float(re.search(r"res_high_po w=1.41 l=([0-9.]+)", larger).group(1)) < length
 
@@ -175,8 +176,8 @@ def test_block_names_the_bad_argument(arguments, word):
 
 
 def test_centred_length_sits_between_the_resistor_corners():
-    length = hand.centred_strip_length(5e-6, 1.41)
-    low = hand.output_current(1.41, length, corner="hh")
-    high = hand.output_current(1.41, length, corner="ll")
+    length = hand_ptat.centred_strip_length(5e-6, 1.41)
+    low = hand_ptat.output_current(1.41, length, corner="hh")
+    high = hand_ptat.output_current(1.41, length, corner="ll")
     assert low < 5e-6 < high
     assert 0.5 * (low + high) == pytest.approx(5e-6, rel=1e-6)

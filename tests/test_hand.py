@@ -11,7 +11,8 @@ from pathlib import Path
 
 import pytest
 
-from slicebias.analysis import hand
+from slicebias.hand import kit as hand_kit
+from slicebias.hand import ptat as hand_ptat
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 SIDE_CURRENT = 5e-6
@@ -170,16 +171,16 @@ def records_of(kit_run):
 # ---------------------------------------------------------------------------
 def test_ideal_delta_vbe_at_300k():
     expected = 1.380649e-23 * 300.15 / 1.602176634e-19 * math.log(8)
-    check_close(hand.delta_vbe_ideal_kelvin(300.15, 8), expected, TOL_IDEAL, "ideal, K")
-    check_close(hand.delta_vbe_ideal_celsius(27.0, 8), expected, TOL_IDEAL, "ideal, C")
+    check_close(hand_ptat.delta_vbe_ideal_kelvin(300.15, 8), expected, TOL_IDEAL, "ideal, K")
+    check_close(hand_ptat.delta_vbe_ideal_celsius(27.0, 8), expected, TOL_IDEAL, "ideal, C")
 
 
 @pytest.mark.parametrize("call", [
-    lambda: hand.delta_vbe_ideal_kelvin(0.0, 8),
-    lambda: hand.delta_vbe_ideal_kelvin(-5.0, 8),
-    lambda: hand.delta_vbe_ideal_celsius(-273.15, 8),
-    lambda: hand.delta_vbe(-300.0),
-    lambda: hand.res_high_po(STRIP_WIDTH, STRIP_LENGTH, -273.15),
+    lambda: hand_ptat.delta_vbe_ideal_kelvin(0.0, 8),
+    lambda: hand_ptat.delta_vbe_ideal_kelvin(-5.0, 8),
+    lambda: hand_ptat.delta_vbe_ideal_celsius(-273.15, 8),
+    lambda: hand_ptat.delta_vbe(-300.0),
+    lambda: hand_kit.res_high_po(STRIP_WIDTH, STRIP_LENGTH, -273.15),
 ])
 def test_temperature_at_or_below_zero_kelvin_rejected(call):
     with pytest.raises(ValueError, match="above 0 K"):
@@ -189,9 +190,9 @@ def test_temperature_at_or_below_zero_kelvin_rejected(call):
 @pytest.mark.parametrize("ratio", [1, 1.0, 0.5, 0, -8])
 def test_ratio_of_one_or_less_rejected(ratio):
     with pytest.raises(ValueError, match="greater than 1"):
-        hand.delta_vbe_ideal_celsius(27.0, ratio)
+        hand_ptat.delta_vbe_ideal_celsius(27.0, ratio)
     with pytest.raises(ValueError, match="greater than 1"):
-        hand.delta_vbe(27.0, SIDE_CURRENT, ratio)
+        hand_ptat.delta_vbe(27.0, SIDE_CURRENT, ratio)
 
 
 # ---------------------------------------------------------------------------
@@ -201,13 +202,13 @@ def test_ratio_of_one_or_less_rejected(ratio):
 def test_delta_vbe_against_kit(kit_run, temp_c):
     kit = records_of(kit_run)
     simulated = kit[("dvbe", f"{temp_c:g}")]
-    check_close(hand.delta_vbe(temp_c, SIDE_CURRENT, RATIO), simulated, TOL_MODEL,
+    check_close(hand_ptat.delta_vbe(temp_c, SIDE_CURRENT, RATIO), simulated, TOL_MODEL,
                 f"delta-VBE at {temp_c:g} C")
 
 
 def test_delta_vbe_slope(kit_run):
     kit = records_of(kit_run)
-    slope = hand.delta_vbe_slope(27.0, SIDE_CURRENT, RATIO)
+    slope = hand_ptat.delta_vbe_slope(27.0, SIDE_CURRENT, RATIO)
     low, high = SLOPE_POINTS
     simulated = (kit[("point", spice_number(high))] - kit[("point", spice_number(low))]) / (high - low)
     check_close(slope, SLOPE_TARGET, TOL_SLOPE, "slope against 0.83 mV/uA")
@@ -218,7 +219,7 @@ def test_delta_vbe_slope(kit_run):
 def test_strip_against_kit(kit_run, temp_c):
     kit = records_of(kit_run)
     simulated = kit[("res", f"{temp_c:g}")]
-    check_close(hand.res_high_po(STRIP_WIDTH, STRIP_LENGTH, temp_c), simulated, TOL_MODEL,
+    check_close(hand_kit.res_high_po(STRIP_WIDTH, STRIP_LENGTH, temp_c), simulated, TOL_MODEL,
                 f"res_high_po {STRIP_LENGTH:g} x {STRIP_WIDTH:g} at {temp_c:g} C")
 
 
@@ -233,23 +234,24 @@ def test_constants_match_kit_files():
         assert found, f"{name} not found in the kit model"
         return float(found.group(1))
 
-    for name, value in [("nf", hand.PNP_NF), ("ikf", hand.PNP_IKF), ("re", hand.PNP_RE),
-                        ("rb", hand.PNP_RB), ("eg", hand.PNP_EG), ("xtb", hand.PNP_XTB),
-                        ("tikf1", hand.PNP_TIKF1), ("tnf1", hand.PNP_TNF1),
-                        ("tnf2", hand.PNP_TNF2), ("tref", hand.PNP_TNOM_C)]:
+    for name, value in [("nf", hand_kit.PNP_NF), ("ikf", hand_kit.PNP_IKF), ("re", hand_kit.PNP_RE),
+                        ("rb", hand_kit.PNP_RB), ("eg", hand_kit.PNP_EG), ("xtb", hand_kit.PNP_XTB),
+                        ("tikf1", hand_kit.PNP_TIKF1), ("tnf1", hand_kit.PNP_TNF1),
+                        ("tnf2", hand_kit.PNP_TNF2), ("tref", hand_kit.PNP_TNOM_C)]:
         assert number(model, name) == pytest.approx(value), name
-    assert number(resistors, "rhead_ps") == pytest.approx(hand.HEAD_SHEET)
-    assert number(resistors, "tc1sky130_fd_pr__res_generic_pobody") == pytest.approx(hand.BODY_TC1)
-    assert number(resistors, "tc2sky130_fd_pr__res_generic_pobody") == pytest.approx(hand.BODY_TC2)
+    assert number(resistors, "rhead_ps") == pytest.approx(hand_kit.HEAD_SHEET)
+    assert number(resistors, "tc1sky130_fd_pr__res_generic_pobody") == pytest.approx(hand_kit.BODY_TC1)
+    assert number(resistors, "tc2sky130_fd_pr__res_generic_pobody") == pytest.approx(hand_kit.BODY_TC2)
 
 
 # ---------------------------------------------------------------------------
 # R1 and loop current
 # ---------------------------------------------------------------------------
 def test_r1_strip_length_gives_design_current():
-    length = hand.r1_strip_length(1.0)
-    check_close(hand.output_current(1.0, length, 27.0), hand.DESIGN_CURRENT, 1e-6, "I_out at 27 C")
-    assert 1.0 < hand.output_current_ratio(1.0, length) < 3.0
+    length = hand_ptat.r1_strip_length(1.0)
+    check_close(hand_ptat.output_current(1.0, length, 27.0), hand_ptat.DESIGN_CURRENT, 1e-6,
+                "I_out at 27 C")
+    assert 1.0 < hand_ptat.output_current_ratio(1.0, length) < 3.0
 
 
 # ---------------------------------------------------------------------------
@@ -282,9 +284,9 @@ def test_garbled_ngspice_output_rejected(text):
 
 
 def test_output_current_gives_up_without_a_bracket(monkeypatch):
-    monkeypatch.setattr(hand, "delta_vbe", lambda temp_c, current, ratio: 1e30)
+    monkeypatch.setattr(hand_ptat, "delta_vbe", lambda temp_c, current, ratio: 1e30)
     with pytest.raises(ValueError, match="no loop current"):
-        hand.output_current(1.41, 5.49)
+        hand_ptat.output_current(1.41, 5.49)
 
 
 # ---------------------------------------------------------------------------
@@ -293,74 +295,74 @@ def test_output_current_gives_up_without_a_bracket(monkeypatch):
 @pytest.mark.parametrize("temp_c", TEMPERATURES)
 def test_xhigh_strip_against_kit(kit_run, temp_c):
     measured = records_of(kit_run)[("xhigh", f"{temp_c:g}")]
-    check_close(hand.res_xhigh_po(XHIGH_WIDTH, XHIGH_LENGTH, temp_c), measured, TOL_PASSIVE,
+    check_close(hand_kit.res_xhigh_po(XHIGH_WIDTH, XHIGH_LENGTH, temp_c), measured, TOL_PASSIVE,
                 f"res_xhigh_po strip at {temp_c:g} C")
 
 
 def test_xhigh_strip_length_gives_the_resistance():
-    length = hand.xhigh_strip_length(500e3, XHIGH_WIDTH, 8)
-    assert 8 * hand.res_xhigh_po(XHIGH_WIDTH, length) == pytest.approx(500e3, rel=1e-6)
+    length = hand_kit.xhigh_strip_length(500e3, XHIGH_WIDTH, 8)
+    assert 8 * hand_kit.res_xhigh_po(XHIGH_WIDTH, length) == pytest.approx(500e3, rel=1e-6)
 
 
 def test_mim_against_kit(kit_run):
     measured = records_of(kit_run)[("mim", "27")]
-    check_close(hand.mim_capacitance(MIM_SIDE, MIM_SIDE), measured, TOL_PASSIVE, "MIM plate")
+    check_close(hand_kit.mim_capacitance(MIM_SIDE, MIM_SIDE), measured, TOL_PASSIVE, "MIM plate")
 
 
 # ---------------------------------------------------------------------------
 # Base drop without inner base contacts
 # ---------------------------------------------------------------------------
 def test_base_drop_follows_the_sheets():
-    base = hand.pnp_operating_point(SIDE_CURRENT, 27.0).base_current
-    bound, estimate = hand.base_drop(27.0, 2.0)
+    base = hand_kit.pnp_operating_point(SIDE_CURRENT, 27.0).base_current
+    bound, estimate = hand_ptat.base_drop(27.0, 2.0)
     assert bound == pytest.approx(base * 1700.0 * 2.0, rel=1e-12)
     assert estimate == pytest.approx(base * 120.0 * 2.0 * 1.89 / 0.41 / 4.0, rel=1e-12)
     assert 0.5e-3 < bound < 2e-3 and estimate < bound
 
 
 def test_base_drop_with_contacts_is_zero_and_steps_are_checked():
-    assert hand.base_drop(27.0, 0.0) == (0.0, 0.0)
+    assert hand_ptat.base_drop(27.0, 0.0) == (0.0, 0.0)
     with pytest.raises(ValueError, match="steps"):
-        hand.base_drop(27.0, -1.0)
+        hand_ptat.base_drop(27.0, -1.0)
 
 
 def test_r24_row_brackets_the_hand_value():
     from slicebias.config import read_config
 
     rows = {row["name"]: row for row in read_config("signoff/prim.toml")["spec"]}
-    value = hand.delta_vbe(27.0, SIDE_CURRENT, 24) * 1e3
+    value = hand_ptat.delta_vbe(27.0, SIDE_CURRENT, 24) * 1e3
     row = rows["pnp_dvbe_r24"]
     assert row["min"] == pytest.approx(value - 3.0, abs=0.2)
     assert row["max"] == pytest.approx(value + 3.0, abs=0.2)
 
 
 def test_half_mismatch_sigma_follows_the_model_terms():
-    head = hand.res_high_po_head(1.41)
-    body = hand.res_high_po_body(1.41, 5.49, 27.0)
+    head = hand_kit.res_high_po_head(1.41)
+    body = hand_kit.res_high_po_body(1.41, 5.49, 27.0)
     strip = head + body
     per_strip = math.hypot(0.0206 / math.sqrt(1.41 * 5.49) * body / strip,
                            0.063 / math.sqrt(1.41) * head / strip)
     expected = math.sqrt(2.0) * per_strip / math.sqrt(4)
-    assert hand.half_mismatch_sigma(1.41, 5.49, 8) == pytest.approx(expected, rel=1e-12)
+    assert hand_kit.half_mismatch_sigma(1.41, 5.49, 8) == pytest.approx(expected, rel=1e-12)
     with pytest.raises(ValueError, match="even"):
-        hand.half_mismatch_sigma(1.41, 5.49, 7)
+        hand_kit.half_mismatch_sigma(1.41, 5.49, 7)
 
 
 # ---------------------------------------------------------------------------
 # Threshold mismatch
 # ---------------------------------------------------------------------------
 def test_threshold_sigma_is_pelgrom_of_the_kit_figures():
-    assert hand.threshold_sigma("pfet_g5v0d10v5", 100.0, 8.0) == pytest.approx(
+    assert hand_kit.threshold_sigma("pfet_g5v0d10v5", 100.0, 8.0) == pytest.approx(
         math.sqrt(2.0) * 12e-3 / math.sqrt(800.0), rel=1e-12)
-    assert hand.threshold_sigma("nfet_g5v0d10v5", 6.0, 16.0) == pytest.approx(
+    assert hand_kit.threshold_sigma("nfet_g5v0d10v5", 6.0, 16.0) == pytest.approx(
         math.sqrt(2.0) * 8.2e-3 / math.sqrt(96.0), rel=1e-12)
-    assert hand.mirror_sigma("pfet_g5v0d10v5", 4.0, 8.0, 2.0) == pytest.approx(
+    assert hand_kit.mirror_sigma("pfet_g5v0d10v5", 4.0, 8.0, 2.0) == pytest.approx(
         2.0 * math.sqrt(2.0) * 12e-3 / math.sqrt(32.0), rel=1e-12)
 
 
-@pytest.mark.parametrize("call", [lambda: hand.threshold_sigma("nokit_pfet", 1.0, 1.0),
-                                  lambda: hand.threshold_sigma("pfet_g5v0d10v5", 0.0, 1.0),
-                                  lambda: hand.mirror_sigma("pfet_g5v0d10v5", 4.0, 8.0, -1.0)])
+@pytest.mark.parametrize("call", [lambda: hand_kit.threshold_sigma("nokit_pfet", 1.0, 1.0),
+                                  lambda: hand_kit.threshold_sigma("pfet_g5v0d10v5", 0.0, 1.0),
+                                  lambda: hand_kit.mirror_sigma("pfet_g5v0d10v5", 4.0, 8.0, -1.0)])
 def test_threshold_sigma_refuses_bad_input(call):
     with pytest.raises(ValueError):
         call()
@@ -368,6 +370,6 @@ def test_threshold_sigma_refuses_bad_input(call):
 
 def test_kit_mismatch_figures_match_the_model_file():
     text = (kit_root() / "continuous" / "models_global.spice").read_text()
-    for dev, value in hand.VTH_MISMATCH.items():
+    for dev, value in hand_kit.VTH_MISMATCH.items():
         match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{dev}\s*=\s*([0-9.eE+-]+)", text)
         assert match and float(match.group(1)) == pytest.approx(value, rel=1e-9), dev

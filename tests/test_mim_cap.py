@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from slicebias import prim
-from slicebias.analysis import hand
+from slicebias.hand import kit as hand_kit
 from slicebias.prim.mim_layout import mim_plate
 from slicebias.tech import layers as L
 from slicebias.tech import rules as R
@@ -42,7 +42,7 @@ def test_ports_and_device_line(c, side):
     assert re.search(r"^XC top bottom sky130_fd_pr__cap_mim_m3_1 w=\S+ l=\S+$", cap.netlist, re.M)
     width, length = _size(cap.netlist, "w"), _size(cap.netlist, "l")
     assert (width, length) == (side, side)
-    assert hand.mim_capacitance(width, length) == pytest.approx(c, rel=0.01)
+    assert hand_kit.mim_capacitance(width, length) == pytest.approx(c, rel=0.01)
 
 
 # ---------------------------------------------------------------------------
@@ -100,7 +100,7 @@ def test_bad_capacitance_names_c(c, error):
 
 
 def test_largest_plate_is_the_deck_limit():
-    largest = prim.mim_cap(hand.mim_capacitance(R.CAPM_MAX_SIDE, R.CAPM_MAX_SIDE))
+    largest = prim.mim_cap(hand_kit.mim_capacitance(R.CAPM_MAX_SIDE, R.CAPM_MAX_SIDE))
     assert f"w={R.CAPM_MAX_SIDE:g} " in largest.netlist
     with pytest.raises(ValueError, match="side"):
         mim_plate("mim_cap_w40p5", 40.5)

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from slicebias.analysis import hand
+from slicebias.hand import kit as hand_kit
 
 ROOT      = Path(__file__).resolve().parent.parent
 COMMAND   = ["signoff", "sim", "signoff/prim.toml", "mos", "--corner", "tt", "--samples", "40"]
@@ -25,7 +25,7 @@ def test_pair_offset_sigma_against_the_hand_figure():
                       result.stdout, re.M)
     assert match, f"no sigma of pair_offset_mv in the output of {' '.join(COMMAND)}"
     measured = float(match.group(1))
-    expected = hand.threshold_sigma("pfet_g5v0d10v5", 100.0, 8.0) * 1e3
+    expected = hand_kit.threshold_sigma("pfet_g5v0d10v5", 100.0, 8.0) * 1e3
     assert abs(measured / expected - 1.0) < TOLERANCE, (
         f"{' '.join(COMMAND)}: sigma {measured:.4g} mV against {expected:.4g} mV by hand")
 

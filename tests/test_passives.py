@@ -4,7 +4,7 @@
 
 import pytest
 
-from slicebias.analysis import hand
+from slicebias.hand import kit as hand_kit
 from slicebias.verify import passives
 from slicebias.verify.passives import PassiveError
 
@@ -42,8 +42,8 @@ def test_dummies_are_left_out():
                                     ("tt", "nom", "nom")])
 def test_exact_values_give_no_error(folder, corner):
     process, res, cap = corner
-    strip = hand.res_high_po(1.41, 5.49, 27.0, (process, res))
-    plate = hand.mim_capacitance(9.85, 9.85, cap)
+    strip = hand_kit.res_high_po(1.41, 5.49, 27.0, (process, res))
+    plate = hand_kit.mim_capacitance(9.85, 9.85, cap)
     records = [("res", "res_high_po_w1p41_l5p49_s2_i", 2 * strip), ("cap", "mim_cap_0p2pf", plate)]
     found = passives.errors(records, folder, process, res, cap, 27.0)
     assert found[0][2] == pytest.approx(0.0, abs=1e-9)
@@ -52,14 +52,14 @@ def test_exact_values_give_no_error(folder, corner):
 
 @pytest.mark.parametrize("scale", [1.021, 0.979])
 def test_error_is_the_size_of_the_miss_in_either_sense(folder, scale):
-    strip = hand.res_high_po(1.41, 5.49, 27.0, ("tt", "nom"))
+    strip = hand_kit.res_high_po(1.41, 5.49, 27.0, ("tt", "nom"))
     records = [("res", "res_high_po_w1p41_l5p49_s2_i", 2 * strip * scale)]
     (_, _, percent), = passives.errors(records, folder, "tt", "nom", "nom", 27.0)
     assert percent == pytest.approx(2.1, abs=1e-6)
 
 
 def test_a_missing_segment_shows_as_a_large_error(folder):
-    strip = hand.res_high_po(1.41, 5.49, 27.0, ("tt", "nom"))
+    strip = hand_kit.res_high_po(1.41, 5.49, 27.0, ("tt", "nom"))
     records = [("res", "res_high_po_w1p41_l5p49_s2_i", strip)]
     (_, _, percent), = passives.errors(records, folder, "tt", "nom", "nom", 27.0)
     assert percent > 40.0
@@ -87,7 +87,7 @@ def test_unknown_corner_fails():
 
 
 def test_half_area_in_both_views_shows_against_the_requested_value(folder):
-    half = hand.mim_capacitance(9.85 / 2 ** 0.5, 9.85 / 2 ** 0.5)
+    half = hand_kit.mim_capacitance(9.85 / 2 ** 0.5, 9.85 / 2 ** 0.5)
     (_, _, percent), = passives.errors([("cap", "mim_cap_0p2pf", half)], folder,
                                        "tt", "nom", "nom", 27.0)
     assert percent > 40.0

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from slicebias.analysis import hand
+from slicebias.hand import ptat as hand_ptat
 from slicebias.verify import proof
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -150,7 +150,7 @@ def test_r1_deck_against_the_hand_strips(tmp_path):
     assert result.returncode == 0, result.stderr
     values = proof.printed(result.stdout, "r1")
     for temp in (-40, 20, 125):
-        by_hand = hand.r1_resistance(1.41, 5.49, temp) + WIRING
+        by_hand = hand_ptat.r1_resistance(1.41, 5.49, temp) + WIRING
         assert values[temp] == pytest.approx(by_hand, rel=1e-3), temp
 
 
@@ -203,7 +203,7 @@ WIRES = (28.5, 162.1)             # ohm, va and vb of the extracted block
 
 def _hand_case(scale=1.0, wiring=1.011):
     """R1 with wiring and I_out from the hand analysis, scaled."""
-    r1s = {temp: hand.r1_resistance(1.41, 5.49, temp) * wiring for temp in proof.TEMPS}
+    r1s = {temp: hand_ptat.r1_resistance(1.41, 5.49, temp) * wiring for temp in proof.TEMPS}
     currents = {temp: proof.hand_current(r1 + WIRES[0] - WIRES[1], temp) * scale
                 for temp, r1 in r1s.items()}
     return r1s, currents

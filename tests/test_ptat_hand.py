@@ -9,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from slicebias.analysis import hand
 from slicebias.blocks import ptat
+from slicebias.hand import ptat as hand_ptat
 
 ROOT     = Path(__file__).resolve().parent.parent
 CONFIG   = "signoff/ptat.toml"
@@ -54,7 +54,7 @@ def _values(text, bench, figure, condition):
 
 def test_output_current_at_27c_against_the_dc_bench(built):
     command, text = _bench("dc")
-    predicted = hand.output_current(ptat.R1_WIDTH, built, 27.0, ptat.R1_SEGMENTS) * 1e6
+    predicted = hand_ptat.output_current(ptat.R1_WIDTH, built, 27.0, ptat.R1_SEGMENTS) * 1e6
     for vdd in ("3.0", "3.6"):
         measured = _values(text, "dc", "i_out", rf"temp=27 vdd={vdd}")[0]
         miss = abs(measured - predicted) / predicted
@@ -64,7 +64,7 @@ def test_output_current_at_27c_against_the_dc_bench(built):
 
 def test_temperature_ratio_against_the_temp_bench(built):
     command, text = _bench("temp")
-    predicted = hand.output_current_ratio(ptat.R1_WIDTH, built, strips=ptat.R1_SEGMENTS)
+    predicted = hand_ptat.output_current_ratio(ptat.R1_WIDTH, built, strips=ptat.R1_SEGMENTS)
     for vdd in ("3.0", "3.6"):
         measured = _values(text, "temp", "ratio", rf"vdd={vdd}")[0]
         miss = abs(measured - predicted) / predicted

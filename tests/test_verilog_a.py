@@ -8,8 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from slicebias.analysis import hand
 from slicebias.blocks import ptat
+from slicebias.hand import kit as hand_kit
+from slicebias.hand import ptat as hand_ptat
 from slicebias.verify import proof
 from slicebias.views import verilog_a
 
@@ -36,23 +37,23 @@ def test_excess_defaults_are_the_hand_fit():
 
 def test_r1_defaults_are_the_kit_and_the_drawn_size():
     defaults = _defaults()
-    length = round(hand.centred_strip_length(5e-6, ptat.R1_WIDTH, strips=ptat.R1_SEGMENTS), 2)
-    assert defaults["ratio"] == hand.DESIGN_RATIO
+    length = round(hand_ptat.centred_strip_length(5e-6, ptat.R1_WIDTH, strips=ptat.R1_SEGMENTS), 2)
+    assert defaults["ratio"] == hand_ptat.DESIGN_RATIO
     assert defaults["strips"] == ptat.R1_SEGMENTS
     assert defaults["width"] == ptat.R1_WIDTH
     assert defaults["length"] == length
-    assert defaults["rhead_ps"] == hand.HEAD_SHEET
-    assert defaults["head_dw"] == hand.HEAD_WIDTH_ADD
-    assert defaults["body_dl"] == hand.BODY_LENGTH_ADD
-    assert defaults["body_dw"] == hand.BODY_WIDTH_BIAS
-    assert defaults["tc1"] == hand.BODY_TC1
-    assert defaults["tc2"] == hand.BODY_TC2
-    assert defaults["tnom_r"] == hand.BODY_TNOM_C
+    assert defaults["rhead_ps"] == hand_kit.HEAD_SHEET
+    assert defaults["head_dw"] == hand_kit.HEAD_WIDTH_ADD
+    assert defaults["body_dl"] == hand_kit.BODY_LENGTH_ADD
+    assert defaults["body_dw"] == hand_kit.BODY_WIDTH_BIAS
+    assert defaults["tc1"] == hand_kit.BODY_TC1
+    assert defaults["tc2"] == hand_kit.BODY_TC2
+    assert defaults["tnom_r"] == hand_kit.BODY_TNOM_C
     for res, sheet, head in (("nom", "rsh_nom", None), ("high", "rsh_high", "head_high"),
                              ("low", "rsh_low", "head_low")):
-        assert defaults[sheet] == hand.RES_CORNERS[res][0]
+        assert defaults[sheet] == hand_kit.RES_CORNERS[res][0]
         if head:
-            assert defaults[head] == hand.RES_CORNERS[res][1]
+            assert defaults[head] == hand_kit.RES_CORNERS[res][1]
 
 
 def test_plain_formula_is_a_one_and_rho_zero():
@@ -60,7 +61,7 @@ def test_plain_formula_is_a_one_and_rho_zero():
     # a sits above 1 and rho is positive, both by the PNP's excess
     defaults = _defaults()
     assert 1.0 < defaults["a0"] < 1.1
-    assert 0.0 < defaults["rho0"] < 0.1 * hand.r1_resistance(1.41, 5.49)
+    assert 0.0 < defaults["rho0"] < 0.1 * hand_ptat.r1_resistance(1.41, 5.49)
 
 
 @pytest.mark.parametrize("text, says", [
@@ -205,17 +206,17 @@ def _closed_form(temp, res):
     """The model's current with its defaults, written out again from the source's formula."""
     defaults = _defaults()
     dt = temp - 27.0
-    r1 = hand.r1_resistance(defaults["width"], defaults["length"], temp, int(defaults["strips"]),
-                            corner=("tt", res))
+    r1 = hand_ptat.r1_resistance(defaults["width"], defaults["length"], temp,
+                                 int(defaults["strips"]), corner=("tt", res))
     a = defaults["a0"] + defaults["a1"] * dt + defaults["a2"] * dt * dt
     rho = defaults["rho0"] + defaults["rho1"] * dt + defaults["rho2"] * dt * dt
-    return a * hand.delta_vbe_ideal_celsius(temp) / (r1 - rho)
+    return a * hand_ptat.delta_vbe_ideal_celsius(temp) / (r1 - rho)
 
 
 @pytest.mark.parametrize("res", ["nom", "high", "low"])
 def test_fit_against_the_hand_current(res):
     for temp in proof.TEMPS:
-        current = hand.output_current(1.41, 5.49, temp, corner=("tt", res))
+        current = hand_ptat.output_current(1.41, 5.49, temp, corner=("tt", res))
         assert _closed_form(temp, res) == pytest.approx(current, rel=3e-3), temp
 
 

@@ -12,8 +12,8 @@
 // Not modelled: start-up time (the current follows pwr_on and VDD at once),
 // noise, mismatch, supply sensitivity, supply current and the loop's
 // dynamics. vbias follows VDD less T0's source-gate voltage at tt through
-// RF. The defaults are checked against slicebias.analysis.hand by
-// tests/test_verilog_a.py.
+// RF. The defaults are checked against slicebias.hand.kit and
+// slicebias.hand.ptat by tests/test_verilog_a.py.
 
 `include "constants.vams"
 `include "disciplines.vams"

@@ -4,8 +4,8 @@
 
 import math
 
-from slicebias.analysis import hand
 from slicebias.blocks import ptat
+from slicebias.hand import kit as hand_kit
 from slicebias.tech.rules import snap
 
 # T0 at tt, from the kit device at the block's current (the mirror bench of
@@ -35,7 +35,7 @@ def _number(name, value):
 
 def _positive(name, value):
     value = _number(name, value)
-    hand.check_positive(name, value)
+    hand_kit.check_positive(name, value)
     return value
 
 
@@ -57,10 +57,10 @@ def transconductance(gm_id=T0_GM_ID, current=T0_CURRENT):
 
 def filter_parts(corner="tt"):
     """(RF in ohm, CF in F) of the block as drawn, at a corner of the kit."""
-    length = snap(hand.xhigh_strip_length(ptat.RF, ptat.RF_WIDTH, ptat.RF_SEGMENTS))
-    rf = ptat.RF_SEGMENTS * hand.res_xhigh_po(ptat.RF_WIDTH, length, corner=corner)
-    side = snap(hand.mim_side(ptat.CF))
-    return rf, hand.mim_capacitance(side, side, corner)
+    length = snap(hand_kit.xhigh_strip_length(ptat.RF, ptat.RF_WIDTH, ptat.RF_SEGMENTS))
+    rf = ptat.RF_SEGMENTS * hand_kit.res_xhigh_po(ptat.RF_WIDTH, length, corner=corner)
+    side = snap(hand_kit.mim_side(ptat.CF))
+    return rf, hand_kit.mim_capacitance(side, side, corner)
 
 
 def filter_corner(rf, cf):

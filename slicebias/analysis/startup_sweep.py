@@ -11,9 +11,9 @@ import sys
 from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
-from slicebias.analysis import hand
 from slicebias.blocks import ptat
 from slicebias.blocks.ptat import Sizes
+from slicebias.hand import kit as hand_kit
 from slicebias.verify.figures import FigureError, parse_run
 
 CONFIG  = "signoff/study.toml"
@@ -452,9 +452,9 @@ def budget(label, sizes):
 
     # RF and CF at the corner's high resistors and capacitors
     length = ptat_rf_length(sizes)
-    rf = ptat.RF_SEGMENTS * hand.res_xhigh_po(ptat.RF_WIDTH, length, float(temp), "hh")
-    side = hand.mim_side(sizes.cf)
-    cf = hand.mim_capacitance(round(side, 2), round(side, 2), "hh")
+    rf = ptat.RF_SEGMENTS * hand_kit.res_xhigh_po(ptat.RF_WIDTH, length, float(temp), "hh")
+    side = hand_kit.mim_side(sizes.cf)
+    cf = hand_kit.mim_capacitance(round(side, 2), round(side, 2), "hh")
     tau_us = rf * (cf + LOAD) * 1e6
     steps = math.log(figures["vsg_t0"] * figures["gm_id_t0"] / 0.1)
     predicted = figures["t_core_us"] + tau_us * steps
@@ -463,7 +463,7 @@ def budget(label, sizes):
 
 
 def ptat_rf_length(sizes):
-    return round(hand.xhigh_strip_length(sizes.rf, ptat.RF_WIDTH, ptat.RF_SEGMENTS), 2)
+    return round(hand_kit.xhigh_strip_length(sizes.rf, ptat.RF_WIDTH, ptat.RF_SEGMENTS), 2)
 
 
 # ===========================================================================

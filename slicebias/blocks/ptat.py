@@ -5,9 +5,9 @@
 from dataclasses import dataclass, fields
 
 from slicebias import prim
-from slicebias.analysis import hand
 from slicebias.blocks import ptat_layout
 from slicebias.cell import Cell
+from slicebias.hand import ptat as hand_ptat
 from slicebias.netlist.spice import Device, subckt
 
 PORTS = ["vdd", "vss", "pwr_on", "iout", "vbias"]
@@ -105,7 +105,7 @@ def ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True, sizes=None):
         raise ValueError(f"sizes.miller_resistor must not be negative, got {sizes.miller_resistor}")
 
     # primitives
-    length = hand.centred_strip_length(i_out, R1_WIDTH, strips=R1_SEGMENTS)
+    length = hand_ptat.centred_strip_length(i_out, R1_WIDTH, strips=R1_SEGMENTS)
     r1 = prim.res_array("res_high_po", R1_SEGMENTS, interdigitate=True,
                         width=R1_WIDTH, length=round(length, 2))
     pnp = prim.guard_ring(around=prim.pnp_array(ratio=8, pattern="centroid3x3", dummies=True),

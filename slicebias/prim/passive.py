@@ -2,8 +2,8 @@
 # passive.py  poly resistor array and MIM capacitor
 # ==========================================================================
 
-from slicebias.analysis import hand
 from slicebias.cell import Cell
+from slicebias.hand import kit as hand_kit
 from slicebias.netlist.spice import Device, subckt
 from slicebias.prim.mim_layout import mim_plate
 from slicebias.prim.mos import check_count, check_size, size_tag
@@ -92,11 +92,11 @@ def _check_fixed_width(width):
 def res_array_for(dev, resistance, segments, width, interdigitate=False, dummies=True):
     """res_array whose strips give `resistance` in all at 27 C, tt."""
     if dev == "res_xhigh_po":
-        length = hand.xhigh_strip_length(resistance, width, segments)
+        length = hand_kit.xhigh_strip_length(resistance, width, segments)
     elif dev == "res_high_po":
-        body = resistance / segments - hand.res_high_po_head(width)
-        weff = hand.res_high_po_effective_width(width)
-        length = body * weff / hand.res_high_po_sheet(27.0) - hand.BODY_LENGTH_ADD
+        body = resistance / segments - hand_kit.res_high_po_head(width)
+        weff = hand_kit.res_high_po_effective_width(width)
+        length = body * weff / hand_kit.res_high_po_sheet(27.0) - hand_kit.BODY_LENGTH_ADD
     else:
         raise ValueError(f"dev must be one of {', '.join(RESISTORS)}, got {dev!r}")
     return res_array(dev, segments, interdigitate, dummies, width, snap(length))
@@ -113,11 +113,11 @@ def mim_cap(c=2e-12):
     """
     if isinstance(c, bool) or not isinstance(c, (int, float)):
         raise TypeError(f"c must be a capacitance in F, got {c!r}")
-    low = hand.mim_capacitance(MIM_MIN_SIDE, MIM_MIN_SIDE)
-    high = hand.mim_capacitance(MIM_MAX_SIDE, MIM_MAX_SIDE)
+    low = hand_kit.mim_capacitance(MIM_MIN_SIDE, MIM_MIN_SIDE)
+    high = hand_kit.mim_capacitance(MIM_MAX_SIDE, MIM_MAX_SIDE)
     if not low <= c <= high:
         raise ValueError(f"c must lie from {low:.3g} to {high:.3g} F for one plate, got {c}")
-    side = snap(hand.mim_side(c))
+    side = snap(hand_kit.mim_side(c))
 
     # named by the capacitance asked for, which the passive check holds
     name = f"mim_cap_{size_tag(round(c * 1e12, 3))}pf"

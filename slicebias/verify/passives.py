@@ -9,15 +9,15 @@ import re
 import sys
 from pathlib import Path
 
-from slicebias.analysis import hand
 from slicebias.config import read_config
+from slicebias.hand import kit as hand_kit
 
 RECORD   = re.compile(r"^PASSIVE (res|cap) (\S+) (\S+)\s*$")
 DEVICE   = re.compile(r"^X\S+ .*\b(sky130_fd_pr__(?:res_high_po|res_xhigh_po|cap_mim_m3_1))\b"
                       r".*\bw=([0-9.eE+-]+) l=([0-9.eE+-]+)")
 MIM_NAME = re.compile(r"^mim_cap_(\d+(?:p\d+)?)pf$")
-STRIPS   = {"sky130_fd_pr__res_high_po": hand.res_high_po,
-            "sky130_fd_pr__res_xhigh_po": hand.res_xhigh_po}
+STRIPS   = {"sky130_fd_pr__res_high_po": hand_kit.res_high_po,
+            "sky130_fd_pr__res_xhigh_po": hand_kit.res_xhigh_po}
 
 
 class PassiveError(RuntimeError):
@@ -104,8 +104,8 @@ def hand_value(kind, cell, parts, process, res, cap, temp_c):
         return sum(STRIPS[model](w, l, temp_c, (process, res)) for model, w, l in parts)
     if models != {"sky130_fd_pr__cap_mim_m3_1"}:
         raise PassiveError(f"capacitance asked of {', '.join(sorted(models))}")
-    at_corner = sum(hand.mim_capacitance(w, l, cap) for _, w, l in parts)
-    nominal = sum(hand.mim_capacitance(w, l, "nom") for _, w, l in parts)
+    at_corner = sum(hand_kit.mim_capacitance(w, l, cap) for _, w, l in parts)
+    nominal = sum(hand_kit.mim_capacitance(w, l, "nom") for _, w, l in parts)
     return requested(cell) * at_corner / nominal
 
 

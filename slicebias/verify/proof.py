@@ -13,7 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
-from slicebias.analysis import hand
+from slicebias.hand import kit as hand_kit
+from slicebias.hand import ptat as hand_ptat
 from slicebias.netlist.compare import NetlistError, statements
 from slicebias.netlist.compare import number as spice_number
 from slicebias.verify import figures
@@ -394,20 +395,21 @@ class Proof:
 def _number(name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise TypeError(f"{name} must be a finite number, got {value!r}")
-    hand.check_positive(name, value)
+    hand_kit.check_positive(name, value)
     return float(value)
 
 
 def hand_current(r1, temp_c):
     """Loop current (A) that solves I R1 = delta-VBE(T, I) for a given R1."""
     r1 = _number("R1", r1)
-    ideal = hand.delta_vbe_ideal_celsius(temp_c) / r1
+    ideal = hand_ptat.delta_vbe_ideal_celsius(temp_c) / r1
     low, high = 0.5 * ideal, 2.0 * ideal
-    if not (low * r1 < hand.delta_vbe(temp_c, low) and high * r1 > hand.delta_vbe(temp_c, high)):
+    if not (low * r1 < hand_ptat.delta_vbe(temp_c, low)
+            and high * r1 > hand_ptat.delta_vbe(temp_c, high)):
         raise ValueError(f"no loop current for R1 of {r1:.4g} ohm at {temp_c} C")
     for _ in range(80):
         middle = 0.5 * (low + high)
-        if middle * r1 > hand.delta_vbe(temp_c, middle):
+        if middle * r1 > hand_ptat.delta_vbe(temp_c, middle):
             high = middle
         else:
             low = middle
@@ -416,9 +418,9 @@ def hand_current(r1, temp_c):
 
 def band(temp_c, current):
     """(mirror, offset) terms of the band about the hand current, as fractions."""
-    emitter = hand.pnp_operating_point(current, temp_c).emitter_voltage
+    emitter = hand_kit.pnp_operating_point(current, temp_c).emitter_voltage
     mirror = MIRROR_GDS_PER_ID * abs(IOUT_VOLTS - emitter)
-    offset = OFFSET_VOLTS / hand.delta_vbe_ideal_celsius(temp_c)
+    offset = OFFSET_VOLTS / hand_ptat.delta_vbe_ideal_celsius(temp_c)
     return mirror, offset
 
 
@@ -466,7 +468,7 @@ def compare(r1s, currents, wiring):
         current = hand_current(r1 + r_va - r_vb, temp)
         mirror, offset = band(temp, current)
         terms.append((mirror, offset))
-        points.append(Point(temp, r1, hand.delta_vbe_ideal_celsius(temp) / r1, current,
+        points.append(Point(temp, r1, hand_ptat.delta_vbe_ideal_celsius(temp) / r1, current,
                             simulated, mirror + offset))
 
     slope_predicted = _slope(temps, [point.predicted for point in points])

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from slicebias.analysis import hand
+from slicebias.hand import ptat as hand_ptat
 
 FIT_TEMPS    = tuple(range(-40, 126, 15))                # C
 FIT_CURRENTS = tuple(np.linspace(2.5e-6, 9e-6, 14))     # A, the block's reach over its corners
@@ -27,9 +27,9 @@ def excess():
     currents = np.array(FIT_CURRENTS)
     shares, slopes = [], []
     for temp in FIT_TEMPS:
-        values = [hand.delta_vbe(temp, current) for current in currents]
+        values = [hand_ptat.delta_vbe(temp, current) for current in currents]
         slope, intercept = np.polyfit(currents, values, 1)
-        shares.append(intercept / hand.delta_vbe_ideal_celsius(temp))
+        shares.append(intercept / hand_ptat.delta_vbe_ideal_celsius(temp))
         slopes.append(slope)
     offsets = np.array(FIT_TEMPS, dtype=float) - 27.0
     a2, a1, a0 = np.polyfit(offsets, shares, 2)

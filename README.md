@@ -47,6 +47,18 @@ The calls are listed in the table below.
 
 `pattern` is `centroid3x3` (ratio up to 8) or `centroid5x5` (ratio up to 24). The 1x unit sits at the centre, and `dummies=True` adds a ring of dummy units with the emitter tied to the base. Each unit has its own PNP marker region over the shared n-well, because Magic counts one device for each connected marked region.
 
+The package is built in layers, and a module may import only from its own layer or a lower one. The kit's hand values and the design equations of each block (slicebias/hand) sit in the lowest layer, so the primitives and blocks that size themselves from them never import the studies. The layers are listed in the table below, lowest first.
+
+| Layer | Packages under slicebias |
+|---|---|
+| 0 | tech, cell, config, netlist, draw, hand, hdl21 |
+| 1 | prim |
+| 2 | blocks |
+| 3 | catalogue |
+| 4 | analysis, verify, views, cli |
+
+`python -m slicebias.verify.imports` prints every import that climbs, with its file and line, and tests/test_layers.py runs it on the tree. A module that the table does not name, or a file that does not parse, fails the check.
+
 ## 2. Set-up
 
 Two commands set up a fresh machine of the `chip` kind, from the root of a clone:

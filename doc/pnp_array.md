@@ -41,7 +41,7 @@ The signed-off cells are listed in the table below, with the area from `signoff 
 
 ## 4. Delta-VBE
 
-The delta-VBE of the 8:1 array at 5 uA in each side, base and collector grounded, is given in the table below. The corner figures come from `signoff sim signoff/prim.toml dvbe` on the extracted netlists, and the hand figure from `slicebias.analysis.hand.delta_vbe` at 27 C.
+The delta-VBE of the 8:1 array at 5 uA in each side, base and collector grounded, is given in the table below. The corner figures come from `signoff sim signoff/prim.toml dvbe` on the extracted netlists, and the hand figure from `slicebias.hand.ptat.delta_vbe` at 27 C.
 
 | Source | Corner | Delta-VBE |
 |---|---|---|
