@@ -53,7 +53,13 @@ PTAT = {
     "ptat_ref": lambda: blocks.ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True),
 }
 
-CONFIGS = {"prim": PRIM, "ptat": PTAT}
+# cp configuration, with its reference
+CP = {
+    "ptat_ref": PTAT["ptat_ref"],
+    "cp_core":  lambda: blocks.cp_core(i_cp=20e-6, supply=3.3),
+}
+
+CONFIGS = {"prim": PRIM, "ptat": PTAT, "cp": CP}
 
 # cells that declare no marks, with the reason the marks check prints
 NO_MARKS = {

@@ -1,5 +1,5 @@
 # ==========================================================================
-# cells.py  Hdl21 generators of the primitives and ptat_ref
+# cells.py  Hdl21 generators of the primitives and blocks
 # ==========================================================================
 
 import json
@@ -129,8 +129,7 @@ def mos(params: Description) -> h.Module:
     return _kit_cell(params, kit.MOS, ("w", "l", "nf"))
 
 
-@h.generator
-def ptat_ref(params: Description) -> h.Module:
+def _block(params):
     cell = json.loads(params.text)
     _expect(cell, devices=0, subcells=None)
     if not cell["subcells"]:
@@ -138,8 +137,18 @@ def ptat_ref(params: Description) -> h.Module:
     return _build(cell)
 
 
+@h.generator
+def ptat_ref(params: Description) -> h.Module:
+    return _block(params)
+
+
+@h.generator
+def cp_core(params: Description) -> h.Module:
+    return _block(params)
+
+
 GENERATORS = {generator.name: generator for generator in
-              (pnp_array, guard_ring, res_array, mim_cap, mirror, pair, mos, ptat_ref)}
+              (pnp_array, guard_ring, res_array, mim_cap, mirror, pair, mos, ptat_ref, cp_core)}
 
 
 def generate(cell):

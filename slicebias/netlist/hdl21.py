@@ -27,6 +27,7 @@ KINDS = [
     ("pair",       re.compile(r"^pair_")),
     ("mos",        re.compile(r"^mos_")),
     ("ptat_ref",   re.compile(r"^ptat_ref")),
+    ("cp_core",    re.compile(r"^cp_core")),
 ]
 
 # Parameters that sky130-hdl21's parameter classes add to every device, at

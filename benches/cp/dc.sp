@@ -1,0 +1,77 @@
+* dc.sp  UP and DN currents of cp_core over the output range
+* ==========================================================================
+* ptat_ref drives vbias, with its own output held at 1.0 V. out is swept
+* from 0.7 V to VDD - 1.0 V in 50 mV steps with UP alone, DN alone and both
+* off; the step puts VDD/2 on a sweep point at 3.0 V and 3.6 V. Each state
+* is set by parameters and a reset, which keeps the sample's mismatch.
+* The nodeset starts viref and vbias near the working point, as in
+* ptat_ref's own benches.
+
+.param up_on = 0 dn_on = 0
+Vdd   vdd 0 {vdd}
+Von   pwr_on 0 {vdd}
+Vref  iref 0 1.0
+Vout  out 0 {vdd / 2}
+Vtop  top 0 {vdd - 1.0}
+Vup   up 0 {up_on * vdd}
+Vupb  upb 0 {(1 - up_on) * vdd}
+Vdn   dn 0 {dn_on * vdd}
+Vdnb  dnb 0 {(1 - dn_on) * vdd}
+
+Xref  vdd 0 pwr_on iref vbias ptat_ref
+Xdut  vdd 0 vbias up upb dn dnb out cp_core
+.nodeset v(xref.viref)={vdd-1.8} v(vbias)={vdd-1.8}
+
+.control
+op
+let vtop = v(top)
+let vmid = v(vdd) / 2
+set top = "$&vtop"
+set mid = "$&vmid"
+
+* UP alone
+alterparam up_on = 1
+alterparam dn_on = 0
+reset
+dc Vout 0.7 $top 0.05
+let i_up = i(Vout)
+set up_plot = $curplot
+
+* DN alone
+alterparam up_on = 0
+alterparam dn_on = 1
+reset
+dc Vout 0.7 $top 0.05
+let i_dn = -i(Vout)
+set dn_plot = $curplot
+
+* both off
+alterparam up_on = 0
+alterparam dn_on = 0
+reset
+dc Vout 0.7 $top 0.05
+let i_off = i(Vout)
+
+* figures, with VDD/2 the sweep point nearest to it
+let i_up = {$up_plot}.i_up
+let i_dn = {$dn_plot}.i_dn
+let at_mid = floor(($mid - 0.7) / 0.05 + 0.5)
+let up_mid = i_up[at_mid]
+let dn_mid = i_dn[at_mid]
+let mean = (i_up + i_dn) / 2
+let compliance_pct = 100 * max(vecmax(abs(i_up / up_mid - 1)), vecmax(abs(i_dn / dn_mid - 1)))
+let mismatch_range_pct = 100 * vecmax(abs(i_up - i_dn) / mean)
+let mismatch_signed_pct = 100 * (up_mid - dn_mid) / mean[at_mid]
+let mismatch_pct = abs(mismatch_signed_pct)
+let leakage_na = 1e9 * vecmax(abs(i_off))
+let i_up_ua = 1e6 * up_mid
+let i_dn_ua = 1e6 * dn_mid
+echo "i_up = $&i_up_ua"
+echo "i_dn = $&i_dn_ua"
+echo "compliance = $&compliance_pct"
+echo "leakage = $&leakage_na"
+echo "mismatch = $&mismatch_pct"
+echo "mismatch_range = $&mismatch_range_pct"
+echo "mismatch_signed = $&mismatch_signed_pct"
+.endc
+.end
