@@ -411,3 +411,265 @@ def mirror_sigma(dev, w, l, gm_id):
     """Sigma of the current ratio of two mirror devices, as a fraction."""
     check_positive("gm/ID", gm_id)
     return gm_id * threshold_sigma(dev, w, l)
+
+
+# ===========================================================================
+# 5 V MOS devices
+# ===========================================================================
+
+# $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice, models
+# nhv_model.N and phv_model.N (BSIM4, tnom 30 C, binunit 2). Each entry holds
+# the bin that covers its size, with the bin's l, w and p terms already
+# evaluated at that size. Both devices carry ndep = 1.7e17 cm-3, phin = 0 and
+# the default nsd, which give the surface and built-in potentials below.
+MOS_TNOM_C        = 30.0
+SURFACE_POTENTIAL = 0.819             # V, 0.4 + Vt ln(ndep / ni) at tnom
+BUILT_IN          = 1.004             # V, Vt ln(nsd ndep / ni^2) at tnom
+SILICON_EPSILON   = 11.7 * 8.8541878128e-12
+OXIDE_EPSILON     = 3.9 * 8.8541878128e-12
+DOPING            = 1.7e23            # m-3, ndep
+
+
+@dataclass(frozen=True)
+class MosBin:
+    source:    str                    # model bin in models_fet.spice
+    polarity:  int                    # +1 nfet, -1 pfet
+    tox:       float                  # toxe, m
+    vth0:      float                  # V, magnitude
+    k1:        float                  # V^0.5
+    k2:        float
+    lpe0:      float                  # m
+    lpeb:      float                  # m
+    dvt0:      float
+    dvt1:      float
+    dvt2:      float                  # 1/V
+    u0:        float                  # m2/Vs
+    ua:        float                  # m/V
+    ub:        float                  # (m/V)^2
+    ute:       float
+    kt1:       float                  # V
+    kt2:       float
+    ua1:       float                  # m/V
+    ub1:       float                  # (m/V)^2
+    lint:      float                  # m, at tt
+    wint:      float                  # m, at tt
+    dlc:       float                  # m
+    overlap:   float                  # cgso = cgdo, F/m, at the nominal tox
+    fringe:    float                  # cf, F/m
+    rdsw:      float                  # source and drain resistance, ohm um
+
+
+# Square law in strong inversion with the slope factor n of a simple EKV
+# model, BSIM4 mobility degradation (mobmod 0) and the threshold terms below.
+# DIBL, narrow-width and velocity-saturation terms are left out.
+MOS_BINS = {
+    ("nfet_g5v0d10v5", 6.0, 8.0): MosBin(
+        source="nhv_model.22", polarity=1, tox=1.16e-8, vth0=0.79132,
+        k1=0.88325, k2=-0.039778, lpe0=2.5e-8, lpeb=-2.182e-7,
+        dvt0=0.0, dvt1=0.53, dvt2=-0.19251,
+        u0=0.042245, ua=-5.7985e-12, ub=1.6433e-18, ute=-1.2986,
+        kt1=-0.40273, kt2=-0.019151, ua1=3.0044e-9, ub1=-3.7525e-18,
+        lint=7.6507e-8, wint=2.1346e-8, dlc=6.5995e-8, overlap=2.754679e-10, fringe=0.0,
+        rdsw=724.62),
+    ("nfet_g5v0d10v5", 4.0, 0.5): MosBin(
+        source="nhv_model.35", polarity=1, tox=1.16e-8, vth0=0.80746,
+        k1=0.88325, k2=-0.031213, lpe0=2.5e-8, lpeb=-2.182e-7,
+        dvt0=0.0, dvt1=0.53, dvt2=-0.19251,
+        u0=0.047905, ua=-1.4824e-10, ub=2.8813e-18, ute=-1.2991,
+        kt1=-0.35073, kt2=-0.019151, ua1=3.0044e-9, ub1=-3.5525e-18,
+        lint=7.6507e-8, wint=2.1346e-8, dlc=6.5995e-8, overlap=2.754679e-10, fringe=0.0,
+        rdsw=724.62),
+    ("pfet_g5v0d10v5", 6.0, 12.0): MosBin(
+        source="phv_model.22", polarity=-1, tox=1.175e-8, vth0=1.0079,
+        k1=0.59521, k2=0.02524, lpe0=0.0, lpeb=0.0,
+        dvt0=4.657, dvt1=0.34864, dvt2=-0.030206,
+        u0=0.020833, ua=2.6973e-9, ub=-1.7818e-19, ute=-1.405,
+        kt1=-0.576, kt2=-0.019032, ua1=6.2135e-10, ub1=-3.2094e-18,
+        lint=4.5375e-8, wint=1.2277e-8, dlc=4.4983e-8, overlap=1.94171e-10, fringe=1.2e-11,
+        rdsw=788.47),
+    ("pfet_g5v0d10v5", 8.0, 0.5): MosBin(
+        source="phv_model.21", polarity=-1, tox=1.175e-8, vth0=1.0062,
+        k1=0.59804, k2=0.038691, lpe0=0.0, lpeb=0.0,
+        dvt0=4.657, dvt1=0.34864, dvt2=-0.030206,
+        u0=0.019768, ua=2.16e-9, ub=4.5854e-19, ute=-1.3724,
+        kt1=-0.60348, kt2=-0.019032, ua1=5.524e-10, ub1=-2.16e-18,
+        lint=4.5375e-8, wint=1.2277e-8, dlc=4.4983e-8, overlap=1.94171e-10, fringe=1.2e-11,
+        rdsw=788.47),
+}
+
+# continuous/parameters_fet_{tt,ss,...}.spice: sw_vth0 of each device (V,
+# signed as delvto, so a negative pfet shift raises its threshold) and the
+# hv oxide (sw_tox_hv_corner), which scales the overlap only. The geometry
+# factor the kit puts on sw_vth0 is within 1% of one at these sizes and is
+# left out.
+MOS_VTH_SHIFT = {
+    "tt": {"nfet_g5v0d10v5": 0.0,  "pfet_g5v0d10v5": 0.0},
+    "ss": {"nfet_g5v0d10v5": 0.02, "pfet_g5v0d10v5": -0.04},
+    "ff": {"nfet_g5v0d10v5": -0.02, "pfet_g5v0d10v5": 0.04},
+    "sf": {"nfet_g5v0d10v5": -0.045, "pfet_g5v0d10v5": -0.08},
+    "fs": {"nfet_g5v0d10v5": 0.045, "pfet_g5v0d10v5": 0.08},
+}
+HV_OXIDE = {"tt": 1.16e-8, "ss": 1.21e-8, "ff": 1.11e-8, "sf": 1.16e-8, "fs": 1.16e-8}
+HV_OXIDE_NOMINAL = 1.16e-8
+
+
+@dataclass(frozen=True)
+class MosAtBias:
+    threshold: float                  # V, magnitude
+    slope:     float                  # n
+    beta:      float                  # mu_eff Cox Weff / Leff, A/V^2
+    overdrive: float                  # V, |Vgs| - threshold
+
+
+def mos_bin(dev, w, l):
+    key = (dev, float(w), float(l))
+    if key not in MOS_BINS:
+        raise ValueError(f"no hand values for {dev} {w}/{l}, expected one of "
+                         f"{', '.join(f'{name} {width:g}/{length:g}' for name, width, length in MOS_BINS)}")
+    return MOS_BINS[key]
+
+
+def oxide_capacitance(dev, w, l):
+    """Cox of the device, F/m2."""
+    return OXIDE_EPSILON / mos_bin(dev, w, l).tox
+
+
+def effective_length(dev, w, l, corner="tt"):
+    """Leff in metres; sw_polycd lengthens the gate at ss."""
+    card = mos_bin(dev, w, l)
+    return l * 1e-6 - 2.0 * (card.lint - POLY_CD[fet_and_res(corner)[0]])
+
+
+def threshold(dev, w, l, temp_c=27.0, source_bulk=0.0, corner="tt"):
+    """Threshold magnitude (V) with the body, non-uniform doping, roll-off
+    and temperature terms of BSIM4 at a small drain voltage."""
+    card = mos_bin(dev, w, l)
+    if source_bulk < 0.0:
+        raise ValueError(f"source_bulk is a reverse bias and must not be negative, got {source_bulk}")
+    fet = fet_and_res(corner)[0]
+    leff = effective_length(dev, w, l, corner)
+    cox = OXIDE_EPSILON / card.tox
+    phi = SURFACE_POTENTIAL
+
+    # body and lateral doping
+    body = card.k1 * math.sqrt(1.0 + card.lpeb / leff) * (math.sqrt(phi + source_bulk) - math.sqrt(phi))
+    lateral = card.k1 * (math.sqrt(1.0 + card.lpe0 / leff) - 1.0) * math.sqrt(phi)
+
+    # short-channel roll-off
+    depletion = math.sqrt(2.0 * SILICON_EPSILON * (phi + source_bulk) / (ELEMENTARY_CHARGE * DOPING))
+    characteristic = math.sqrt(SILICON_EPSILON * depletion / cox) * (1.0 - card.dvt2 * source_bulk)
+    ratio = card.dvt1 * leff / characteristic
+    rolloff = 0.0 if ratio > 40.0 else 0.5 * card.dvt0 / (math.cosh(ratio) - 1.0) * (BUILT_IN - phi)
+
+    # temperature and corner
+    heat = kelvin(temp_c) / (MOS_TNOM_C + ZERO_CELSIUS) - 1.0
+    shift = MOS_VTH_SHIFT[fet][dev] * card.polarity
+    return (card.vth0 + body + lateral + card.k2 * source_bulk - rolloff
+            + (card.kt1 - card.kt2 * source_bulk) * heat + shift)
+
+
+def slope_factor(dev, w, l, source_bulk=0.0):
+    card = mos_bin(dev, w, l)
+    return 1.0 + card.k1 / (2.0 * math.sqrt(SURFACE_POTENTIAL + source_bulk))
+
+
+def mos_beta(dev, w, l, overdrive, temp_c=27.0, source_bulk=0.0, corner="tt"):
+    """mu_eff Cox Weff / Leff (A/V^2) at `overdrive`, with mobmod 0 degradation."""
+    card = mos_bin(dev, w, l)
+    temp_k = kelvin(temp_c)
+    tnom_k = MOS_TNOM_C + ZERO_CELSIUS
+    heat = temp_k / tnom_k - 1.0
+    vth = threshold(dev, w, l, temp_c, source_bulk, corner)
+    field = (max(overdrive, 0.0) + 2.0 * vth) / card.tox
+    degradation = 1.0 + (card.ua + card.ua1 * heat) * field + (card.ub + card.ub1 * heat) * field ** 2
+    mobility = card.u0 * (temp_k / tnom_k) ** card.ute / degradation
+    weff = w * 1e-6 - 2.0 * card.wint
+    return mobility * OXIDE_EPSILON / card.tox * weff / effective_length(dev, w, l, corner)
+
+
+def saturation_point(dev, w, l, current, temp_c=27.0, source_bulk=0.0, corner="tt"):
+    """Operating point of a device carrying `current` (A) in saturation,
+    with I = beta / (2 n) * overdrive^2."""
+    check_positive("current", current)
+    vth = threshold(dev, w, l, temp_c, source_bulk, corner)
+    slope = slope_factor(dev, w, l, source_bulk)
+
+    # mobility falls with the overdrive, so iterate
+    overdrive = 0.5
+    for _ in range(50):
+        beta = mos_beta(dev, w, l, overdrive, temp_c, source_bulk, corner)
+        overdrive = math.sqrt(2.0 * slope * current / beta)
+    return MosAtBias(threshold=vth, slope=slope, beta=beta, overdrive=overdrive)
+
+
+def gate_voltage(dev, w, l, current, temp_c=27.0, source_bulk=0.0, corner="tt"):
+    """|Vgs| (V) of a saturated device carrying `current`."""
+    point = saturation_point(dev, w, l, current, temp_c, source_bulk, corner)
+    return point.threshold + point.overdrive
+
+
+def saturation_voltage(dev, w, l, current, temp_c=27.0, source_bulk=0.0, corner="tt"):
+    """|Vds,sat| = overdrive / n (V)."""
+    point = saturation_point(dev, w, l, current, temp_c, source_bulk, corner)
+    return point.overdrive / point.slope
+
+
+def transconductance(dev, w, l, current, temp_c=27.0, source_bulk=0.0, corner="tt"):
+    """gm = sqrt(2 beta I / n) = 2 I / overdrive (S) in saturation."""
+    point = saturation_point(dev, w, l, current, temp_c, source_bulk, corner)
+    return 2.0 * current / point.overdrive
+
+
+def gate_capacitance(dev, w, l, corner="tt"):
+    """Gate capacitance (F) of a saturated device: 2/3 Cox W Lc plus the
+    source and drain overlap and fringe."""
+    card = mos_bin(dev, w, l)
+    channel = 2.0 / 3.0 * OXIDE_EPSILON / card.tox * w * 1e-6 * (l * 1e-6 - 2.0 * card.dlc)
+    return channel + 2.0 * edge_capacitance(dev, w, l, corner)
+
+
+def edge_capacitance(dev, w, l, corner="tt"):
+    """Overlap and fringe of one side of the gate (F)."""
+    card = mos_bin(dev, w, l)
+    fet = fet_and_res(corner)[0]
+    return (card.overlap * HV_OXIDE_NOMINAL / HV_OXIDE[fet] + card.fringe) * w * 1e-6
+
+
+def triode_drop(dev, w, l, current, drive, back, temp_c=27.0, corner="tt"):
+    """Drain-source drop (V) of a switch carrying `current` in triode, with
+    I = beta (Vov Vds - n Vds^2 / 2) across the channel and rdsw in series.
+
+    The switch's drain is the fixed node. `drive` is |Vg - Vdrain| and `back`
+    is |Vbulk - Vdrain|; the source sits one drop away, so the gate drive
+    gains the drop and the body bias loses it.
+    """
+    check_positive("current", current)
+    card = mos_bin(dev, w, l)
+    series = current * card.rdsw / (w - 2e6 * card.wint)
+
+    def carried(drop):
+        source_bulk = max(back - drop, 0.0)
+        vth = threshold(dev, w, l, temp_c, source_bulk, corner)
+        overdrive = drive + drop - vth
+        if overdrive <= 0.0:
+            return 0.0, 0.0
+        slope = slope_factor(dev, w, l, source_bulk)
+        beta = mos_beta(dev, w, l, overdrive, temp_c, source_bulk, corner)
+        edge = overdrive / slope
+        vds = min(drop, edge)
+        return beta * (overdrive * vds - 0.5 * slope * vds * vds), edge
+
+    # the current rises with the drop up to the saturation edge
+    low, high = 0.0, drive
+    if carried(high)[0] < current:
+        raise ValueError(f"the switch cannot carry {current:g} A with {drive:g} V of drive")
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if carried(middle)[0] > current:
+            high = middle
+        else:
+            low = middle
+    drop = 0.5 * (low + high)
+    if drop >= carried(drop)[1]:
+        raise ValueError(f"the switch saturates at {current:g} A with {drive:g} V of drive")
+    return drop + series
