@@ -127,6 +127,8 @@ test: venv venv-hdl21
 	$(MAKE) marks CONFIG=ptat
 	$(MAKE) order CONFIG=ptat
 	$(SIGNOFF) run signoff/ptat.toml
+	$(MAKE) gds CONFIG=cp
+	$(SIGNOFF) run signoff/cp.toml
 
 clean:
 	rm -rf build spec

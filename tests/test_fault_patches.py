@@ -10,7 +10,7 @@ import pytest
 from slicebias.config import read_config
 
 ROOT = Path(__file__).resolve().parents[1]
-PATCHES = sorted({fault["patch"] for name in ("prim", "ptat")
+PATCHES = sorted({fault["patch"] for name in ("prim", "ptat", "cp")
                   for fault in read_config(ROOT / "signoff" / f"{name}.toml").get("fault", [])})
 
 

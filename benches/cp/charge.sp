@@ -1,7 +1,9 @@
 * charge.sp  net charge and phase-lead charge of cp_core
 * ==========================================================================
-* ptat_ref drives vbias and Vout holds out at five levels in turn, 0.7 V,
-* 1.0 V, 1.3 V, VDD/2 and VDD - 1.0 V. The operating point at each level
+* ptat_ref drives vbias and Vout holds out at four levels in turn: the two
+* ends of the range, 0.7 V and VDD - 1.0 V, where the sink and the source
+* near their triode edges, 1.3 V, where the loop settles, and VDD/2, where
+* the currents are specified. The operating point at each level
 * takes the sources' DC values, UP alone on, and gives I_up there. The
 * transient then runs four 100 ns periods from the idle state, with DN high
 * from 40 ns to 45 ns of each: UP and DN equal with edges of 100 ps, equal
@@ -69,7 +71,7 @@ set top = "$&vtop"
 set net_worst = 0
 set lead_worst = 0
 
-foreach level 0.7 1.0 1.3 $mid $top
+foreach level 0.7 1.3 $mid $top
   alter Vout dc = $level
   op
   let i_up = i(Vout)
@@ -81,8 +83,9 @@ foreach level 0.7 1.0 1.3 $mid $top
   end
   let net_fast = 1e15 * 1e-12 * (c1 - c0)
   let net_slow = 1e15 * 1e-12 * (c2 - c1)
-  let err1 = 100 * abs(1e-12 * (c3 - c2 - c1 + c0) / ($i_up * 1e-9) - 1)
-  let err3 = 100 * abs(1e-12 * (c4 - c3 - c1 + c0) / ($i_up * 3e-9) - 1)
+  let unit = max(abs($i_up), 1e-12)
+  let err1 = 100 * abs(1e-12 * (c3 - c2 - c1 + c0) / (unit * 1e-9) - 1)
+  let err3 = 100 * abs(1e-12 * (c4 - c3 - c1 + c0) / (unit * 3e-9) - 1)
   let i_up_ua = 1e6 * $i_up
   echo "point: level $level i_up $&i_up_ua uA net $&net_fast $&net_slow fC lead errors $&err1 $&err3 %"
   let worst = max($net_worst, max(abs(net_fast), abs(net_slow)))
