@@ -634,3 +634,162 @@ upper-case names, continued and commented cards, and a child subcircuit ahead
 of ptat_ref. It showed that grounding the eight emitters together gives the
 same 41.34 Ohm from R1's foot as equal emitter currents do, because the
 emitter wiring of this layout is a symmetric star.
+
+
+10. Review of the charge-pump core
+==================================
+
+cp_core steers four units of ptat_ref's PMOS mirror (the UP source MU) and
+four units of an NMOS mirror (the DN sink MS) between out and a dummy node,
+which a unity-gain buffer holds at out. The plan's review of the core found
+CP-1 to CP-5 on a schematic sketch with an ideal buffer. How the core now
+answers each, and the test or run that covers it, are listed in the table
+below. The figures come from ``signoff run signoff/cp.toml`` on commit
+b414c50, on the core's schematic with ptat_ref's schematic as the reference,
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CP-1
+     - The UP source has no headroom at the top of the output range when
+       hot, so I_up falls and the net charge grows there.
+     - high
+     - Every row ends at VDD - 1.0 V. The hand figure of the top of the
+       range, where MU leaves saturation, is 2.15 V at ss, 125 C, 3.0 V and
+       1.97 V at ss_rlow, where the most current flows
+       (``python -m slicebias.hand.cp``).
+     - The compliance and net_charge rows at every point. Their worst
+       figures are 2.25% at ss_rlow, 125 C, 3.0 V and 4.72 fC at ss_rlow,
+       125 C, 3.6 V, both at the top of the range.
+   * - CP-2
+     - With equal pulses the dummy node sees only I_up - I_dn, so a weak
+       buffer passes, yet during a phase error the dummy node carries I_cp.
+     - high
+     - The buffer's tails carry six units each (46 uA at ss_rlow, 125 C by
+       hand, against the 33 uA that I_cp with the reference's 3-sigma spread
+       needs there), and a 6 pF reservoir on the dummy node carries the first
+       nanoseconds of a lead.
+     - phase_charge at every point (0.80% at worst, fs, 125 C, 3.6 V, at
+       0.7 V). The fault buffer_one_unit does not fail phase_charge, as the
+       review below predicted, and is listed on signoff/pending; the own row
+       buffer_hold catches it (fault buffer_one_unit_hold, 1.97 V to 2.75 V
+       against 300 mV).
+   * - CP-3
+     - The DN mirror's diode node carries more gate capacitance than the plan
+       first said, which puts a pole in the DN path.
+     - low
+     - The sink units are now 6/8 (see the review below), which gives 0.77 pF
+       on the diode node and a pole near 20 MHz at tt, 27 C by hand.
+     - tests/test_cp_hand.py, the pole against an AC run of the diode node
+       (23.5 MHz).
+   * - CP-4
+     - Charge runs with abstol of 1e-14 and chgtol of 1e-17 stop at the first
+       DN edge for out below 1.0 V.
+     - low
+     - benches/cp/charge.sp keeps the default abstol and chgtol. It sets
+       reltol to 3e-4 and trtol to 1, because at the defaults the charge of
+       a period moved by up to 0.3 fC with the time step, 2% of a 1 ns lead
+       when cold; with them the lead error agreed with a run of 5 ps steps
+       within 0.15 points and the net charge within 0.03 fC (fs_rhigh,
+       -40 C, 3.0 V, out at 0.7 V and 1.0 V).
+     - net_charge and phase_charge at 0.7 V at every point of the run.
+   * - CP-5
+     - At 125 C and 3.0 V neither a PMOS nor an NMOS pair on a tail of the
+       6/12 unit is fully on from 1.23 V to 1.46 V, where the loop sits.
+     - low
+     - Complementary pairs on wide, short tails (10/2 and 20/2 units, biased
+       from one vbias unit), whose overdrive is a few hundred mV, so both
+       pairs conduct across the middle of the range.
+     - The own rows buffer_offset (3.5 mV at worst against 10 mV) and
+       buffer_gm (231 uS at worst against 100 uS), over 1.1 V to 1.6 V at
+       125 C and both supplies, from benches/cp/buffer.sp.
+
+
+11. Review of the core's buffer
+===============================
+
+The buffer is a change of the plan, so its topology was given, with the
+specification and the plan only, to one reviewer who had no part in it and
+who tried to break it with simulated cases. The topology then had the plan's
+6/16 sink units and a 2 pF reservoir. The reviewer's sketch stood in for
+ptat_ref with a PMOS diode on an ideal PTAT current and drew each multi-unit
+device as one wide device. The findings, the fixes and the test or run that
+covers each are listed in the table below. Findings 1 to 6 come from the
+reviewer's simulations, and finding 7 from reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 24 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - BR-1
+     - At 0.7 V and 125 C the net charge was 8.0 to 9.35 fC against 8 fC.
+       Only the PMOS pair is on there, the buffer's systematic offset is 12
+       to 17 mV, and the 6/16 sink near its triode edge turns it into charge
+       at about 200 fC/V.
+     - high
+     - MD and MS are 6/8 units, which keeps the sink saturated at 0.7 V when
+       hot.
+     - net_charge at every point: 2.63 fC at worst at 0.7 V (125 C) and
+       4.72 fC at worst over the range.
+   * - BR-2
+     - The lead error at 0.7 V and 125 C was -4.4% to -6.0%, even with the
+       equal-pulse charge taken out. The dummy node sags on its reservoir
+       during the lead, and the 6/16 sink near triode gives the DN drain node
+       an effective capacitance of 100 to 200 fF.
+     - high
+     - The 6/8 sink and a reservoir of three 2 pF plates (6 pF).
+     - phase_charge at every point: 0.80% at worst.
+   * - BR-3
+     - Held against I_up times the lead, the charge of a lead also counts the
+       equal-pulse charge, which is 6 to 18% of a 1 ns lead.
+     - high
+     - The bench subtracts the charge of an equal-pulse period at the same
+       level and edge from the charge of the lead period.
+     - benches/cp/charge.sp.
+   * - BR-4
+     - A buffer cut to one-unit tails still meets phase_charge, because the
+       reservoir carries a lead of a few nanoseconds.
+     - medium
+     - The fault stays on phase_charge as the plan asks and is listed as a
+       miss; the own row buffer_hold (300 mV) holds the buffer's current.
+     - Faults buffer_one_unit (listed on signoff/pending) and
+       buffer_one_unit_hold in ``signoff run signoff/cp.toml``.
+   * - BR-5
+     - A 20 ns lead at ss, 125 C, 3.0 V, 0.7 V lost 4.9% of its charge with
+       the 6/16 sink and 2 pF, and 1.0% with the present sizes.
+     - medium
+     - None beyond BR-1 and BR-2. No row of the specification holds a long
+       lead.
+     - Not covered by a row; buffer_hold bounds the dummy node's distance
+       from out while a lead lasts (190 mV at worst).
+   * - BR-6
+     - Just outside the range the offset grows fast: -23 mV at 2.1 V and
+       +150 mV at 0.3 V. This matters only while the loop acquires.
+     - low
+     - None.
+     - Not covered; the rows end at the range's edges.
+   * - BR-7
+     - The buffer draws 14 units, 68 uA at tt, 27 C, against the core's 8.
+     - low
+     - None; no row of the specification bounds the core's supply current.
+     - Not covered.
+
+The reviewer found sound: one pair keeps at least 93% of its tail at every
+point of the range, so no gap opens between the pairs; the phase margin of
+the buffer's loop was at least 82 degrees over 165 points; the dummy node
+reached out within 20 mV from a cold start while the reference current
+ramped; the core's gate load on vbias was 1.38 pF against 2 pF (1.28 pF by
+hand, 1.36 pF in tests/test_cp_hand.py); and the random offset of the buffer
+had a sigma of 1.5 to 2.2 mV over 30 seeds.

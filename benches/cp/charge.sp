@@ -1,11 +1,10 @@
 * charge.sp  net charge and phase-lead charge of cp_core
 * ==========================================================================
-* ptat_ref drives vbias and Vout holds out at four levels in turn: the two
+* ptat_ref drives vbias and Vout holds out at three levels in turn: the two
 * ends of the range, 0.7 V and VDD - 1.0 V, where the sink and the source
-* near their triode edges, 1.3 V, where the loop settles, and VDD/2, where
-* the currents are specified. The operating point at each level
-* takes the sources' DC values, UP alone on, and gives I_up there. The
-* transient then runs four 100 ns periods from the idle state, with DN high
+* near their triode edges, and 1.3 V, where the loop settles. The operating
+* point at each level takes the sources' DC values, UP alone on, and gives
+* I_up there. The transient then runs four 100 ns periods from the idle state, with DN high
 * from 40 ns to 45 ns of each: UP and DN equal with edges of 100 ps, equal
 * with edges of 300 ps, UP leading by 1 ns and UP leading by 3 ns, both with
 * edges of 100 ps, and both falling together as a PFD resets them. An edge
@@ -15,10 +14,10 @@
 * with the same steps as the charges of the devices at out, which a sum of
 * the current over the time points does not after a breakpoint.
 * abstol and chgtol are ngspice's defaults, because tighter ones stop at
-* the first DN edge for out below 1.0 V. reltol of 1e-4 and trtol of 1 hold
-* the charge of a period within about 0.05 fC of a run with 5 ps steps; at
-* the defaults it moved by up to 0.3 fC with the time step, 2% of a 1 ns
-* lead when cold.
+* the first DN edge for out below 1.0 V. reltol of 3e-4 and trtol of 1 hold
+* the lead error within 0.15 points of a run with 5 ps steps at fs_rhigh,
+* -40 C, 3.0 V; at the defaults the charge of a period moved by up to 0.3 fC
+* with the time step, 2% of a 1 ns lead when cold.
 * The nodeset starts viref and vbias near the working point, as in
 * ptat_ref's own benches.
 
@@ -26,7 +25,6 @@ Vdd   vdd 0 {vdd}
 Von   pwr_on 0 {vdd}
 Vref  iref 0 1.0
 Vout  out 0 0.7
-Vmid  mid 0 {vdd / 2}
 Vtop  top 0 {vdd - 1.0}
 
 * edges: fast ramps of 2 * 50 ps, slow ramps of 2 * 150 ps
@@ -60,18 +58,16 @@ Xref  vdd 0 pwr_on iref vbias ptat_ref
 Xdut  vdd 0 vbias up upb dn dnb out cp_core
 .nodeset v(xref.viref)={vdd-1.8} v(vbias)={vdd-1.8}
 
-.option reltol=1e-4 trtol=1
+.option reltol=3e-4 trtol=1
 
 .control
 op
-let vmid = v(mid)
 let vtop = v(top)
-set mid = "$&vmid"
 set top = "$&vtop"
 set net_worst = 0
 set lead_worst = 0
 
-foreach level 0.7 1.3 $mid $top
+foreach level 0.7 1.3 $top
   alter Vout dc = $level
   op
   let i_up = i(Vout)

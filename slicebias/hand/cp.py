@@ -34,6 +34,7 @@ RANGE_BOTTOM     = 0.7
 RANGE_TOP_MARGIN = 1.0                # out up to VDD - 1.0 V
 TEMPERATURES     = (-40.0, 27.0, 125.0)
 SLOW             = ("ss", "high")     # the specification's ss corner
+MOST             = ("ss", "low")      # ss_rlow, the most current when hot
 TYPICAL          = ("tt", "nom")
 
 
@@ -159,11 +160,14 @@ def table(length=None):
             for temp in TEMPERATURES]
     rows += [
         ("I_cp", pump_current(125.0, SLOW, length) * 1e6, "uA", "ss, 125 C"),
+        ("I_cp", pump_current(125.0, MOST, length) * 1e6, "uA", "ss_rlow, 125 C"),
         ("Vsg of the 6/12 unit", source_gate_voltage(125.0, SLOW, length), "V",
          "ss, 125 C, at I_out"),
         ("Vds,sat of MU", source_saturation_voltage(125.0, SLOW, length), "V", "ss, 125 C"),
         ("Top of the output range", range_top(3.0, 125.0, SLOW, length), "V",
          "ss, 125 C, 3.0 V"),
+        ("Top of the output range", range_top(3.0, 125.0, MOST, length), "V",
+         "ss_rlow, 125 C, 3.0 V"),
         ("SU1 drop", up_switch_drop(middle_of_range(3.0), 3.0, 27.0, TYPICAL, length) * 1e3,
          "mV", f"tt, 27 C, 3.0 V, out at {middle_of_range(3.0):g} V"),
         ("SD1 drop", dn_switch_drop(middle_of_range(3.0), 3.0, 27.0, TYPICAL, length) * 1e3,
@@ -175,10 +179,11 @@ def table(length=None):
         ("DN mirror pole", dn_mirror_pole(27.0, TYPICAL, length) * 1e-6, "MHz", "tt, 27 C"),
         ("Lone UP pulse charge", pulse_charge(27.0, TYPICAL, length) * 1e15, "fC",
          "tt, 27 C, 5 ns"),
-        ("Least buffer current", buffer_least_current(125.0, TYPICAL, length) * 1e6, "uA",
-         f"tt, 125 C, I_cp + {100 * REFERENCE_SPREAD:g}%, at least {BUFFER_LEAST * 1e6:g} uA"),
-        ("Buffer tail current", buffer_tail_current(125.0, TYPICAL, length) * 1e6, "uA",
-         f"tt, 125 C, {TAIL_UNITS} units"),
+        ("Least buffer current", buffer_least_current(125.0, MOST, length) * 1e6, "uA",
+         f"ss_rlow, 125 C, I_cp + {100 * REFERENCE_SPREAD:g}%, at least "
+         f"{BUFFER_LEAST * 1e6:g} uA"),
+        ("Buffer tail current", buffer_tail_current(125.0, MOST, length) * 1e6, "uA",
+         f"ss_rlow, 125 C, {TAIL_UNITS} units"),
     ]
     return rows
 

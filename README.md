@@ -1,6 +1,6 @@
 # slicebias
 
-slicebias is a Python library of SKY130 layout primitives and the low-noise bias blocks that are built from them. Every primitive and block is one Python call that returns a cell holding its schematic netlist, its layout (drawn with klayout.db on the sky130A layer map), its port list and the guard rings and dummies that the call asked for. The first block is `ptat_ref`, a 5 uA PTAT current reference for a charge-pump PLL.
+slicebias is a Python library of SKY130 layout primitives and the low-noise bias blocks that are built from them. Every primitive and block is one Python call that returns a cell holding its schematic netlist, its layout (drawn with klayout.db on the sky130A layer map), its port list and the guard rings and dummies that the call asked for. The first block is `ptat_ref`, a 5 uA PTAT current reference for a charge-pump PLL, and the second is `cp_core`, the charge-pump core mirrored from it.
 
 ## 1. Use
 
@@ -13,6 +13,7 @@ r = prim.res_array(dev='res_high_po', segments=8, interdigitate=True)
 m = prim.mirror(dev='pfet_g5v0d10v5', ratios=(1, 1, 1, 1), dummies=True)
 g = prim.guard_ring(around=q, kind='psub')
 ref = blocks.ptat_ref(i_out=5e-6, supply=3.3, viref_filter=True)
+core = blocks.cp_core(i_cp=20e-6, supply=3.3)
 ```
 
 and on the shell:
@@ -25,6 +26,8 @@ make mc N=200
 ```
 
 Every primitive returns a netlist and a layout, signed off in signoff/prim.toml (datasheets in doc/pnp_array.md, doc/passives.md and doc/mos_cells.md). `blocks.ptat_ref` returns its schematic netlist and its layout, with the primitives placed as instances and routed in the top cell, signed off in signoff/ptat.toml on the RC-extracted netlist (doc/ptat_ref.md). `slicebias build ptat` writes build/gds/ptat_ref.gds, build/spice/ptat_ref.spice, build/marks/ptat_ref.json, a picture of the layout, build/png/ptat_ref.png, build/osdi/ptat_ref.osdi, the block's Verilog-A model (va/ptat_ref.va) compiled by OpenVAF for ngspice, and its hand-over views: build/lef/ptat_ref.lef, the LEF abstract written from the GDS, and build/xschem/ptat_ref.sym with the testbench build/xschem/ptat_ref_tb.sch that places it. The committed copies in lef/ and xschem/ must equal the built ones, which `signoff run signoff/ptat.toml` holds in its rebuilt check, and its lef check judges the committed LEF against the GDS. A study that asks for a part the floorplan does not place, such as the Miller resistor, gets the netlist only. The netlists that `slicebias build` writes come from Hdl21 generators (slicebias/hdl21), run through sky130-hdl21 in `.venv-hdl21`; `--netlister spice` selects the plain writer instead, and tests/test_equivalence.py holds the two to the same devices, connections and sizes for every cell. A missing Hdl21 environment is an error that names `make venv-hdl21`.
+
+`blocks.cp_core` returns the schematic netlist of the charge-pump core, whose UP source and DN sink are four units each of ptat_ref's mirrors on its vbias, steered between out and a dummy node that a complementary-input buffer holds at out. It has no layout yet. `slicebias build cp` writes build/spice/cp_core.spice with ptat_ref's views, and `signoff run signoff/cp.toml` judges every row of the core's specification on the schematic, with ptat_ref's schematic netlist driving vbias in every bench. The core's hand figures are printed by `python -m slicebias.hand.cp`, and its schematic datasheet is doc/cp_core_schematic.md.
 
 The block's current over temperature is proved against its extracted R1 by `python -m slicebias.verify.proof report`, and the Verilog-A model is compared with the extracted block by `python -m slicebias.verify.proof model` (the datasheet of ptat_ref, doc/ptat_ref.md, sections 7 and 8). Both run in the tests, on signoff/proof.toml and signoff/model.toml, which add typical transistors at both resistor extremes to the specification's corners.
 
@@ -42,8 +45,9 @@ The calls are listed in the table below.
 | `prim.res_array(dev, segments, interdigitate, dummies, width, length)` | `res_high_po_w1p41_l5p49_s8_i` | a, m (joint of the two halves, when interdigitated), b, sub |
 | `prim.mim_cap(c)` | `mim_cap_2pf` | top (met4 plate), bottom (met3 plate) |
 | `blocks.ptat_ref(i_out, supply, viref_filter, sizes)` | `ptat_ref` | vdd, vss, pwr_on, iout, vbias |
+| `blocks.cp_core(i_cp, supply, sizes)` | `cp_core` | vdd, vss, vbias, up, upb, dn, dnb, out |
 
-`dev` is `pfet_g5v0d10v5` or `nfet_g5v0d10v5` for the MOS primitives and `res_high_po` or `res_xhigh_po` for `res_array`; sizes are in micrometres. Each primitive names the argument that it refuses. `sizes` takes a `blocks.ptat.Sizes` record that replaces the block's device sizes, for studies. The sizes and schematic figures of ptat_ref are given in doc/ptat_ref_schematic.md.
+`dev` is `pfet_g5v0d10v5` or `nfet_g5v0d10v5` for the MOS primitives and `res_high_po` or `res_xhigh_po` for `res_array`; sizes are in micrometres. Each primitive names the argument that it refuses. `sizes` takes a `blocks.ptat.Sizes` or `blocks.cp.Sizes` record that replaces the block's device sizes, for studies. `i_cp` is a multiple of ptat_ref's 5 uA from 10 uA to 40 uA, because the core's current is set by unit count. The sizes and schematic figures of ptat_ref are given in doc/ptat_ref_schematic.md.
 
 `pattern` is `centroid3x3` (ratio up to 8) or `centroid5x5` (ratio up to 24). The 1x unit sits at the centre, and `dummies=True` adds a ring of dummy units with the emitter tied to the base. Each unit has its own PNP marker region over the shared n-well, because Magic counts one device for each connected marked region.
 
@@ -65,7 +69,7 @@ Two commands set up a fresh machine of the `chip` kind, from the root of a clone
 
 | Purpose | Command |
 |---|---|
-| run the main job (build, sign-off) | `make gds CONFIG=prim && make gds CONFIG=ptat && signoff run signoff/prim.toml && signoff run signoff/ptat.toml` |
+| run the main job (build, sign-off) | `make gds CONFIG=prim && make gds CONFIG=ptat && signoff run signoff/prim.toml && signoff run signoff/ptat.toml && make gds CONFIG=cp && signoff run signoff/cp.toml` |
 | pass the tests | `make test` |
 
 `make` creates the project's virtual environment `.venv` itself (klayout, numpy, matplotlib and pytest from PyPI), and `.venv-hdl21` with hdl21 and sky130-hdl21 7.0.0 from PyPI, pinned in slicebias/hdl21/requirements.txt (`make venv-hdl21`). The package can also be installed with `pip install -e .`, which gives the `slicebias` command.
@@ -93,7 +97,7 @@ The targets are listed in the table below. They call the build and `signoff` and
 | `figures` | the loop-gain phase margin (at least 60 degrees) and the amplifier's gain against VDD with T16 off (at least 70 dB) of ptat_ref, on the schematic at every corner and at -40 C, 27 C and 125 C |
 | `picture` | copies the picture of ptat_ref's layout that the build draws to doc/ptat_ref_layout.png |
 | `datasheet` | `signoff run signoff/ptat.toml` whole on a committed tree, then `python -m slicebias.views.datasheet ptat_ref`, which writes doc/ptat_ref.md and its three plots from that run and from the source doc/src/ptat_ref.md (outside CI) |
-| `test` | pytest, the marks and order checks on prim, `signoff run signoff/prim.toml` whole, `make figures`, the marks and order checks on ptat, then `signoff run signoff/ptat.toml` whole |
+| `test` | pytest, the marks and order checks on prim, `signoff run signoff/prim.toml` whole, `make figures`, the marks and order checks on ptat, `signoff run signoff/ptat.toml` whole, then `signoff run signoff/cp.toml` whole on the core's schematic |
 
 `CONFIG` defaults to `prim`.
 
