@@ -62,13 +62,22 @@ picture:
 	$(MAKE) gds CONFIG=ptat
 	cp build/png/ptat_ref.png doc/ptat_ref_layout.png
 
-# Datasheet of ptat_ref from a whole sign-off run of the committed tree
+# Datasheet of a block from a whole sign-off run of the committed tree. CONFIG=cp
+# writes cp_core's, and any other CONFIG writes ptat_ref's.
+SHEET_CONFIG    = $(if $(filter cp,$(CONFIG)),cp,ptat)
+SHEET_CELL_ptat = ptat_ref
+SHEET_CELL_cp   = cp_core
+SHEET_DOC_ptat  = ptat_ref
+SHEET_DOC_cp    = cp_core_schematic
+SHEET_CELL      = $(SHEET_CELL_$(SHEET_CONFIG))
+SHEET_DOC       = $(SHEET_DOC_$(SHEET_CONFIG))
+
 datasheet:
-	git diff --quiet HEAD -- . ':!doc/ptat_ref.md' ':!doc/ptat_ref_*.png' || \
+	git diff --quiet HEAD -- . ':!doc/$(SHEET_DOC).md' ':!doc/$(SHEET_DOC)_*.png' || \
 	  { echo "datasheet: commit first"; exit 1; }
-	$(MAKE) gds CONFIG=ptat
-	$(SIGNOFF) run signoff/ptat.toml
-	$(RUN) -m slicebias.views.datasheet ptat_ref
+	$(MAKE) gds CONFIG=$(SHEET_CONFIG)
+	$(SIGNOFF) run signoff/$(SHEET_CONFIG).toml
+	$(RUN) -m slicebias.views.datasheet $(SHEET_CELL)
 
 # Loop phase margin and the amplifier's gain against VDD on the schematic
 figures:

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from slicebias.blocks import cp
+from slicebias.hand import cp as hand_cp
 from slicebias.views import datasheet as ds
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -131,6 +133,18 @@ def test_missing_row_fails():
         ds.summarise(rows, [], table)
     with pytest.raises(ds.DatasheetError, match="missing from the run's table"):
         ds.summarise(rows, points, {})
+
+
+def test_a_row_the_run_did_not_measure():
+    rows, _points, table = summary_case([4.0, 4.5])
+    table["a row"].update(Worst="", Where="", Least="", Greatest="", Status="not measured (stretch)")
+    summary, = ds.summarise(rows, [], table)
+    assert summary.status == "not measured" and summary.count == 0
+    assert "| row | at most 5 uA | none |  | no points | 0 | not measured |" in \
+        ds.measured_table([summary])
+    table["a row"]["Worst"] = "4.5"
+    with pytest.raises(ds.DatasheetError, match="missing from the run's values"):
+        ds.summarise(rows, [], table)
 
 
 # ---------------------------------------------------------------------------
@@ -345,3 +359,155 @@ def test_commit_of_a_clean_tree(tmp_path):
         ds.clean_commit(tmp_path, {"doc.md"})
     with pytest.raises(ds.DatasheetError, match="git"):
         ds.clean_commit(tmp_path / "none", set())
+
+
+# ---------------------------------------------------------------------------
+# Charge-pump core, written from the schematic's run
+# ---------------------------------------------------------------------------
+
+CP_FIXTURE = ROOT / "tests" / "fixtures" / "datasheet_cp" / "run"
+CP_SOURCE  = ROOT / "doc" / "src" / "cp_core_schematic.md"
+
+
+def cp_run(tmp_path):
+    """A copy of the cp run, with a root that holds its configuration and
+    schematic and no LEF."""
+    run = tmp_path / "run"
+    shutil.copytree(CP_FIXTURE, run)
+    root = tmp_path / "root"
+    for name in ("signoff/cp.toml", "signoff/cp.limits.toml"):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, root / name)
+    spice = root / "build" / "spice" / "cp_core.spice"
+    spice.parent.mkdir(parents=True)
+    shutil.copy(CP_FIXTURE / "cp_core.spice", spice)
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "inputs": {
+        "build/spice/cp_core.spice": hashlib.sha256(spice.read_bytes()).hexdigest()}}))
+    out = tmp_path / "doc" / "cp_core_schematic.md"
+    out.parent.mkdir()
+    return run, root, out
+
+
+def cp_generate(run, root, out, template=CP_SOURCE):
+    return ds.generate("cp_core", "signoff/cp.toml", run, template, out, "abc1234", root=root)
+
+
+def test_cp_datasheet_from_the_copied_run(tmp_path, monkeypatch):
+    hand = hand_cp.table()
+    monkeypatch.setattr(hand_cp, "table", lambda: hand)
+    run, root, out = cp_run(tmp_path)
+    written = cp_generate(run, root, out)
+    text = out.read_text()
+    assert written == [out, out.parent / "cp_core_schematic_noise.png"]
+    assert written[1].stat().st_size > 1000
+    assert "{{" not in text and "commit abc1234" in text and "SIGNOFF OPEN" in text
+    assert "slicebias.hand.cp" in text and not (root / "lef").exists()
+
+    assert "| Port | Direction | Description |" in text
+    for port in cp.PORTS:
+        assert f"| {port} | {cp.DIRECTIONS[port]} | {cp.PORT_NOTES[port]} |" in text
+    assert "| Figure | Value | Unit | Condition |" in text
+    for name, value, unit, condition in hand:
+        assert f"| {name} | {ds.number(value)} | {unit} | {condition} |" in text
+    assert "| MD | XMN | nfet_g5v0d10v5 | 6 | 8 | 4 | 2 |" in text
+    assert "| MS | XMN | nfet_g5v0d10v5 | 6 | 8 | 4 |  |" in text
+    for row in ds.read_rows(root / "signoff/cp.toml"):
+        assert f"| {row.name} |" in text
+    assert "![Output current noise](cp_core_schematic_noise.png)" in text
+
+
+def test_cp_missing_noise_fails(tmp_path):
+    run, root, out = cp_run(tmp_path)
+    (run / "spec" / "noise" / ds.folder(ds.NOMINAL) / "noise.dat").unlink()
+    with pytest.raises(ds.DatasheetError, match="not found.*noise.dat"):
+        cp_generate(run, root, out)
+
+
+def test_cp_failed_run_is_refused(tmp_path):
+    run, root, out = cp_run(tmp_path)
+    report = json.loads((run / "report.json").read_text())
+    (run / "report.json").write_text(json.dumps({**report, "verdict": "FAIL"}))
+    with pytest.raises(ds.DatasheetError, match="SIGNOFF FAIL"):
+        cp_generate(run, root, out)
+    assert not out.exists()
+
+
+def test_cp_noise_data_held_to_the_row(tmp_path):
+    run, _root, _out = cp_run(tmp_path)
+    points = ds.read_values(run / "spec" / "values.csv", "schematic")
+    path = run / "spec" / "noise" / ds.folder(ds.NOMINAL) / "noise.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(f"{line.split()[0]} {float(line.split()[1]) * 1.01:.10e}"
+                              for line in lines) + "\n")
+    with pytest.raises(ds.DatasheetError, match="noise at 100 kHz"):
+        ds.noise_spectrum(run / "spec", points, ds.NOMINAL)
+
+
+def test_cp_values_must_come_from_the_schematic(tmp_path):
+    run, _root, _out = cp_run(tmp_path)
+    with pytest.raises(ds.DatasheetError, match="not on the extracted layout"):
+        ds.read_values(run / "spec" / "values.csv")
+    with pytest.raises(ds.DatasheetError, match="not on the schematic"):
+        ds.read_values(FIXTURE / "spec" / "values.csv", "schematic")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("{{hand}}", ""), "hand are not used"),
+    (lambda text: text.replace("{{plots}}", ""), "plots are not used"),
+    (lambda text: text + "\n{{layout}}\n", "unknown places layout"),
+])
+def test_cp_template_places(tmp_path, change, message):
+    run, root, out = cp_run(tmp_path)
+    template = tmp_path / "cp_core_schematic.md"
+    template.write_text(change(CP_SOURCE.read_text()))
+    with pytest.raises(ds.DatasheetError, match=message):
+        cp_generate(run, root, out, template)
+
+
+def test_templates_use_their_own_places():
+    for cell, sheet in ds.SHEETS.items():
+        template = (ROOT / "doc" / "src" / f"{sheet.stem}.md").read_text()
+        assert sorted(set(ds.PLACE.findall(template))) == sorted(ds.places(sheet)), cell
+    assert "hand" in ds.places(ds.SHEETS["cp_core"])
+    assert "hand" not in ds.places(ds.SHEETS["ptat_ref"])
+    with pytest.raises(ds.DatasheetError, match="no datasheet"):
+        ds.sheet_of("pfd")
+
+
+def test_ptat_template_has_no_hand_place():
+    template = (ROOT / "doc/src/ptat_ref.md").read_text() + "\n{{hand}}\n"
+    with pytest.raises(ds.DatasheetError, match="unknown places hand"):
+        ds.fill(template, dict.fromkeys(ds.places(ds.SHEETS["ptat_ref"]), ""))
+
+
+def test_port_table_without_a_lef():
+    text = ds.port_table(["a", "b"], {"a": "input", "b": "supply"}, {"a": "x", "b": "y"})
+    assert text.splitlines()[0] == "| Port | Direction | Description |"
+    assert "| a | input | x |" in text and "| b | supply | y |" in text
+    with pytest.raises(ds.DatasheetError, match="direction"):
+        ds.port_table(["a", "c"], {"a": "input"}, {"a": "x", "c": "y"})
+
+
+def test_hand_table():
+    text = ds.hand_table([("I_cp", 19.47, "uA", "tt, 27 C"), ("gm", 1234.5, "uS", "tt")])
+    assert "| I_cp | 19.47 | uA | tt, 27 C |" in text and "| gm | 1,234 | uS | tt |" in text
+    for rows in ([], [("I_cp", float("nan"), "uA", "tt")], [("I_cp", 19.47, "uA")]):
+        with pytest.raises(ds.DatasheetError, match="hand figures"):
+            ds.hand_table(rows)
+
+
+def test_a_device_ending_in_d_is_no_dummy():
+    netlist = """* case
+.subckt sinks d0 d1 g s b
+XMD_1 d0 g s b sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 nf=1
+XMD_2 d0 g s b sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 nf=1
+XMS_1 d1 g s b sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 nf=1
+XD_1 b b b b sky130_fd_pr__nfet_g5v0d10v5 w=6 l=8 nf=1
+.ends sinks
+.subckt top a b vss
+XMN a b a vss vss sinks
+.ends top
+"""
+    text = ds.size_table(netlist, "top")
+    assert "| MD | XMN | nfet_g5v0d10v5 | 6 | 8 | 2 | 1 |" in text
+    assert "| MS | XMN | nfet_g5v0d10v5 | 6 | 8 | 1 |  |" in text

@@ -22,6 +22,7 @@ TABLE_HEADER  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", 
 VERDICTS      = ("PASS", "OPEN")
 PLACES        = ("run", "ports", "sizes", "measured", "stretch", "definitions", "plots")
 PLACE         = re.compile(r"\{\{(\w+)\}\}")
+NOMINAL       = "tt temp=27 vdd=3.0"
 AGREE         = 2e-4     # signoff's table prints five significant digits
 
 # plot data against the run's own figures
@@ -29,9 +30,44 @@ TEMP_AGREE    = 2e-3     # linear between the 25 C and 30 C points of the sweep
 NOISE_AGREE   = 1e-3
 SETTLE_AGREE  = 5e-3
 
+# Dummy units of the primitives go by these stems alone, since a device of
+# a block may end in D too (cp_core's diode MD).
+DUMMIES       = ("D", "QD", "RD")
+
 
 class DatasheetError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Sheet:
+    """What a block's datasheet is written from, beside its run."""
+    stem:    str
+    netlist: str
+    lef:     bool
+    plots:   tuple
+    hand:    str | None = None
+
+
+# cp_core has no layout yet, so its rows run on the schematic and its
+# datasheet is named for that
+SHEETS = {
+    "ptat_ref": Sheet("ptat_ref", "layout", True, ("temp", "startup", "noise")),
+    "cp_core":  Sheet("cp_core_schematic", "schematic", False, ("noise",), "slicebias.hand.cp"),
+}
+NETLISTS = {"layout": "the extracted layout", "schematic": "the schematic"}
+
+
+def sheet_of(cell):
+    if cell not in SHEETS:
+        raise DatasheetError(f"no datasheet is described for {cell}; "
+                             f"known cells are {', '.join(SHEETS)}")
+    return SHEETS[cell]
+
+
+def places(sheet):
+    """The places that a block's template must use, each exactly as filled."""
+    return PLACES + (("hand",) if sheet.hand else ())
 
 
 @dataclass(frozen=True)
@@ -55,14 +91,16 @@ class Point:
 @dataclass(frozen=True)
 class Summary:
     row:      Row
-    worst:    Point
-    least:    float
-    greatest: float
+    worst:    Point | None
+    least:    float | None
+    greatest: float | None
     count:    int
     outside:  int
 
     @property
     def status(self):
+        if self.count == 0:
+            return "not measured"
         if self.row.minimum is None and self.row.maximum is None:
             return "measured"
         return "met" if self.outside == 0 else "missed"
@@ -90,8 +128,8 @@ def read_rows(config):
     return rows
 
 
-def read_values(path):
-    """Every point of the run's values.csv; all must come from the extracted block."""
+def read_values(path, netlist="layout"):
+    """Every point of the run's values.csv; all must come from the `netlist` named."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"values of the run not found: {path}")
@@ -103,16 +141,16 @@ def read_values(path):
     for number, record in enumerate(records[1:], start=2):
         if len(record) != len(VALUES_HEADER):
             raise DatasheetError(f"{path} line {number}: {len(record)} fields, not 5")
-        row, where, value, unit, netlist = record
+        row, where, value, unit, kind = record
         try:
             figure = float(value)
         except ValueError:
             raise DatasheetError(f"{path} line {number}: value {value!r} is not a number") from None
         if not math.isfinite(figure) or not row or not where:
             raise DatasheetError(f"{path} line {number}: unreadable record {record}")
-        if netlist != "layout":
-            raise DatasheetError(f"{path} line {number}: {row} was run on the {netlist}, "
-                                 "not on the extracted layout")
+        if kind != netlist:
+            raise DatasheetError(f"{path} line {number}: {row} was run on the {kind}, "
+                                 f"not on {NETLISTS.get(netlist, netlist)}")
         points.append(Point(row, where, figure, unit))
     if not points:
         raise DatasheetError(f"{path}: no values")
@@ -193,11 +231,14 @@ def summarise(rows, points, table):
     summaries = []
     for row in rows:
         own = [point for point in points if point.row == row.name]
-        if not own:
-            raise DatasheetError(f"row {row.name} is missing from the run's values")
         if row.about not in table:
             raise DatasheetError(f"row {row.name} is missing from the run's table")
         line = table[row.about]
+        if not own:
+            if not _unmeasured(line):
+                raise DatasheetError(f"row {row.name} is missing from the run's values")
+            summaries.append(Summary(row, None, None, None, 0, 0))
+            continue
         values = [point.value for point in own]
         if row.minimum is None and row.maximum is None:
             named = [point for point in own if point.where == line["Where"]]
@@ -211,6 +252,13 @@ def summarise(rows, points, table):
         _hold(summary, line)
         summaries.append(summary)
     return summaries
+
+
+def _unmeasured(line):
+    """A row that the run's table gives no figure, as for the area of a block
+    with no layout."""
+    empty = all(not line[column] for column in ("Worst", "Where", "Least", "Greatest"))
+    return empty and line["Status"].startswith("not measured")
 
 
 def _hold(summary, line):
@@ -280,6 +328,9 @@ def measured_table(summaries):
              "|---|---|---|---|---|---|---|"]
     for summary in summaries:
         row = summary.row
+        if not summary.count:
+            lines.append(f"| {row.name} | {limit(row)} | none |  | no points | 0 | not measured |")
+            continue
         spread = (f"{quantity(summary.least, row.unit)} to "
                   f"{quantity(summary.greatest, row.unit)}" if summary.count > 1 else "one point")
         status = summary.status
@@ -298,16 +349,38 @@ def definitions_table(rows):
     return "\n".join(lines)
 
 
-def port_table(ports, directions, notes, lef):
-    """Ports in the subcircuit's order, with the metal of each pin in the LEF."""
-    layers = lef_layers(lef)
-    lines = ["| Port | Direction | Pin | Description |", "|---|---|---|---|"]
+def port_table(ports, directions, notes, lef=None):
+    """Ports in the subcircuit's order, with the metal of each pin in the LEF if
+    there is one."""
+    checks = [("direction", directions), ("description", notes)]
+    if lef is None:
+        lines = ["| Port | Direction | Description |", "|---|---|---|"]
+    else:
+        layers = lef_layers(lef)
+        checks.append(("LEF pin", layers))
+        lines = ["| Port | Direction | Pin | Description |", "|---|---|---|---|"]
     for port in ports:
-        for what, table in (("direction", directions), ("description", notes),
-                            ("LEF pin", layers)):
+        for what, table in checks:
             if port not in table:
                 raise DatasheetError(f"port {port} has no {what}")
-        lines.append(f"| {port} | {directions[port]} | {layers[port]} | {notes[port]} |")
+        pin = "" if lef is None else f" {layers[port]} |"
+        lines.append(f"| {port} | {directions[port]} |{pin} {notes[port]} |")
+    return "\n".join(lines)
+
+
+def hand_table(rows):
+    """Hand figures given as (name, value, unit, condition)."""
+    lines = ["| Figure | Value | Unit | Condition |", "|---|---|---|---|"]
+    for row in rows:
+        if len(row) != 4:
+            raise DatasheetError(f"hand figures: {row!r} is not (name, value, unit, condition)")
+        name, value, unit, condition = row
+        finite = isinstance(value, (int, float)) and not isinstance(value, bool)
+        if not (finite and math.isfinite(value)):
+            raise DatasheetError(f"hand figures: {name} has no finite value ({value!r})")
+        lines.append(f"| {name} | {number(value)} | {unit} | {condition} |")
+    if len(lines) == 2:
+        raise DatasheetError("hand figures: no rows")
     return "\n".join(lines)
 
 
@@ -357,7 +430,7 @@ def size_table(netlist, cell):
         groups = {}
         for device in _leaves(cells[part.model], cells):
             stem = re.sub(r"_\d+$", "", device.name[1:]).upper()
-            dummy = stem == "D" or (len(stem) == 2 and stem.endswith("D"))
+            dummy = stem in DUMMIES
             name = "dummy" if dummy else (instance[1:] if len(stem) == 1 else stem)
             key = (name, device.model, device.params.get("w", "-"), device.params.get("l", "-"))
             groups[key] = groups.get(key, 0) + 1
@@ -463,35 +536,53 @@ def startup_wave(spec, points, where, settled=None):
     return times, currents
 
 
-def draw_plots(run, corners, points, summaries, doc, stem, caption):
-    """Three PNGs beside the datasheet, and their Markdown."""
-    import matplotlib
-    matplotlib.use("Agg")
+@dataclass(frozen=True)
+class Plotting:
+    spec:     Path
+    corners:  list
+    points:   list
+    worst_of: dict
+    caption:  str
+
+    def worst(self, row):
+        if row not in self.worst_of:
+            raise DatasheetError(f"plots: the configuration has no row {row}")
+        return self.worst_of[row]
+
+
+def _figure():
     from matplotlib import pyplot
-    from matplotlib.ticker import ScalarFormatter
+    return pyplot.subplots(figsize=(6.4, 4.0))
 
-    spec = Path(run) / "spec"
-    worst_of = {summary.row.name: summary.worst.where for summary in summaries}
-    nominal = "tt temp=27 vdd=3.0"
-    paths = {kind: Path(doc) / f"{stem}_{kind}.png" for kind in ("temp", "startup", "noise")}
-    pyplot.rcParams.update({"font.size": 9})
 
-    curves = temperature_curves(spec, corners, points, "3.0")
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.0))
+def _save(figure, path):
+    from matplotlib import pyplot
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    pyplot.close(figure)
+
+
+def plot_temperature(plotting, path):
+    curves = temperature_curves(plotting.spec, plotting.corners, plotting.points, "3.0")
+    figure, axes = _figure()
     for corner, (temps, currents) in curves.items():
         axes.plot(temps, [current * 1e6 for current in currents], label=corner)
     axes.set_xlabel("Temperature (C)")
     axes.set_ylabel("I_out (uA)")
     axes.grid(True, alpha=0.3)
     axes.legend(ncol=3, fontsize=8)
-    figure.tight_layout()
-    figure.savefig(paths["temp"], dpi=110)
-    pyplot.close(figure)
+    _save(figure, path)
+    return (f"The output current against temperature at the nine corners at 3.0 V is plotted "
+            f"below from the temp bench of {plotting.caption}.\n\n"
+            f"![I_out against temperature at the corners]({path.name})")
 
-    settled = figure_at(points, "iout_27c", nominal)
-    waves = {nominal: startup_wave(spec, points, nominal, settled)}
-    waves[worst_of["startup"]] = startup_wave(spec, points, worst_of["startup"])
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.0))
+
+def plot_startup(plotting, path):
+    spec, points, slowest = plotting.spec, plotting.points, plotting.worst("startup")
+    settled = figure_at(points, "iout_27c", NOMINAL)
+    waves = {NOMINAL: startup_wave(spec, points, NOMINAL, settled)}
+    waves[slowest] = startup_wave(spec, points, slowest)
+    figure, axes = _figure()
     for where, (times, currents) in waves.items():
         axes.plot([time * 1e6 for time in times], [current * 1e6 for current in currents],
                   label=place(where))
@@ -500,13 +591,20 @@ def draw_plots(run, corners, points, summaries, doc, stem, caption):
     axes.set_ylabel("I_out (uA)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(paths["startup"], dpi=110)
-    pyplot.close(figure)
+    _save(figure, path)
+    return (f"The start-up after the 10 us supply ramp is plotted below at tt, 27 C, 3.0 V and "
+            f"at the slowest point ({place(slowest)}), from the startup bench of "
+            f"{plotting.caption}. The dotted line marks the end of the ramp.\n\n"
+            f"![Start-up after the supply ramp]({path.name})")
 
-    spectra = {nominal: noise_spectrum(spec, points, nominal)}
-    spectra[worst_of["noise_100k"]] = noise_spectrum(spec, points, worst_of["noise_100k"])
-    figure, axes = pyplot.subplots(figsize=(6.4, 4.0))
+
+def plot_noise(plotting, path):
+    from matplotlib.ticker import ScalarFormatter
+
+    spec, points, noisiest = plotting.spec, plotting.points, plotting.worst("noise_100k")
+    spectra = {NOMINAL: noise_spectrum(spec, points, NOMINAL)}
+    spectra[noisiest] = noise_spectrum(spec, points, noisiest)
+    figure, axes = _figure()
     for where, (frequencies, noise) in spectra.items():
         axes.loglog(frequencies, [value * 1e12 for value in noise], marker=".",
                     label=place(where))
@@ -516,30 +614,36 @@ def draw_plots(run, corners, points, summaries, doc, stem, caption):
     axes.yaxis.set_minor_formatter(ScalarFormatter())
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(paths["noise"], dpi=110)
-    pyplot.close(figure)
+    _save(figure, path)
+    return (f"The output current noise is plotted below at tt, 27 C, 3.0 V and at the noisiest "
+            f"point at 100 kHz ({place(noisiest)}), from the noise bench of "
+            f"{plotting.caption}.\n\n"
+            f"![Output current noise]({path.name})")
 
-    worst_start = place(worst_of["startup"])
-    worst_noise = place(worst_of["noise_100k"])
-    text = [
-        f"The output current against temperature at the nine corners at 3.0 V is plotted below "
-        f"from the temp bench of {caption}.",
-        "",
-        f"![I_out against temperature at the corners]({paths['temp'].name})",
-        "",
-        f"The start-up after the 10 us supply ramp is plotted below at tt, 27 C, 3.0 V and at "
-        f"the slowest point ({worst_start}), from the startup bench of {caption}. The dotted "
-        f"line marks the end of the ramp.",
-        "",
-        f"![Start-up after the supply ramp]({paths['startup'].name})",
-        "",
-        f"The output current noise is plotted below at tt, 27 C, 3.0 V and at the noisiest "
-        f"point at 100 kHz ({worst_noise}), from the noise bench of {caption}.",
-        "",
-        f"![Output current noise]({paths['noise'].name})",
-    ]
-    return "\n".join(text), paths
+
+PLOTS = {"temp": plot_temperature, "startup": plot_startup, "noise": plot_noise}
+
+
+def draw_plots(kinds, run, corners, points, summaries, doc, stem, caption):
+    """The PNGs of `kinds` beside the datasheet, and their Markdown."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    unknown = [kind for kind in kinds if kind not in PLOTS]
+    if unknown or not kinds:
+        raise DatasheetError(f"plots: {', '.join(unknown) or 'none'} named; "
+                             f"known plots are {', '.join(PLOTS)}")
+    pyplot.rcParams.update({"font.size": 9})
+    plotting = Plotting(Path(run) / "spec", corners, points,
+                        {summary.row.name: summary.worst.where for summary in summaries
+                         if summary.count},
+                        caption)
+    paths, texts = {}, []
+    for kind in kinds:
+        paths[kind] = Path(doc) / f"{stem}_{kind}.png"
+        texts.append(PLOTS[kind](plotting, paths[kind]))
+    return "\n\n".join(texts), paths
 
 
 # ---------------------------------------------------------------------------
@@ -558,13 +662,30 @@ def fill(template, parts):
     return PLACE.sub(lambda match: parts[match[1]], template)
 
 
+def run_text(cell, sheet, name, command, commit, verdict):
+    text = (f"This datasheet is generated by `python -m slicebias.views.datasheet {cell}` "
+            f"from the source doc/src/{name} and from the run of `{command}` on commit "
+            f"{commit}, which ended in SIGNOFF {verdict}.")
+    if sheet.netlist == "layout":
+        return (text + " Every figure of the tables of ports, sizes, measured rows and stretch "
+                "rows and every plot is taken from that run.")
+    plots = "the plot is" if len(sheet.plots) == 1 else "every plot is"
+    text += (f" The block has no layout yet, so every row of that run was simulated on "
+             f"{NETLISTS[sheet.netlist]}. Every figure of the tables of sizes, measured rows "
+             f"and stretch rows and {plots} taken from that run")
+    if sheet.hand:
+        text += f", and the hand figures from {sheet.hand}"
+    return text + "."
+
+
 def generate(cell, config, run, template, out, commit, root=".", block=None):
     """Write the datasheet `out` and its plots from the run folder `run`."""
+    sheet = sheet_of(cell)
     root, run, out = Path(root), Path(run), Path(out)
     command = f"signoff run {config}"
     verdict = read_report(run / "report.json", root)
     rows = read_rows(root / config)
-    points = read_values(run / "spec" / "values.csv")
+    points = read_values(run / "spec" / "values.csv", sheet.netlist)
     table = read_table(run / "spec" / "table.md")
     summaries = summarise(rows, points, table)
     corners = [corner["name"] for corner in read_config(root / config).get("corner", [])]
@@ -579,33 +700,35 @@ def generate(cell, config, run, template, out, commit, root=".", block=None):
     ports = subckt_ports(netlist, cell)
     if ports != list(module.PORTS):
         raise DatasheetError(f"schematic ports {ports} differ from the block's {module.PORTS}")
-    lef_path = root / "lef" / f"{cell}.lef"
-    if not lef_path.is_file():
-        raise DatasheetError(f"LEF not found: {lef_path}")
+    lef = None
+    if sheet.lef:
+        lef_path = root / "lef" / f"{cell}.lef"
+        if not lef_path.is_file():
+            raise DatasheetError(f"LEF not found: {lef_path}")
+        lef = lef_path.read_text()
+    source = Path(template)
+    if not source.is_file():
+        raise DatasheetError(f"template not found: {source}")
+    text = source.read_text()
+    fill(text, dict.fromkeys(places(sheet), ""))
 
     caption = f"`{command}` on commit {commit}"
-    plots, pictures = draw_plots(run, corners, points, summaries, out.parent, out.stem, caption)
-    run_text = (f"This datasheet is generated by `python -m slicebias.views.datasheet {cell}` "
-                f"from the source doc/src/{out.name} and from the run of `{command}` on commit "
-                f"{commit}, which ended in SIGNOFF {verdict}. Every figure of the tables of "
-                f"ports, sizes, measured rows and stretch rows and every plot is taken from "
-                f"that run.")
+    plots, pictures = draw_plots(sheet.plots, run, corners, points, summaries, out.parent,
+                                 out.stem, caption)
     parts = {
-        "run":         run_text,
-        "ports":       port_table(ports, module.DIRECTIONS, module.PORT_NOTES,
-                                  lef_path.read_text()),
+        "run":         run_text(cell, sheet, out.name, command, commit, verdict),
+        "ports":       port_table(ports, module.DIRECTIONS, module.PORT_NOTES, lef),
         "sizes":       size_table(netlist, cell),
         "measured":    measured_table([s for s in summaries if not s.row.stretch]),
         "stretch":     measured_table([s for s in summaries if s.row.stretch]),
         "definitions": definitions_table(rows),
         "plots":       plots,
     }
-    source = Path(template)
-    if not source.is_file():
-        raise DatasheetError(f"template not found: {source}")
+    if sheet.hand:
+        parts["hand"] = hand_table(importlib.import_module(sheet.hand).table())
     banner = (f"<!-- Generated by slicebias.views.datasheet from doc/src/{out.name} and the "
               f"run of commit {commit}; edit the source, not this file. -->\n\n")
-    out.write_text(banner + fill(source.read_text(), parts))
+    out.write_text(banner + fill(text, parts))
     return [out, *pictures.values()]
 
 
@@ -635,9 +758,10 @@ def main(argv=None):
     name = args.cell.split("_")[0]
     config = args.config or f"signoff/{name}.toml"
     run = args.run or f"build/signoff/{name}"
-    out = Path("doc") / f"{args.cell}.md"
-    allowed = {str(out)} | {f"doc/{args.cell}_{kind}.png" for kind in ("temp", "startup", "noise")}
     try:
+        sheet = sheet_of(args.cell)
+        out = Path("doc") / f"{sheet.stem}.md"
+        allowed = {str(out)} | {f"doc/{sheet.stem}_{kind}.png" for kind in sheet.plots}
         commit = clean_commit(".", allowed)
         written = generate(args.cell, config, run, Path("doc/src") / out.name, out, commit)
     except DatasheetError as error:
