@@ -10,16 +10,15 @@
 * The nodeset starts viref and vbias near the working point, as in
 * ptat_ref's own benches.
 
-.param up_on = 0 dn_on = 0
 Vdd   vdd 0 {vdd}
 Von   pwr_on 0 {vdd}
 Vref  iref 0 1.0
 Vout  out 0 {vdd / 2}
 Vtop  top 0 {vdd - 1.0}
-Vup   up 0 {up_on * vdd}
-Vupb  upb 0 {(1 - up_on) * vdd}
-Vdn   dn 0 {dn_on * vdd}
-Vdnb  dnb 0 {(1 - dn_on) * vdd}
+Vup   up 0 0
+Vupb  upb 0 {vdd}
+Vdn   dn 0 0
+Vdnb  dnb 0 {vdd}
 
 Xref  vdd 0 pwr_on iref vbias ptat_ref
 Xdut  vdd 0 vbias up upb dn dnb out cp_core
@@ -28,26 +27,29 @@ Xdut  vdd 0 vbias up upb dn dnb out cp_core
 .control
 op
 let vtop = v(top)
+let vsup = v(vdd)
 set top = "$&vtop"
+set high = "$&vsup"
 
 * both off
-reset
 dc Vout 0.7 $top 0.05
 let off = v(xdut.dmy) - v(out)
 set off_plot = $curplot
 
 * UP alone: the buffer sources I_dn
-alterparam up_on = 1
-alterparam dn_on = 0
-reset
+alter Vup dc = $high
+alter Vupb dc = 0
+alter Vdn dc = 0
+alter Vdnb dc = $high
 dc Vout 0.7 $top 0.05
 let up = v(xdut.dmy) - v(out)
 set up_plot = $curplot
 
 * DN alone: the buffer sinks I_up
-alterparam up_on = 0
-alterparam dn_on = 1
-reset
+alter Vup dc = 0
+alter Vupb dc = $high
+alter Vdn dc = $high
+alter Vdnb dc = 0
 dc Vout 0.7 $top 0.05
 let dn = v(xdut.dmy) - v(out)
 let i_dn = -i(Vout)

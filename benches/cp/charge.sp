@@ -12,7 +12,9 @@
 * Fcount copies the current into Vout onto Ccount, at 1 V per pC, and each
 * period's charge is read off Ccount at its ends. A capacitor integrates
 * with the same steps as the charges of the devices at out, which a sum of
-* the current over the time points does not after a breakpoint.
+* the current over the time points does not after a breakpoint. Ccount
+* starts each transient at zero, so that a DC current into out, as under a
+* fault, cannot swamp the count's resolution; Rcount is its DC path.
 * abstol and chgtol are ngspice's defaults, because tighter ones stop at
 * the first DN edge for out below 1.0 V. reltol of 3e-4 and trtol of 1 hold
 * the lead error within 0.15 points of a run with 5 ps steps at fs_rhigh,
@@ -49,10 +51,11 @@ Vdnb  dnb 0 dc {vdd} pwl(0 {vdd}
 + {240e-9-50e-12} {vdd} {240e-9+50e-12} 0 {245e-9-50e-12} 0 {245e-9+50e-12} {vdd}
 + {340e-9-50e-12} {vdd} {340e-9+50e-12} 0 {345e-9-50e-12} 0 {345e-9+50e-12} {vdd})
 
-* charge counter
+* charge counter, cleared for each transient
 Fcount count 0 Vout -1
 Ccount count 0 1e-12
 Rcount count 0 1e12
+.ic v(count)=0
 
 Xref  vdd 0 pwr_on iref vbias ptat_ref
 Xdut  vdd 0 vbias up upb dn dnb out cp_core

@@ -3,20 +3,19 @@
 * ptat_ref drives vbias, with its own output held at 1.0 V. out is swept
 * from 0.7 V to VDD - 1.0 V in 50 mV steps with UP alone, DN alone and both
 * off; the step puts VDD/2 on a sweep point at 3.0 V and 3.6 V. Each state
-* is set by parameters and a reset, which keeps the sample's mismatch.
+* is set by altering the switch sources.
 * The nodeset starts viref and vbias near the working point, as in
 * ptat_ref's own benches.
 
-.param up_on = 0 dn_on = 0
 Vdd   vdd 0 {vdd}
 Von   pwr_on 0 {vdd}
 Vref  iref 0 1.0
 Vout  out 0 {vdd / 2}
 Vtop  top 0 {vdd - 1.0}
-Vup   up 0 {up_on * vdd}
-Vupb  upb 0 {(1 - up_on) * vdd}
-Vdn   dn 0 {dn_on * vdd}
-Vdnb  dnb 0 {(1 - dn_on) * vdd}
+Vup   up 0 0
+Vupb  upb 0 {vdd}
+Vdn   dn 0 0
+Vdnb  dnb 0 {vdd}
 
 Xref  vdd 0 pwr_on iref vbias ptat_ref
 Xdut  vdd 0 vbias up upb dn dnb out cp_core
@@ -26,29 +25,34 @@ Xdut  vdd 0 vbias up upb dn dnb out cp_core
 op
 let vtop = v(top)
 let vmid = v(vdd) / 2
+let vsup = v(vdd)
 set top = "$&vtop"
 set mid = "$&vmid"
+set high = "$&vsup"
 
 * UP alone
-alterparam up_on = 1
-alterparam dn_on = 0
-reset
+alter Vup dc = $high
+alter Vupb dc = 0
+alter Vdn dc = 0
+alter Vdnb dc = $high
 dc Vout 0.7 $top 0.05
 let i_up = i(Vout)
 set up_plot = $curplot
 
 * DN alone
-alterparam up_on = 0
-alterparam dn_on = 1
-reset
+alter Vup dc = 0
+alter Vupb dc = $high
+alter Vdn dc = $high
+alter Vdnb dc = 0
 dc Vout 0.7 $top 0.05
 let i_dn = -i(Vout)
 set dn_plot = $curplot
 
 * both off
-alterparam up_on = 0
-alterparam dn_on = 0
-reset
+alter Vup dc = 0
+alter Vupb dc = $high
+alter Vdn dc = 0
+alter Vdnb dc = $high
 dc Vout 0.7 $top 0.05
 let i_off = i(Vout)
 
