@@ -645,7 +645,7 @@ which a unity-gain buffer holds at out. The plan's review of the core found
 CP-1 to CP-5 on a schematic sketch with an ideal buffer. How the core now
 answers each, and the test or run that covers it, are listed in the table
 below. The figures come from ``signoff run signoff/cp.toml`` on commit
-b414c50, on the core's schematic with ptat_ref's schematic as the reference,
+2dd064a, on the core's schematic with ptat_ref's schematic as the reference,
 unless another run is named.
 
 .. list-table::
@@ -666,7 +666,7 @@ unless another run is named.
        1.97 V at ss_rlow, where the most current flows
        (``python -m slicebias.hand.cp``).
      - The compliance and net_charge rows at every point. Their worst
-       figures are 2.25% at ss_rlow, 125 C, 3.0 V and 4.72 fC at ss_rlow,
+       figures are 2.25% at ss_rlow, 125 C, 3.0 V and 4.71 fC at ss_rlow,
        125 C, 3.6 V, both at the top of the range.
    * - CP-2
      - With equal pulses the dummy node sees only I_up - I_dn, so a weak
@@ -676,11 +676,11 @@ unless another run is named.
        hand, against the 33 uA that I_cp with the reference's 3-sigma spread
        needs there), and a 6 pF reservoir on the dummy node carries the first
        nanoseconds of a lead.
-     - phase_charge at every point (0.80% at worst, fs, 125 C, 3.6 V, at
-       0.7 V). The fault buffer_one_unit does not fail phase_charge, as the
-       review below predicted, and is listed on signoff/pending; the own row
-       buffer_hold catches it (fault buffer_one_unit_hold, 1.97 V to 2.75 V
-       against 300 mV).
+     - phase_charge at every point (0.81% at worst, ss_rlow, 125 C, 3.0 V,
+       at 0.7 V). The fault buffer_one_unit does not fail phase_charge
+       (1.21% at worst), as the review below predicted, and is listed on
+       signoff/pending; the own row buffer_hold catches it (fault
+       buffer_one_unit_hold, 1.97 V to 2.75 V against 300 mV).
    * - CP-3
      - The DN mirror's diode node carries more gate capacitance than the plan
        first said, which puts a pole in the DN path.
@@ -741,8 +741,8 @@ reviewer's simulations, and finding 7 from reading.
      - high
      - MD and MS are 6/8 units, which keeps the sink saturated at 0.7 V when
        hot.
-     - net_charge at every point: 2.63 fC at worst at 0.7 V (125 C) and
-       4.72 fC at worst over the range.
+     - net_charge at every point: 2.62 fC at worst at 0.7 V, when hot, and
+       4.71 fC at worst over the range, at its top.
    * - BR-2
      - The lead error at 0.7 V and 125 C was -4.4% to -6.0%, even with the
        equal-pulse charge taken out. The dummy node sags on its reservoir
@@ -750,7 +750,7 @@ reviewer's simulations, and finding 7 from reading.
        an effective capacitance of 100 to 200 fF.
      - high
      - The 6/8 sink and a reservoir of three 2 pF plates (6 pF).
-     - phase_charge at every point: 0.80% at worst.
+     - phase_charge at every point: 0.81% at worst.
    * - BR-3
      - Held against I_up times the lead, the charge of a lead also counts the
        equal-pulse charge, which is 6 to 18% of a 1 ns lead.

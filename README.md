@@ -96,7 +96,7 @@ The targets are listed in the table below. They call the build and `signoff` and
 | `study` | the start-up study of ptat_ref over its variants, which writes doc/startup_study.md and its plot (outside CI, about 40 minutes on eight cores) |
 | `figures` | the loop-gain phase margin (at least 60 degrees) and the amplifier's gain against VDD with T16 off (at least 70 dB) of ptat_ref, on the schematic at every corner and at -40 C, 27 C and 125 C |
 | `picture` | copies the picture of ptat_ref's layout that the build draws to doc/ptat_ref_layout.png |
-| `datasheet` | `signoff run signoff/ptat.toml` whole on a committed tree, then `python -m slicebias.views.datasheet ptat_ref`, which writes doc/ptat_ref.md and its three plots from that run and from the source doc/src/ptat_ref.md (outside CI) |
+| `datasheet` | `signoff run signoff/ptat.toml` whole on a committed tree, then `python -m slicebias.views.datasheet ptat_ref`, which writes doc/ptat_ref.md and its three plots from that run and from the source doc/src/ptat_ref.md; with `CONFIG=cp`, `signoff run signoff/cp.toml` and doc/cp_core_schematic.md with its noise plot and the core's hand figures, from doc/src/cp_core_schematic.md (outside CI) |
 | `test` | pytest, the marks and order checks on prim, `signoff run signoff/prim.toml` whole, `make figures`, the marks and order checks on ptat, `signoff run signoff/ptat.toml` whole, then `signoff run signoff/cp.toml` whole on the core's schematic |
 
 `CONFIG` defaults to `prim`.
