@@ -121,4 +121,4 @@ The time of `.ci/run` on a clean clone under `taskset -c 0,1`, against a budget 
 | proof of ptat_ref after extraction and its Verilog-A model | 1,069 s (run of commit 2f12016), with 749 tests, the proof and the model runs among them, and `signoff run signoff/ptat.toml` on the extracted layout (spec 428 s, twelve faults 298 s) |
 | hand-over views of ptat_ref: xschem symbol, LEF and generated datasheet | 1,175 s (run of commit f122f40), with 824 tests, the xschem netlist and its simulation among them, and `signoff run signoff/ptat.toml` with its lef and rebuilt checks (spec 484 s, twelve faults 297 s) |
 | crossings, the tail apart at 3/4, the mirror at 6/12, the kick rows at three supplies and the spread at both ends of the range | 2,419 s (run of commit bceba25), with 877 tests, prim's 21 cells and `signoff run signoff/ptat.toml` on the extracted layout (spec 1,347 s, of which the 81 kick runs take about 60% at about 20 s of one core each, twelve faults 506 s) |
-| charge-pump core on the schematic: hand figures below the blocks, four benches, five faults and the buffer's own rows | 2,610 s (run of commit 554eef0), with 964 tests and `signoff run signoff/cp.toml` on the core's schematic (spec 350 s, five faults 373 s); in the same run `signoff run signoff/ptat.toml` took 995 s for its rows and 408 s for its faults, less than in the run of bceba25 on the same design |
+| charge-pump core on the schematic: hand figures below the blocks, four benches, five faults and the buffer's own rows | 2,610 s (run of commit 554eef0), with 964 tests and `signoff run signoff/cp.toml` on the core's schematic (spec 350 s, five faults 373 s); in the same run `signoff run signoff/ptat.toml` took 995 s for its rows and 408 s for its faults, against 1,347 s and 506 s in the run of bceba25 |
