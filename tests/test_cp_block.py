@@ -92,14 +92,3 @@ def test_refused_arguments(arguments, error):
     with pytest.raises(error):
         cp_core(**arguments)
 
-
-def test_hand_figures_take_the_blocks_sizes():
-    import math
-
-    from slicebias.hand import cp as hand_cp
-    assert (hand_cp.SOURCE_W, hand_cp.SOURCE_L) == (cp.SOURCE_W, cp.SOURCE_L)
-    assert (hand_cp.SINK_W, hand_cp.SINK_L) == (cp.SINK_W, cp.SINK_L)
-    assert (hand_cp.UP_SWITCH_W, hand_cp.DN_SWITCH_W, hand_cp.SWITCH_L) == \
-        (cp.UP_SWITCH_W, cp.DN_SWITCH_W, cp.SWITCH_L)
-    assert hand_cp.TAIL_UNITS == math.ceil(cp.TAIL_SHARE * hand_cp.UNITS)
-    assert hand_cp.UNITS * cp.REFERENCE_UNIT == pytest.approx(20e-6)

@@ -212,13 +212,12 @@ def test_buffer_tail_current(length, decks):
 # ---------------------------------------------------------------------------
 # Hand figures against the block
 # ---------------------------------------------------------------------------
-def test_sizes_match_the_block():
-    assert (hand_cp.SOURCE_W, hand_cp.SOURCE_L) == (cp.SOURCE_W, cp.SOURCE_L)
-    assert (hand_cp.SINK_W, hand_cp.SINK_L) == (cp.SINK_W, cp.SINK_L)
-    assert (hand_cp.UP_SWITCH_W, hand_cp.DN_SWITCH_W) == (cp.UP_SWITCH_W, cp.DN_SWITCH_W)
-    assert hand_cp.SWITCH_L == cp.SWITCH_L
-    assert hand_cp.TAIL_UNITS == math.ceil(cp.TAIL_SHARE * hand_cp.UNITS)
+def test_sizes_match_the_blocks():
+    assert (hand_cp.SOURCE_W, hand_cp.SOURCE_L) == (ptat.MIRROR_W, ptat.MIRROR_L)
     assert (hand_cp.R1_WIDTH, hand_cp.R1_STRIPS) == (ptat.R1_WIDTH, ptat.R1_SEGMENTS)
+    tails = [line for line in cp.cp_core().full_netlist().splitlines()
+             if line.startswith("XNT_")]
+    assert len(tails) == hand_cp.TAIL_UNITS
 
 
 def test_table_rows():

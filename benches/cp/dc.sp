@@ -3,7 +3,9 @@
 * ptat_ref drives vbias, with its own output held at 1.0 V. out is swept
 * from 0.7 V to VDD - 1.0 V in 50 mV steps with UP alone, DN alone and both
 * off; the step puts VDD/2 on a sweep point at 3.0 V and 3.6 V. Each state
-* is set by altering the switch sources.
+* is set by altering the switch sources. With UP alone the buffer sources
+* I_dn into the dummy node, and with DN alone it sinks I_up; hold is the
+* largest distance of the dummy node from out in either case.
 * The nodeset starts viref and vbias near the working point, as in
 * ptat_ref's own benches.
 
@@ -37,6 +39,7 @@ alter Vdn dc = 0
 alter Vdnb dc = $high
 dc Vout 0.7 $top 0.05
 let i_up = i(Vout)
+let hold_up = v(xdut.dmy) - v(out)
 set up_plot = $curplot
 
 * DN alone
@@ -46,6 +49,7 @@ alter Vdn dc = $high
 alter Vdnb dc = 0
 dc Vout 0.7 $top 0.05
 let i_dn = -i(Vout)
+let hold_dn = v(xdut.dmy) - v(out)
 set dn_plot = $curplot
 
 * both off
@@ -59,6 +63,7 @@ let i_off = i(Vout)
 * figures, with VDD/2 the sweep point nearest to it
 let i_up = {$up_plot}.i_up
 let i_dn = {$dn_plot}.i_dn
+let hold_mv = 1e3 * max(vecmax(abs({$up_plot}.hold_up)), vecmax(abs({$dn_plot}.hold_dn)))
 let at_mid = floor(($mid - 0.7) / 0.05 + 0.5)
 let up_mid = i_up[at_mid]
 let dn_mid = i_dn[at_mid]
@@ -77,5 +82,6 @@ echo "leakage = $&leakage_na"
 echo "mismatch = $&mismatch_pct"
 echo "mismatch_range = $&mismatch_range_pct"
 echo "mismatch_signed = $&mismatch_signed_pct"
+echo "hold = $&hold_mv"
 .endc
 .end

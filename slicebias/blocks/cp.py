@@ -6,8 +6,8 @@ import math
 from dataclasses import dataclass, fields
 
 from slicebias import prim
-from slicebias.blocks import ptat
 from slicebias.cell import Cell
+from slicebias.hand import cp as hand_cp
 from slicebias.netlist.spice import Device, subckt
 
 PORTS = ["vdd", "vss", "vbias", "up", "upb", "dn", "dnb", "out"]
@@ -27,17 +27,18 @@ PORT_NOTES = {
 # ---------------------------------------------------------------------------
 # Device sizes (um, F)
 # ---------------------------------------------------------------------------
-SOURCE_W, SOURCE_L = ptat.MIRROR_W, ptat.MIRROR_L   # MU MC MB, T0's unit
-SINK_W, SINK_L     = 6.0, 8.0                       # MD MS
-REFERENCE_UNIT     = 5e-6                           # T0's current at 27 C
-UP_SWITCH_W        = 8.0                            # SU1 SU2
-DN_SWITCH_W        = 4.0                            # SD1 SD2
-SWITCH_L           = 0.5
+# The core's sizes are those of its hand figures.
+SOURCE_W, SOURCE_L = hand_cp.SOURCE_W, hand_cp.SOURCE_L     # MU MC MB, T0's unit
+SINK_W, SINK_L     = hand_cp.SINK_W, hand_cp.SINK_L         # MD MS
+UP_SWITCH_W        = hand_cp.UP_SWITCH_W                    # SU1 SU2
+DN_SWITCH_W        = hand_cp.DN_SWITCH_W                    # SD1 SD2
+SWITCH_L           = hand_cp.SWITCH_L
+REFERENCE_UNIT     = hand_cp.REFERENCE_CURRENT
 
 # buffer
 BIAS_N_W, BIAS_N_L = 10.0, 2.0       # NB0 NT NB1
 BIAS_P_W, BIAS_P_L = 20.0, 2.0       # PB0 PT
-TAIL_SHARE         = 1.5             # NT and PT against the core's units
+TAIL_SHARE         = hand_cp.TAIL_SHARE
 NPAIR_W, NPAIR_L   = 20.0, 2.0       # NA NB, four units each
 PPAIR_W, PPAIR_L   = 40.0, 2.0       # PA PB, four units each
 NLOAD_W, NLOAD_L   = 5.0, 4.0        # NLA NLB

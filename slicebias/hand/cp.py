@@ -18,10 +18,11 @@ DN_SWITCH_W        = 4.0              # SD1 SD2
 SWITCH_L           = 0.5
 UNITS              = 4                # MU MC MD MS, each
 VBIAS_GATES        = 2 * UNITS + 1    # MU MC MB
-TAIL_UNITS         = 6                # NT and PT
+TAIL_SHARE         = 1.5              # NT and PT against UNITS
+TAIL_UNITS         = math.ceil(TAIL_SHARE * UNITS)
 R1_WIDTH           = 1.41
 R1_STRIPS          = 8
-REFERENCE_CURRENT  = 5e-6
+REFERENCE_CURRENT  = 5e-6             # T0's current at 27 C, one unit
 
 # ---------------------------------------------------------------------------
 # Limits and points of the specification
