@@ -23,6 +23,10 @@ Xref   vdd 0 pwr_on iref vbias ptat_ref
 Xdut   vdd 0 vbias up upb dn dnb out cp_core
 .nodeset v(xref.viref)={vdd-1.8} v(vbias)={vdd-1.8}
 
+* The configurations ask for KLU, which cannot run a noise analysis, so
+* this deck sets the sparse solver back.
+.options sparse
+
 .control
 noise v(sense) Vdd dec 10 10k 1meg
 setplot noise1

@@ -14,6 +14,10 @@ Hsense sense 0 Vsense 1
 Xdut vdd 0 vdd iout vbias ptat_ref
 .nodeset v(xdut.viref)={vdd-1.8} v(vbias)={vdd-1.8}
 
+* The configurations ask for KLU, which cannot run a noise analysis, so
+* this deck sets the sparse solver back.
+.options sparse
+
 .control
 noise v(sense) Vdd dec 10 10k 1meg
 setplot noise1
