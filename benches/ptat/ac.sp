@@ -2,15 +2,17 @@
 * ==========================================================================
 * A unit AC signal on VDD, pwr_on tied to it; the change of the output
 * current is read through Vout.
-* The nodeset starts viref and vbias near the working point (see dc.sp).
+* The operating point starts from the nodesets of nodeset.inc.
 
 Vdd   vdd 0 dc {vdd} ac 1
 Vout  iout 0 1.0
 
 Xdut vdd 0 vdd iout vbias ptat_ref
-.nodeset v(xdut.viref)={vdd-1.8} v(vbias)={vdd-1.8}
+.include nodeset.inc
 
 .control
+alterparam tset = $temp
+reset
 ac dec 10 1k 10meg
 let magnitude = mag(i(Vout))
 meas ac current_1meg find magnitude at=1meg

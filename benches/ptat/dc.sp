@@ -1,19 +1,19 @@
 * dc.sp  output and supply current of ptat_ref
 * ==========================================================================
 * iout is held at 1.0 V, the gate of the charge pump's NMOS diode. pwr_on
-* is tied high, as in normal operation. The nodeset starts viref and vbias
-* one PMOS source-gate voltage below VDD, near the working point, so that the
-* operating point needs no gmin stepping; at tt one sample of 200 failed a
-* dynamic gmin step in the res_xhigh_po model of RF, which voids the run.
+* is tied high, as in normal operation. The operating point starts from the
+* nodesets of nodeset.inc.
 
 Vdd   vdd 0 {vdd}
 Von   pwr_on 0 {vdd}
 Vout  iout 0 1.0
 
 Xdut vdd 0 pwr_on iout vbias ptat_ref
-.nodeset v(xdut.viref)={vdd-1.8} v(vbias)={vdd-1.8}
+.include nodeset.inc
 
 .control
+alterparam tset = $temp
+reset
 op
 let i_out_ua = i(Vout) * 1e6
 let i_vdd_ua = -i(Vdd) * 1e6 - i_out_ua

@@ -4,7 +4,7 @@
 * Hsense turns it into a voltage at 1 V/A, so onoise reads in A/rtHz.
 * vbias is unloaded, its noisiest case. The spectrum is written for the
 * datasheet's plot.
-* The nodeset starts viref and vbias near the working point (see dc.sp).
+* The operating point starts from the nodesets of nodeset.inc.
 
 Vdd    vdd 0 dc {vdd} ac 1
 Vsense iout hold 0
@@ -12,13 +12,15 @@ Vhold  hold 0 1.0
 Hsense sense 0 Vsense 1
 
 Xdut vdd 0 vdd iout vbias ptat_ref
-.nodeset v(xdut.viref)={vdd-1.8} v(vbias)={vdd-1.8}
+.include nodeset.inc
 
 * The configurations ask for KLU, which cannot run a noise analysis, so
 * this deck sets the sparse solver back.
 .options sparse
 
 .control
+alterparam tset = $temp
+reset
 noise v(sense) Vdd dec 10 10k 1meg
 setplot noise1
 wrdata noise.dat onoise_spectrum

@@ -5,15 +5,17 @@
 * vbias is unloaded, the case where the filter has only CF. The share of
 * the ripple that reaches the mirror's gate and source, |1 - v(viref)|, is
 * printed for the hand figures.
-* The nodeset starts viref and vbias near the working point (see dc.sp).
+* The operating point starts from the nodesets of nodeset.inc.
 
 Vdd   vdd 0 dc {vdd} ac 1
 Vout  iout 0 1.0
 
 Xdut vdd 0 vdd iout vbias ptat_ref
-.nodeset v(xdut.viref)={vdd-1.8} v(vbias)={vdd-1.8}
+.include nodeset.inc
 
 .control
+alterparam tset = $temp
+reset
 ac dec 50 100k 10meg
 let i_per_v = mag(i(Vout)) * 1e9
 meas ac i_per_v_300k find i_per_v at=300k

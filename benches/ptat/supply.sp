@@ -12,7 +12,7 @@
 * stepping the res_xhigh_po model can overflow and void the run, so the
 * sweep is a transient at 0.5 V/ms, far slower than the loop and the
 * filter.
-* The nodeset starts viref and vbias near the working point (see dc.sp).
+* The operating point starts from the nodesets of nodeset.inc.
 
 Vdd   vdd 0 pwl(0 2.95 100u 2.95 1.4m 3.6)
 Vout  iout 0 1.0
@@ -22,9 +22,12 @@ Vout  iout 0 1.0
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 
 Xdut vdd 0 vdd iout vbias ptat_ref
-.nodeset v(xdut.viref)=1.15 v(vbias)=1.15
+.include nodeset.inc
 
 .control
+alterparam tset = $temp
+alterparam vset = 2.95
+reset
 tran 1u 1.4m 0 1u
 let points  = 61
 let supply  = vector(points)

@@ -1,23 +1,37 @@
 * temp.sp  temperature ratio of the ptat_ref output current
 * ==========================================================================
-* A DC sweep of the circuit temperature from -40 C to 125 C replaces the
-* bench temperature. The sweep is written for the datasheet's plot, in
-* steps of 15 C: every point of the sweep starts a gmin stepping, in which
-* the res_xhigh_po model of RF once overflowed and voided the run.
-* The nodeset starts viref and vbias near the working point (see dc.sp).
+* The operating point is solved on its own at each temperature from -40 C
+* to 125 C in steps of 15 C, each from the nodesets of nodeset.inc at that
+* temperature, and the points are written for the datasheet's plot. A DC
+* sweep of the temperature fell back to gmin stepping at most points,
+* however fine its steps, and the res_xhigh_po model of RF once overflowed
+* in such a step and voided the run.
 
 Vdd   vdd 0 {vdd}
 Vout  iout 0 1.0
 
 Xdut vdd 0 vdd iout vbias ptat_ref
-.nodeset v(xdut.viref)={vdd-1.8} v(vbias)={vdd-1.8}
+.include nodeset.inc
 
 .control
-dc temp -40 125 15
-wrdata temp.dat i(Vout)
-let cold = i(Vout)[0]
-let hot  = i(Vout)[length(i(Vout)) - 1]
-let ratio_value = hot / cold
+let points  = 12
+let temps   = vector(points) * 15 - 40
+let current = vector(points)
+let k = 0
+while k < points
+  let celsius = temps[k]
+  alterparam tset = $&celsius
+  reset
+  option temp = $&celsius
+  op
+  let current[k] = i(Vout)
+  let k = k + 1
+end
+
+setplot const
+setscale temps
+wrdata temp.dat current
+let ratio_value = current[points - 1] / current[0]
 echo "ratio = $&ratio_value"
 .endc
 .end
