@@ -16,6 +16,7 @@ PLAN = $(RUN) -m slicebias.cli plan
 TOML = signoff/$(CONFIG).toml
 HOLD = $(RUN) -m slicebias.verify.figures signoff/ptat.toml
 MC   = $(RUN) -m slicebias.analysis.mc
+CONV = $(RUN) -m slicebias.verify.convergence
 
 # GDS and marks of every cell of the configuration, and the fixed list of
 # rings and dummies that a block must hold
@@ -138,6 +139,7 @@ test: venv venv-hdl21
 	$(SIGNOFF) run signoff/ptat.toml
 	$(MAKE) gds CONFIG=cp
 	$(SIGNOFF) run signoff/cp.toml
+	$(CONV) --pending signoff/pending build/signoff/ptat build/signoff/cp
 
 clean:
 	rm -rf build spec

@@ -118,3 +118,51 @@ def test_command_fails_on_a_missing_folder(tmp_path):
     result = run(tmp_path / "ptat", tmp_path / "cp")
     assert result.returncode == 1
     assert "no log folder" in result.stdout
+
+
+# ---------------------------------------------------------------------------
+# Pending list
+# ---------------------------------------------------------------------------
+
+def run_pending(*folders):
+    return subprocess.run([sys.executable, "-m", "slicebias.verify.convergence",
+                           "--pending", str(CASES / "pending"), *map(str, folders)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_listed_folder_with_stepping_is_open(tmp_path):
+    place(tmp_path / "ptat", "clean", "spec", "dc", "tt")
+    place(tmp_path / "cp", "gmin", "spec", "dc", "tt")
+    result = run_pending(tmp_path / "ptat", tmp_path / "cp")
+    assert result.returncode == 0, result.stdout
+    assert f"OPEN  {tmp_path / 'cp'}: 1 of 1 run logs step" in result.stdout
+    assert "1 of 2 folders free of stepping, 1 open, 0 failed" in result.stdout
+
+
+def test_listed_folder_without_stepping_fails(tmp_path):
+    place(tmp_path / "cp", "clean", "spec", "dc", "tt")
+    result = run_pending(tmp_path / "cp")
+    assert result.returncode == 1
+    assert "slicebias:cp:core:convergence is still on the pending list" in result.stdout
+
+
+def test_row_of_another_folder_holds_nothing_open(tmp_path):
+    place(tmp_path / "ptat", "gmin", "spec", "dc", "tt")
+    result = run_pending(tmp_path / "ptat")
+    assert result.returncode == 1
+    assert f"FAIL  {tmp_path / 'ptat'}: 1 of 1 run logs step" in result.stdout
+
+
+def test_listed_folder_still_needs_its_logs(tmp_path):
+    result = run_pending(tmp_path / "cp")
+    assert result.returncode == 1
+    assert "no log folder" in result.stdout
+
+
+def test_missing_pending_list_fails(tmp_path):
+    place(tmp_path / "cp", "gmin", "spec", "dc", "tt")
+    result = subprocess.run([sys.executable, "-m", "slicebias.verify.convergence", "--pending",
+                             str(tmp_path / "pending"), str(tmp_path / "cp")], cwd=ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert "unreadable pending list" in result.stdout

@@ -20,22 +20,26 @@
 * the lead error within 0.15 points of a run with 5 ps steps at fs_rhigh,
 * -40 C, 3.0 V; at the defaults the charge of a period moved by up to 0.3 fC
 * with the time step, 2% of a 1 ns lead when cold.
-* The nodeset starts viref and vbias near the working point, as in
-* ptat_ref's own benches.
+* At each level the operating point with both switches off is solved from
+* the nodesets of nodeset.inc, the transient starts its own from it, and
+* the operating point with UP on, for I_up, starts from it (follow.inc).
+
+.param level = 0.7
+.param up_on = 0
 
 Vdd   vdd 0 {vdd}
 Von   pwr_on 0 {vdd}
 Vref  iref 0 1.0
-Vout  out 0 0.7
+Vout  out 0 {level}
 Vtop  top 0 {vdd - 1.0}
 
 * edges: fast ramps of 2 * 50 ps, slow ramps of 2 * 150 ps
-Vup   up 0 dc {vdd} pwl(0 0
+Vup   up 0 dc {up_on * vdd} pwl(0 0
 + {40e-9-50e-12} 0 {40e-9+50e-12} {vdd} {45e-9-50e-12} {vdd} {45e-9+50e-12} 0
 + {140e-9-150e-12} 0 {140e-9+150e-12} {vdd} {145e-9-150e-12} {vdd} {145e-9+150e-12} 0
 + {239e-9-50e-12} 0 {239e-9+50e-12} {vdd} {245e-9-50e-12} {vdd} {245e-9+50e-12} 0
 + {337e-9-50e-12} 0 {337e-9+50e-12} {vdd} {345e-9-50e-12} {vdd} {345e-9+50e-12} 0)
-Vupb  upb 0 dc 0 pwl(0 {vdd}
+Vupb  upb 0 dc {(1 - up_on) * vdd} pwl(0 {vdd}
 + {40e-9-50e-12} {vdd} {40e-9+50e-12} 0 {45e-9-50e-12} 0 {45e-9+50e-12} {vdd}
 + {140e-9-150e-12} {vdd} {140e-9+150e-12} 0 {145e-9-150e-12} 0 {145e-9+150e-12} {vdd}
 + {239e-9-50e-12} {vdd} {239e-9+50e-12} 0 {245e-9-50e-12} 0 {245e-9+50e-12} {vdd}
@@ -59,11 +63,14 @@ Rcount count 0 1e12
 
 Xref  vdd 0 pwr_on iref vbias ptat_ref
 Xdut  vdd 0 vbias up upb dn dnb out cp_core
-.nodeset v(xref.viref)={vdd-1.8} v(vbias)={vdd-1.8}
+.include nodeset.inc
 
 .option reltol=3e-4 trtol=1
 
 .control
+alterparam tset = $temp
+alterparam oset = 0.7
+reset
 op
 let vtop = v(top)
 set top = "$&vtop"
@@ -71,15 +78,28 @@ set net_worst = 0
 set lead_worst = 0
 
 foreach level 0.7 1.3 $top
-  alter Vout dc = $level
+  alterparam follow = 0
+  alterparam level = $level
+  alterparam oset = $level
+  alterparam up_on = 0
+  reset
   op
-  let i_up = i(Vout)
-  set i_up = "$&i_up"
+  .include follow.inc
+  reset
   tran 1e-9 400e-9
   foreach p 0 1 2 3 4
     let at = $p * 100e-9
     meas tran c$p find v(count) at=$&at
   end
+  set charge_plot = $curplot
+  op
+  .include follow.inc
+  alterparam up_on = 1
+  reset
+  op
+  let i_up = i(Vout)
+  set i_up = "$&i_up"
+  setplot $charge_plot
   let net_fast = 1e15 * 1e-12 * (c1 - c0)
   let net_slow = 1e15 * 1e-12 * (c2 - c1)
   let unit = max(abs($i_up), 1e-12)

@@ -6,8 +6,11 @@
 * is set by altering the switch sources. With UP alone the buffer sources
 * I_dn into the dummy node, and with DN alone it sinks I_up; hold is the
 * largest distance of the dummy node from out in either case.
-* The nodeset starts viref and vbias near the working point, as in
-* ptat_ref's own benches.
+* The operating point starts from the nodesets of nodeset.inc. The sweeps
+* still fall back to gmin stepping at a few points each, where Newton,
+* started from the point before, does not settle onto the buffer's
+* solution. Separate operating points, each started from the one before,
+* step nowhere but take ten times as long.
 
 Vdd   vdd 0 {vdd}
 Von   pwr_on 0 {vdd}
@@ -21,9 +24,11 @@ Vdnb  dnb 0 {vdd}
 
 Xref  vdd 0 pwr_on iref vbias ptat_ref
 Xdut  vdd 0 vbias up upb dn dnb out cp_core
-.nodeset v(xref.viref)={vdd-1.8} v(vbias)={vdd-1.8}
+.include nodeset.inc
 
 .control
+alterparam tset = $temp
+reset
 op
 let vtop = v(top)
 let vmid = v(vdd) / 2

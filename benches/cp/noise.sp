@@ -5,8 +5,11 @@
 * out through the UP source. The output current flows through Vsense into
 * the hold source, and Hsense turns it into a voltage at 1 V/A, so onoise
 * reads in A/rtHz. The spectrum is written for the datasheet's plot.
-* The nodeset starts viref and vbias near the working point, as in
-* ptat_ref's own benches.
+* The operating point with both switches off is solved first, then the one
+* with UP on, started from it (follow.inc), and the noise analysis starts
+* its own from that.
+
+.param up_on = 0
 
 Vdd    vdd 0 dc {vdd} ac 1
 Von    pwr_on 0 {vdd}
@@ -14,22 +17,32 @@ Vref   iref 0 1.0
 Vsense out hold 0
 Vhold  hold 0 {vdd / 2}
 Hsense sense 0 Vsense 1
-Vup    up 0 {vdd}
-Vupb   upb 0 0
+Vup    up 0 {up_on * vdd}
+Vupb   upb 0 {(1 - up_on) * vdd}
 Vdn    dn 0 0
 Vdnb   dnb 0 {vdd}
 
 Xref   vdd 0 pwr_on iref vbias ptat_ref
 Xdut   vdd 0 vbias up upb dn dnb out cp_core
-.nodeset v(xref.viref)={vdd-1.8} v(vbias)={vdd-1.8}
+.include nodeset.inc
 
 * The configurations ask for KLU, which cannot run a noise analysis, so
 * this deck sets the sparse solver back.
 .options sparse
 
 .control
+alterparam tset = $temp
+reset
+op
+.include follow.inc
+alterparam up_on = 1
+reset
+op
+.include follow.inc
+reset
 noise v(sense) Vdd dec 10 10k 1meg
-setplot noise1
+* the spectrum's plot comes just before the integrated noise's
+setplot previous
 wrdata noise.dat onoise_spectrum
 if abs(frequency[10] - 100k) < 1
   let i_100k_pa = onoise_spectrum[10] * 1e12

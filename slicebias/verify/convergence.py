@@ -13,6 +13,8 @@ from pathlib import Path
 # "Warning: source stepping failed"
 STEPPING = re.compile(r"\b(gmin|source) stepping\b", re.IGNORECASE)
 RUN_LOG  = "run.log"
+# a row under the block's own item on the pending list holds it open
+OPEN_KEY = "slicebias:{name}:core:convergence"
 
 # The fault copies rerun rows on purposely broken circuits; their logs,
 # under faults/ at the top of the run's folder, are judged by the faults
@@ -73,6 +75,16 @@ def check(folder):
     return report
 
 
+def open_keys(path):
+    """Keys of the pending list, the first word of each row."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ConvergenceError(f"{path}: unreadable pending list: {error.strerror or error}") \
+            from None
+    return {line.split()[0] for line in lines if line.strip() and not line.startswith("#")}
+
+
 # ===========================================================================
 # Command line
 # ===========================================================================
@@ -82,11 +94,21 @@ def main(argv=None):
                                      description="fail on gmin or source stepping in the "
                                                  "run logs of whole sign-off runs")
     parser.add_argument("folders", nargs="+", help="build/signoff/NAME of a whole run")
+    parser.add_argument("--pending", help="pending list whose rows " + OPEN_KEY.format(name="NAME")
+                                          + " hold a folder's stepping open")
     parser.add_argument("--most", type=int, default=20, help="notes printed for each folder")
     args = parser.parse_args(argv)
 
-    failed = 0
+    failed = opened = 0
+    try:
+        listed = open_keys(args.pending) if args.pending else set()
+    except ConvergenceError as error:
+        print(f"FAIL  {error}")
+        listed, failed = set(), len(args.folders)
+        args.folders = []
+
     for folder in args.folders:
+        key = OPEN_KEY.format(name=Path(folder).name)
         try:
             report = check(folder)
         except ConvergenceError as error:
@@ -95,17 +117,26 @@ def main(argv=None):
             continue
         stepped = sorted({str(path) for path, _, _ in report.notes})
         if report.passed:
-            print(f"PASS  {folder}: {report.logs} run logs, no gmin or source stepping")
+            if key in listed:
+                print(f"FAIL  {folder}: {report.logs} run logs, no gmin or source stepping, "
+                      f"but {key} is still on the pending list")
+                failed += 1
+            else:
+                print(f"PASS  {folder}: {report.logs} run logs, no gmin or source stepping")
             continue
-        failed += 1
-        print(f"FAIL  {folder}: {len(stepped)} of {report.logs} run logs step, "
-              f"{len(report.notes)} note lines")
+        verdict = "OPEN" if key in listed else "FAIL"
+        opened += verdict == "OPEN"
+        failed += verdict == "FAIL"
+        print(f"{verdict}  {folder}: {len(stepped)} of {report.logs} run logs step, "
+              f"{len(report.notes)} note lines" + (f" ({key})" if verdict == "OPEN" else ""))
         for path, number, text in report.notes[:args.most]:
             print(f"      {path}:{number}: {text}")
         if len(report.notes) > args.most:
             print(f"      ({len(report.notes) - args.most} more)")
 
-    print(f"convergence: {len(args.folders) - failed} of {len(args.folders)} folders free of stepping")
+    total = len(args.folders) or failed
+    clean = total - failed - opened
+    print(f"convergence: {clean} of {total} folders free of stepping, {opened} open, {failed} failed")
     return 1 if failed else 0
 
 
