@@ -20,7 +20,7 @@ def place(folder, case, *parts):
     """Copy a case log into folder/parts/run.log."""
     target = Path(folder, *parts, "run.log")
     target.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copy(CASES / f"{case}.log", target)
+    shutil.copy(CASES / f"{case}.txt", target)
     return target
 
 
