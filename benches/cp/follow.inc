@@ -28,16 +28,4 @@ let start = v(xdut.nd)
 alterparam f_nd = $&start
 let start = v(xdut.ng)
 alterparam f_ng = $&start
-let start = v(xdut.bn)
-alterparam f_bn = $&start
-let start = v(xdut.bp)
-alterparam f_bp = $&start
-let start = v(xdut.tn)
-alterparam f_tn = $&start
-let start = v(xdut.tp)
-alterparam f_tp = $&start
-let start = v(xdut.na)
-alterparam f_na = $&start
-let start = v(xdut.pa)
-alterparam f_pa = $&start
 alterparam follow = 1
