@@ -80,6 +80,8 @@ The project needs these tools on the machine: `signoff`, ngspice, Magic, Netgen,
 
 `signoff` is the project's sign-off. It runs the kit's DRC (KLayout deck and Magic full rules), LVS with Magic and netgen, extraction, and the benches on the extracted netlists at every corner of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on `signoff/pending`, and such a run is not signed off.
 
+Every configuration asks ngspice for the KLU solver (`options = "klu"` in its [spice] table), which ngspice 45 uses only when asked and which runs the extracted netlists about twice as fast as SPARSE 1.3 with the same figures. KLU cannot run a noise analysis, so each noise deck sets `.options sparse` itself. Every operating point of the benches starts from nodesets of every node of the loop (benches/ptat/nodeset.inc and benches/cp/nodeset.inc), because a gmin stepping can overflow in the kit's res_xhigh_po model of RF and void the run.
+
 ## 4. Make targets
 
 The targets are listed in the table below. They call the build and `signoff` and add nothing to what signoff judges.
@@ -97,9 +99,11 @@ The targets are listed in the table below. They call the build and `signoff` and
 | `figures` | the loop-gain phase margin (at least 60 degrees) and the amplifier's gain against VDD with T16 off (at least 70 dB) of ptat_ref, on the schematic at every corner and at -40 C, 27 C and 125 C |
 | `picture` | copies the picture of ptat_ref's layout that the build draws to doc/ptat_ref_layout.png |
 | `datasheet` | `signoff run signoff/ptat.toml` whole on a committed tree, then `python -m slicebias.views.datasheet ptat_ref`, which writes doc/ptat_ref.md and its three plots from that run and from the source doc/src/ptat_ref.md; with `CONFIG=cp`, `signoff run signoff/cp.toml` and doc/cp_core_schematic.md with its noise plot and the core's hand figures, from doc/src/cp_core_schematic.md (outside CI) |
-| `test` | pytest, the marks and order checks on prim, `signoff run signoff/prim.toml` whole, `make figures`, the marks and order checks on ptat, `signoff run signoff/ptat.toml` whole, then `signoff run signoff/cp.toml` whole on the core's schematic |
+| `test` | pytest, the marks and order checks on prim, `signoff run signoff/prim.toml` whole, `make figures`, the marks and order checks on ptat, `signoff run signoff/ptat.toml` whole, `signoff run signoff/cp.toml` whole on the core's schematic, then the convergence check of the last two runs' logs |
 
 `CONFIG` defaults to `prim`.
+
+The convergence check, `python -m slicebias.verify.convergence --pending signoff/pending build/signoff/ptat build/signoff/cp`, reads every run.log of the two sign-off runs, the fault copies aside, and fails on any gmin or source stepping, on a missing folder, on a folder without run logs and on a log it cannot read. A row slicebias:NAME:core:convergence on signoff/pending holds the stepping of build/signoff/NAME open, and the check fails when such a folder steps nowhere while its row remains.
 
 ## 5. Continuous integration
 
@@ -122,3 +126,18 @@ The time of `.ci/run` on a clean clone under `taskset -c 0,1`, against a budget 
 | hand-over views of ptat_ref: xschem symbol, LEF and generated datasheet | 1,175 s (run of commit f122f40), with 824 tests, the xschem netlist and its simulation among them, and `signoff run signoff/ptat.toml` with its lef and rebuilt checks (spec 484 s, twelve faults 297 s) |
 | crossings, the tail apart at 3/4, the mirror at 6/12, the kick rows at three supplies and the spread at both ends of the range | 2,419 s (run of commit bceba25), with 877 tests, prim's 21 cells and `signoff run signoff/ptat.toml` on the extracted layout (spec 1,347 s, of which the 81 kick runs take about 60% at about 20 s of one core each, twelve faults 506 s) |
 | charge-pump core on the schematic: hand figures below the blocks, four benches, five faults and the buffer's own rows | 2,610 s (run of commit 554eef0), with 964 tests and `signoff run signoff/cp.toml` on the core's schematic (spec 350 s, five faults 373 s); in the same run `signoff run signoff/ptat.toml` took 995 s for its rows and 408 s for its faults, against 1,347 s and 506 s in the run of bceba25 |
+
+Each configuration was run once with KLU and once without, on commit e972c5a and on commit 13005d1 before it, which differ in the solver alone: prim, ptat and cp whole, each in a clone of its own on four cores of one eight-core machine, the two clones at the same time; the study configuration as every bench at every corner on the schematic of the present sizes (`signoff sim signoff/study.toml BENCH -D variant=current --schematic`); and the proof and model configurations through `python -m slicebias.verify.proof report` and `model`. The largest move of a row's worst figure, or of a printed figure where a configuration has no rows, is given in the table below.
+
+| Configuration | Compared | Largest move | Time without and with KLU |
+|---|---|---|---|
+| prim | 13 rows | none at the printed digits | spec 18 s and 17 s, faults 32 s and 30 s |
+| ptat | 13 rows and 3 stretch rows | step_overshoot, 8.4733% to 8.4729% (0.005%) | spec 445 s and 270 s, faults 334 s and 206 s |
+| cp | 14 rows | updown_mismatch_range, 2.7972% to 2.8136% (0.59% of itself, 0.33% of its limit), at sf_rlow, 125 C, 3.0 V | spec 131 s and 154 s, faults 268 s and 323 s |
+| study | 621 figures of ten benches | i_vdd of dc at sf_rlow, 125 C, 3.0 V, 28.015 uA to 28.039 uA (0.086%) | 219 s and 223 s on two cores |
+| proof | the report's 36 rows | the ratio to VT ln 8 / R1 at tt_rhigh, 125 C, 1.1570 to 1.1571 | in the study's time |
+| model | the report's 36 rows | none at the printed digits | in the study's time |
+
+Every move is within 0.5% of its figure but one: cp's updown_mismatch_range moves by 0.59% of itself, 0.33% of its limit of 5%. Its worst point lies in the dc bench's sweeps of out, which step through gmin at that point with either solver, so the two runs end the stepping at different places within ngspice's tolerance. The core's benches run on its schematic with ptat_ref's schematic as the reference, whose netlists are too small for KLU to gain anything.
+
+The ptat benches and cp's noise, buffer and charge benches start every operating point from nodesets of every node of the loop, and the ptat temperature bench solves each of its points on its own, so no run log of ptat's sign-off and none of those three cp benches holds a gmin or source stepping. The dc bench of cp still sweeps out, and its sweeps step 203 times in 59 of its 94 runs (the sign-off run of commit 572fcc2, against 3,844 steppings in 162 of cp's 220 run logs in the run of commit e972c5a); the row slicebias:cp:core:convergence on signoff/pending holds that open. With the buffer's inner nodes left out of the nodesets, one such step overflowed in the res_xhigh_po model of ptat_ref's RF and voided a run, so the risk that the check guards against is real. A chain of operating points, each reset onto the nodesets of the one before, stepped in 94 runs of the dc bench only at the first point of 10 of them, where the fitted nodesets started the chain at 0.7 V, but the 94 runs took 399 s on four cores, where the sweeps take 15 s on eight. The faults buffer_one_unit_hold and dn_sink_two_units rerun the dc rows, so with the chain the core's sign-off would exceed its share of 700 s on two cores more than twice over. Sweeps of two steps, each reset onto the last point of the one before, took about 6 s a run against 15 s for the chain and 1.4 s for whole sweeps, and still stepped in 6 of the 94 runs.

@@ -28,6 +28,8 @@ The hand figures of the core are listed in the table below (`python -m slicebias
 
 `signoff run signoff/cp.toml` runs every bench on the schematic at the nine corners and at the temperatures and supplies of each row. The worst figure of each binding row is listed in the table below with the point where it lies, and the range covers every point of the row. buffer_hold, buffer_offset and buffer_gm are rows of the project.
 
+The noise, buffer and charge benches solve their first operating point with both switches off from nodesets fitted at tt (benches/cp/nodeset.inc), and reach every later one from the one before it (benches/cp/follow.inc), so none of their runs falls back to gmin stepping. The dc bench still sweeps out from 0.7 V to VDD - 1.0 V, and its sweeps fall back to gmin stepping at a few points each, where Newton, started from the point before, does not settle onto the buffer's solution: 203 times in 59 of its 94 runs in the sign-off run of commit 572fcc2, against 3,844 times in 162 of the core's 220 run logs before these starts were given (commit e972c5a). A gmin step can overflow in the res_xhigh_po model of ptat_ref's RF, which is in every bench of the core: with the buffer's inner nodes left out of the nodesets, one did at ff, -40 C, 3.0 V and voided that run. signoff/pending holds the stepping open as slicebias:cp:core:convergence.
+
 {{measured}}
 
 The stretch rows of the same run are listed in the table below. area is not measured until the layout is drawn.

@@ -82,6 +82,19 @@ At tt, `signoff sim signoff/ptat.toml dc --corner tt` with and without `--schema
 
 The rejection at 1 MHz is 195.5 to 391.9 nA/V over the corners on the schematic (`signoff sim signoff/ptat.toml ac --schematic`) and 494.7 to 775.5 nA/V after extraction. At tt, 3.3 V, runs of the extracted netlist with capacitances taken out (not kept in the project) put about a third of that growth on the wiring capacitance of vbias to vss and to viref, which lets part of the ripple past CF, and about a quarter more on the wiring capacitance of viref (section 6).
 
+The step bench kicks the first-stage output 1 us after the start of its run, which leaves the kick measure its 1 us of baseline, and ends the run 6.58 us after the kick, five times the settle limit of 1.3 us. It kicked at 5 us and ran to 35 us before. Both windows were run with `signoff sim signoff/ptat.toml step` on the benches of commit ee6e6e7 at the three points of the slowest settling and the three of the largest overshoot in the sign-off run of commit 13005d1, with the figures listed in the table below. No figure moved by more than 0.01% of itself, and a run took about 9.5 s against 15 s on one core, extraction included.
+
+| Point | Settling, 35 us run | Settling, 7.6 us run | Overshoot, 35 us run | Overshoot, 7.6 us run |
+|---|---|---|---|---|
+| ff_rhigh, -40 C, 3.6 V | 1.27005 us | 1.27003 us | 1.52238% | 1.52263% |
+| sf, -40 C, 3.6 V | 1.10874 us | 1.10874 us | 1.60566% | 1.60570% |
+| tt, 125 C, 3.0 V | 1.02029 us | 1.02029 us | 6.21825% | 6.21826% |
+| fs, 125 C, 3.3 V | 0.951339 us | 0.951339 us | 8.47330% | 8.47330% |
+| ff, 125 C, 3.3 V | 0.949500 us | 0.949531 us | 8.46882% | 8.46939% |
+| ff, 125 C, 3.0 V | 0.949980 us | 0.950004 us | 8.43440% | 8.43484% |
+
+Every operating point of the benches starts from the nodesets of benches/ptat/nodeset.inc, which place each node of the loop near its tt value on the extracted block as a line in temperature and supply, and each deck sets the temperature of the nodesets and resets before its first analysis. The temperature bench solves each of its twelve points as an operating point of its own, because a DC sweep of the temperature fell back to gmin stepping at most points however fine its steps, and from the nodesets of 27 C the two coldest points did too. The whole sign-off run of commit ee6e6e7 holds no gmin or source stepping in its 471 run logs, against 173 logs in the run of commit e972c5a, and `make test` checks the sign-off runs of ptat and cp for it with `python -m slicebias.verify.convergence`.
+
 ## 6. Supply rejection
 
 The figures of this section were taken on the sizes before commit 6d02cb3, with the mirror at 4/8 holding T5 and CC of 2 pF, and were not taken again; the rows' figures at the present sizes are those of section 5.
@@ -324,22 +337,24 @@ Before the dc bench gained its nodeset, sample 47 at tt failed a dynamic gmin st
 
 ## 15. Release runs
 
-`signoff run signoff/ptat.toml --release` and `signoff run signoff/prim.toml --release` were each run once in the project's checkout, beside the locked specification, on commit 18c1e21 with `--out` set to a folder of their own. Their verdicts are listed in the table below.
+`signoff run signoff/ptat.toml --release` was run three times in a row, and `signoff run signoff/prim.toml --release` once after them, in the project's checkout beside the locked specification, on commit 8890a41, each with `--out` set to a folder of its own under build/release. Their verdicts are listed in the table below.
 
-| Run | Verdict | What failed or was refused |
-|---|---|---|
-| `signoff run signoff/ptat.toml --release` | SIGNOFF FAIL | spec: tc_ratio gave no value at ss, 3.6 V, because ngspice stopped a dynamic gmin step of the temperature sweep with "-5.13525e+157, 2 out of range for ^" in the voltage term of the res_xhigh_po model of RF. Every other check passed: lock, lef, rebuilt, lvs, drc, pex, the other twelve rows of spec, and the twelve faults |
-| `signoff run signoff/prim.toml --release` | SIGNOFF PASS | nothing; lock, lvs, pex, drc, spec (13 rows) and the nine faults passed, and lef and rebuilt had nothing to judge |
+| Run | Commit | Verdict | Time on four cores |
+|---|---|---|---|
+| `signoff run signoff/ptat.toml --release`, first | 8890a41 | SIGNOFF PASS | 392 s (spec 171 s, twelve faults 220 s) |
+| `signoff run signoff/ptat.toml --release`, second | 8890a41 | SIGNOFF PASS | 376 s (spec 179 s, twelve faults 196 s) |
+| `signoff run signoff/ptat.toml --release`, third | 8890a41 | SIGNOFF PASS | 361 s (spec 156 s, twelve faults 205 s) |
+| `signoff run signoff/prim.toml --release` | 8890a41 | SIGNOFF PASS | 60 s (spec 20 s, nine faults 40 s) |
 
-Neither run refused an open item of its own configuration, because signoff/pending holds no row under prim or ptat. The same point of tc_ratio passed in the whole runs of commits 6124da5 and 18c1e21 made in another checkout, and in two runs of `signoff sim signoff/ptat.toml temp --corner ss --at vdd=3.6` after the failure: the inner node names of the extracted netlist differ from one extraction to the next, and with them the path of the gmin stepping. Commit d82a4c9 gave the temperature sweep 12 points in place of 34, and the benches a nodeset, which together cut the gmin steppings of a whole run from 462 to 259 but do not rule the failure out (section 16). Those two runs in the other checkout, which has no copy of the locked specification beside it, ended in SIGNOFF PASS for ptat and for prim with lock not applicable.
+Each ptat run passed lock, lef, rebuilt, lvs, drc, pex, the thirteen rows of spec and the twelve faults, and none of its 471 run logs holds a gmin or source stepping (`python -m slicebias.verify.convergence build/release/ptat_N`). The prim run passed lock, lvs, pex, drc, spec and the nine faults, and lef and rebuilt had nothing to judge. The release run of commit 18c1e21 had failed on tc_ratio, whose temperature sweep stopped in a gmin step of the res_xhigh_po model of RF ("out of range for ^"); the sweep is now twelve operating points of their own, each started from nodesets at its temperature (section 5).
 
-No release is cut while signoff/pending holds a row. The rows of the charge-pump core (cp:*, slicebias:cp:core, slicebias:cp:updown_mismatch) and of the PLL parts (slicebias:pll:pfd, slicebias:pll:loop_filter, slicebias:pll:vco) keep it back until they are built, and the row slicebias:extraction:nwell_base stays open as a fault of the extraction tool, with the marks check of the base contacts standing in.
+No release is cut while signoff/pending holds a row. The rows of the charge-pump core (its cp rows, slicebias:cp:core and slicebias:cp:core:convergence) and of the PLL parts (slicebias:pll:pfd, slicebias:pll:loop_filter, slicebias:pll:vco) keep it back until they are built, and the row slicebias:extraction:nwell_base stays open as a fault of the extraction tool, with the marks check of the base contacts standing in.
 
 ## 16. Known limits
 
 - The kick settles in 1.270 us at ff_rhigh, -40 C, 3.6 V against 1.3 us, the least margin of any binding or own row, which CC of 1.8 pF costs (section 13).
 - The spread at the cold end of the range keeps about 6% of margin over 200 samples after extraction (0.02516 against 0.02667), and a 40-sample draw on the schematic gave 0.02593; a change to the layout draws the samples again.
-- The res_xhigh_po model of RF can overflow its voltage term during a gmin stepping, which voids the run: it did so once in a sample of `make mc N=200` (section 14) and once in the temperature sweep of a release run (section 15). The extraction's node names change the path of the gmin stepping from run to run. In the sign-off run of commit 15f4d17, 18 of 18 temperature sweeps, 59 of 174 dc runs, 36 of 81 kick runs, 22 of 54 noise runs, 23 of 54 rejection runs, 15 of 27 supply runs and 3 of 9 ac runs stepped, 259 gmin steppings in all, against 462 in the release run of commit 18c1e21, whose temperature sweep had 34 points. The nodesets that commit d82a4c9 gave the benches other than dc changed these counts by little (noise 24 to 22, kick 38 to 36, supply 14 to 15, rejection 23 to 23 runs); the fewer points of the sweep made most of the difference. A whole run of the block can therefore fail on this, rarely; it happened in 1 of the 4 whole runs of commits 6d02cb3 to 18c1e21 that reached the rows.
+- The res_xhigh_po model of RF overflowed its voltage term during a gmin stepping twice, once in a sample of `make mc N=200` (section 14) and once in the temperature sweep of a release run (section 15), and voided the run each time. The block's benches no longer enter gmin stepping (section 5), but the nodesets are fitted at tt, and a change to the sizes or the layout can move a corner's operating point far enough from them to need it again; `make test` then fails.
 - The unit-order check holds the parts' centroids, not the block's own placement; R1's halves alternate strip by strip, so each half's centroid lies half a strip pitch from the array's centre.
 - The MIM plates are not drawn over the MOS devices.
 - The hand figures of the block's supply rejection take viref's share of the ripple from the psrr bench, not from a hand analysis of the loop.
