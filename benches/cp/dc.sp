@@ -10,7 +10,7 @@
 * still fall back to gmin stepping at a few points each, where Newton,
 * started from the point before, does not settle onto the buffer's
 * solution. Separate operating points, each started from the one before,
-* step nowhere but take ten times as long.
+* stepped only where a chain began, but took ten times as long.
 
 Vdd   vdd 0 {vdd}
 Von   pwr_on 0 {vdd}

@@ -1,10 +1,9 @@
 * nodeset.inc  starting point of the operating point of the cp benches
 * ==========================================================================
 * ptat_ref, placed as Xref, starts near its tt values on the extracted
-* block, fitted over -40 C to 125 C at 3.0 V and 3.6 V, as in ptat_ref's
-* own benches. The core, placed as Xdut, starts near its tt values on the
-* schematic with both switches off and out at oset, fitted in the same way
-* from 0.7 V to VDD - 1.0 V: the switches' sources stay a gate-source
+* block (benches/ptat/fit.inc), as in ptat_ref's own benches. The core,
+* placed as Xdut, starts near its tt values on the schematic with both
+* switches off and out at oset, fitted from 0.7 V to VDD - 1.0 V: the switches' sources stay a gate-source
 * voltage away from the rails, the n-pair works alone when out is high (hi)
 * and the p-pair when it is low (lo), and each pair's tail stops at a rail.
 * ngspice refuses a nodeset on a node that the netlist lacks, so a fault
@@ -14,19 +13,18 @@
 * before it. A deck that includes this file sets tset to its temperature
 * and resets before its first analysis.
 
-.param tset   = 27
-.param vset   = {vdd}
+.include ../ptat/fit.inc
 .param oset   = {vdd / 2}
 .param follow = 0
 
-.param g_viref = {vset - 1.79 - 0.00098 * (tset - 27)}
-+      g_vbias = {vset - 1.79 - 0.00098 * (tset - 27)}
-+      g_va    = {0.789 - 0.00147 * (tset - 27)}
-+      g_vb    = {0.789 - 0.00147 * (tset - 27)}
-+      g_ve0   = {0.729 - 0.00169 * (tset - 27)}
-+      g_tail  = {2.15 + 0.2 * (vset - 3.0) - 0.00232 * (tset - 27)}
-+      g_n1    = 1.095
-+      g_o1    = 1.12
+.param g_viref = {p_viref}
++      g_vbias = {p_viref}
++      g_va    = {p_va}
++      g_vb    = {p_va}
++      g_ve0   = {p_ve0}
++      g_tail  = {p_tail}
++      g_n1    = {p_n1}
++      g_o1    = {p_o1}
 .param lo      = {min(max((oset - 0.7) / 0.8, 0), 1)}
 .param hi      = {min(max((oset - vset / 2 - 0.1) / 0.4, 0), 1)}
 .param g_dmy   = {oset}

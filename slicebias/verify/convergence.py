@@ -99,13 +99,13 @@ def main(argv=None):
     parser.add_argument("--most", type=int, default=20, help="notes printed for each folder")
     args = parser.parse_args(argv)
 
-    failed = opened = 0
     try:
         listed = open_keys(args.pending) if args.pending else set()
     except ConvergenceError as error:
         print(f"FAIL  {error}")
-        listed, failed = set(), len(args.folders)
-        args.folders = []
+        return 1
+
+    failed = opened = 0
 
     for folder in args.folders:
         key = OPEN_KEY.format(name=Path(folder).name)
@@ -134,9 +134,9 @@ def main(argv=None):
         if len(report.notes) > args.most:
             print(f"      ({len(report.notes) - args.most} more)")
 
-    total = len(args.folders) or failed
-    clean = total - failed - opened
-    print(f"convergence: {clean} of {total} folders free of stepping, {opened} open, {failed} failed")
+    total = len(args.folders)
+    print(f"convergence: {total - failed - opened} of {total} folders free of stepping, "
+          f"{opened} open, {failed} failed")
     return 1 if failed else 0
 
 
