@@ -261,10 +261,10 @@ not simulated, and their figures are hand estimates.
 5. Later cases
 ==============
 
-The plan took five more cases after its schematic sketch was run with the
-kit's mismatch models, a load on vbias and a kick into the loop. Their
-figures are the plan's, from that sketch. The tests and runs that now cover
-them are listed in the table below.
+The plan took five more cases, DR-10 to DR-14, after its schematic sketch
+was run with the kit's mismatch models, a load on vbias and a kick into the
+loop. Their figures are the plan's, from that sketch. The tests and runs that
+now cover them are listed in the table below, with the later case DR-29.
 
 .. list-table::
    :header-rows: 1
@@ -325,6 +325,12 @@ them are listed in the table below.
        poles on two-pole loops, and tests/test_step_vs_loop.py compares the
        settling time at tt, 27 C with the one predicted from the loop-gain
        run.
+   * - DR-29
+     - Driven from a 1.8 V level, pwr_on started the block too slowly for
+       the startup row (runs outside the project).
+     - medium
+     - Both port tables: pwr_on driven to VDD.
+     - None; every bench ties pwr_on to VDD.
 
 
 

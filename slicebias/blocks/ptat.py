@@ -16,7 +16,8 @@ DIRECTIONS = {"vdd": "supply", "vss": "supply", "pwr_on": "input", "iout": "outp
 PORT_NOTES = {
     "vdd":    "3.0 V to 3.6 V",
     "vss":    "ground and substrate",
-    "pwr_on": "high enables the start-up pull-down",
+    "pwr_on": "high (driven to VDD) enables the start-up pull-down T16; "
+              "from a 1.8 V high level the block misses the startup row",
     "iout":   "5 uA PTAT current sourced from vdd",
     "vbias":  "filtered viref, up to 2 pF of gate load to vdd",
 }

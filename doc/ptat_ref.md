@@ -14,7 +14,7 @@ ptat_ref is a 5 uA PTAT current reference for a charge-pump PLL on the 5 V devic
 |---|---|---|---|
 | vdd | supply | met4 | 3.0 V to 3.6 V |
 | vss | supply | met4 | ground and substrate |
-| pwr_on | input | met2 | high enables the start-up pull-down |
+| pwr_on | input | met2 | high (driven to VDD) enables the start-up pull-down T16; from a 1.8 V high level the block misses the startup row |
 | iout | output | met2 | 5 uA PTAT current sourced from vdd |
 | vbias | output | met2 | filtered viref, up to 2 pF of gate load to vdd |
 

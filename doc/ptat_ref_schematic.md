@@ -10,7 +10,7 @@ The block's ports are listed in the table below.
 |---|---|---|
 | vdd | supply | 3.0 V to 3.6 V |
 | vss | supply | ground and substrate |
-| pwr_on | input | high enables the start-up pull-down T16 |
+| pwr_on | input | high (driven to VDD) enables the start-up pull-down T16; from a 1.8 V high level the block misses the startup row |
 | iout | output | PTAT current sourced from vdd |
 | vbias | output | filtered viref for external PMOS mirrors, up to 2 pF of gate load to vdd |
 
