@@ -127,6 +127,7 @@ The time of `.ci/run` on a clean clone under `taskset -c 0,1`, against a budget 
 | crossings, the tail apart at 3/4, the mirror at 6/12, the kick rows at three supplies and the spread at both ends of the range | 2,419 s (run of commit bceba25), with 877 tests, prim's 21 cells and `signoff run signoff/ptat.toml` on the extracted layout (spec 1,347 s, of which the 81 kick runs take about 60% at about 20 s of one core each, twelve faults 506 s) |
 | charge-pump core on the schematic: hand figures below the blocks, four benches, five faults and the buffer's own rows | 2,610 s (run of commit 554eef0), with 964 tests and `signoff run signoff/cp.toml` on the core's schematic (spec 350 s, five faults 373 s); in the same run `signoff run signoff/ptat.toml` took 995 s for its rows and 408 s for its faults, against 1,347 s and 506 s in the run of bceba25 |
 | KLU in every configuration, nodesets of every node, the temperature ratio from separate operating points, the kick at 1 us in a 7.6 us run, and the convergence check | 1,789 s (run of commit 3591eba, fresh clone without ../shared, so lock was not applicable), with 980 tests in 319 s against a share of 400 s for build and pytest; prim spec 36 s and nine faults 61 s (97 s against 150 s); ptat spec 360 s and twelve faults 328 s (688 s against 550 s, 138 s over; 1,070 s and 414 s at the review of commit 13005d1); cp on the schematic spec 210 s and five faults 376 s (586 s against 700 s planned for the laid-out core). The run of commit c462858 with ../shared beside it took 1,586 s (ptat 577 s, cp 525 s) |
+| pwr_on driven to VDD in ptat_ref's port tables (documents only) | 2,401 s (run of commit 0499551, fresh clone without ../shared, so lock was not applicable), with 980 tests in 431 s against a share of 400 s for build and pytest (31 s over); prim spec 50 s and nine faults 79 s (129 s against 150 s); ptat spec 452 s and twelve faults 438 s (890 s against 550 s, 340 s over); cp on the schematic spec 286 s and five faults 534 s (820 s against 700 s planned for the laid-out core, 120 s over). A run of the same commit with ../shared beside it took 2,353 s (pytest 429 s, prim 126 s, ptat 873 s, cp 792 s). No bench, netlist or setting changed since commit 3591eba, so the 612 s more than in that run did not come from the change; the cause was not looked into |
 
 Each configuration was run once with KLU and once without, on commit e972c5a and on commit 13005d1 before it, which differ in the solver alone: prim, ptat and cp whole, each in a clone of its own on four cores of one eight-core machine, the two clones at the same time; the study configuration as every bench at every corner on the schematic of the present sizes (`signoff sim signoff/study.toml BENCH -D variant=current --schematic`); and the proof and model configurations through `python -m slicebias.verify.proof report` and `model`. The largest move of a row's worst figure, or of a printed figure where a configuration has no rows, is given in the table below.
 
